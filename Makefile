@@ -1,0 +1,40 @@
+SHELL := bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GENERATED_CELLS := cells/tayro_group.sp cells/tayro_macro.sp cells/tayro_slice.sp
+BLOCK_CELLS := $(filter-out $(GENERATED_CELLS),$(wildcard cells/*.sp))
+
+.PHONY: all netlists stimulus demo test pytest signoff r5 clean
+
+all: netlists stimulus ctrl
+
+include mk/ctrl.mk
+
+netlists: $(GENERATED_CELLS)
+
+$(GENERATED_CELLS) &: scripts/gen_netlists.py $(BLOCK_CELLS)
+	$(PYTHON) scripts/gen_netlists.py
+
+stimulus: tests/cases/macro.stim.sp
+
+tests/cases/macro.stim.sp: scripts/gen_stimulus.py
+	$(PYTHON) scripts/gen_stimulus.py
+
+demo: all
+	signoff sim signoff/tayro.toml macro --corner tt
+
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+r5: all
+	mkdir -p build/r5
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/r5/.spiceinit
+	cd build/r5 && ngspice -b $(CURDIR)/benches/r5_onres.sp | tee r5.log | grep -E '^[a-z_0-9]+ += '
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+* tayro column bench: the far group writes and reads both values, with mismatch
+.include ../cells/tayro_slice.sp
+.include pins.sp
+.include ../tests/cases/column.stim.sp
+
+xinputs CLK_src RST_N_src EN_src WE_src RCY_EN_src A0_src A1_src A2_src A3_src
++ D0_src D1_src D2_src D3_src D4_src D5_src D6_src D7_src D8_src D9_src D10_src D11_src D12_src D13_src D14_src D15_src
++ CLK RST_N EN WE RCY_EN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VBENCH 0 tayro_bench_inputs
+xdut CLK RST_N EN WE RCY_EN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ Q12 Q13 Q14 Q15 T1 T2 T3 VDD VDDBL VDDBP VDDBW VDDBR VDDC 0 tayro_slice
+xloads 0 0 0 0 0 0 0 0 0 0 0 0 Q12 Q13 Q14 Q15 VBENCH 0 tayro_bench_loads
+
+vdd VDD 0 {vdd}
+vddbl VDDBL 0 {vdd}
+vddbp VDDBP 0 {vdd}
+vddbw VDDBW 0 {vdd}
+vddbr VDDBR 0 {vdd}
+vddc VDDC 0 {vdd}
+vbench VBENCH 0 {vdd}
+
+* tanks at their settled levels
+.ic v(t1)={vdd/4} v(t2)={vdd/2} v(t3)={3*vdd/4}
+
+.tran 0.5n {t_stop}
+.save v(xdut.se) v(xdut.xgroup3.bl3) v(xdut.xgroup3.blb3) v(q12) v(q13) v(q14) v(q15)
+
+* both reads of the far column, bit line pair 3 of group 3
+.meas tran diff_read0 find par('v(xdut.xgroup3.blb3)-v(xdut.xgroup3.bl3)') when v(xdut.se)={vdd/2} rise=1 td=55n
+.meas tran q12_read0 find v(q12) at=74.5n
+.meas tran q13_read0 find v(q13) at=74.5n
+.meas tran q14_read0 find v(q14) at=74.5n
+.meas tran q15_read0 find v(q15) at=74.5n
+.meas tran diff_read1 find par('v(xdut.xgroup3.bl3)-v(xdut.xgroup3.blb3)') when v(xdut.se)={vdd/2} rise=1 td=95n
+.meas tran q12_read1 find v(q12) at=114.5n
+.meas tran q13_read1 find v(q13) at=114.5n
+.meas tran q14_read1 find v(q14) at=114.5n
+.meas tran q15_read1 find v(q15) at=114.5n
+.meas tran errors param='(q12_read0 > vdd/2) + (q13_read0 > vdd/2) + (q14_read0 > vdd/2) + (q15_read0 > vdd/2) + (q12_read1 < vdd/2) + (q13_read1 < vdd/2) + (q14_read1 < vdd/2) + (q15_read1 < vdd/2)'
+.meas tran bl_diff_mv param='min(diff_read0, diff_read1)*1000'
+.end

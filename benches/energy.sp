@@ -1,0 +1,78 @@
+* tayro energy bench: word writes with recycling and in the full-swing baseline
+.include ../cells/tayro_macro.sp
+.include pins.sp
+.include ../tests/cases/energy.stim.sp
+
+xinputs CLK_src RST_N_src EN_src WE_src RCY_EN_src A0_src A1_src A2_src A3_src
++ D0_src D1_src D2_src D3_src D4_src D5_src D6_src D7_src D8_src D9_src D10_src D11_src D12_src D13_src D14_src D15_src
++ CLK RST_N EN WE RCY_EN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VBENCH 0 tayro_bench_inputs
+xdut CLK RST_N EN WE RCY_EN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VDDBL VDDBP VDDBW VDDBR VDDC 0 tayro_core
+xloads Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VBENCH 0 tayro_bench_loads
+
+vdd VDD 0 {vdd}
+vddbl VDDBL 0 {vdd}
+vddbp VDDBP 0 {vdd}
+vddbw VDDBW 0 {vdd}
+vddbr VDDBR 0 {vdd}
+vddc VDDC 0 {vdd}
+vbench VBENCH 0 {vdd}
+
+* tanks at their settled levels
+.ic v(xdut.t1_0)={vdd/4} v(xdut.t2_0)={vdd/2} v(xdut.t3_0)={3*vdd/4}
+.ic v(xdut.t1_1)={vdd/4} v(xdut.t2_1)={vdd/2} v(xdut.t3_1)={3*vdd/4}
+.ic v(xdut.t1_2)={vdd/4} v(xdut.t2_2)={vdd/2} v(xdut.t3_2)={3*vdd/4}
+.ic v(xdut.t1_3)={vdd/4} v(xdut.t2_3)={vdd/2} v(xdut.t3_3)={3*vdd/4}
+
+* the kit's cap_mim_m3_1 of 22 x 22 um, for the tanks' charge balance
+.param c_tank=1p
+
+.tran 0.5n {t_stop}
+.save i(vddbl) i(vddbp) i(vddbw) i(vddbr) v(xdut.t1_0) v(xdut.t2_0) v(xdut.t3_0) v(xdut.t1_1) v(xdut.t2_1) v(xdut.t3_1) v(xdut.t1_2) v(xdut.t2_2) v(xdut.t3_2) v(xdut.t1_3) v(xdut.t2_3) v(xdut.t3_3)
+
+* each part per word write, over the last eight writes of each mode
+.meas tran q_l_recycle integ i(vddbl) from={t_recycle_start} to={t_recycle_stop}
+.meas tran q_p_recycle integ i(vddbp) from={t_recycle_start} to={t_recycle_stop}
+.meas tran q_w_recycle integ i(vddbw) from={t_recycle_start} to={t_recycle_stop}
+.meas tran q_r_recycle integ i(vddbr) from={t_recycle_start} to={t_recycle_stop}
+.meas tran q_l_baseline integ i(vddbl) from={t_baseline_start} to={t_baseline_stop}
+.meas tran q_p_baseline integ i(vddbp) from={t_baseline_start} to={t_baseline_stop}
+.meas tran q_w_baseline integ i(vddbw) from={t_baseline_start} to={t_baseline_stop}
+.meas tran q_r_baseline integ i(vddbr) from={t_baseline_start} to={t_baseline_stop}
+.meas tran e_l_recycle_fj param='-q_l_recycle*vdd/8*1e15'
+.meas tran e_p_recycle_fj param='-q_p_recycle*vdd/8*1e15'
+.meas tran e_w_recycle_fj param='-q_w_recycle*vdd/8*1e15'
+.meas tran e_r_recycle_fj param='-q_r_recycle*vdd/8*1e15'
+.meas tran e_recycle_fj param='e_l_recycle_fj+e_p_recycle_fj+e_w_recycle_fj+e_r_recycle_fj'
+.meas tran e_l_baseline_fj param='-q_l_baseline*vdd/8*1e15'
+.meas tran e_p_baseline_fj param='-q_p_baseline*vdd/8*1e15'
+.meas tran e_w_baseline_fj param='-q_w_baseline*vdd/8*1e15'
+.meas tran e_r_baseline_fj param='-q_r_baseline*vdd/8*1e15'
+.meas tran e_baseline_fj param='e_l_baseline_fj+e_p_baseline_fj+e_w_baseline_fj+e_r_baseline_fj'
+.meas tran ratio_pct param='100*e_recycle_fj/e_baseline_fj'
+.meas tran v_t1g0_start find v(xdut.t1_0) at={t_recycle_start}
+.meas tran v_t2g0_start find v(xdut.t2_0) at={t_recycle_start}
+.meas tran v_t3g0_start find v(xdut.t3_0) at={t_recycle_start}
+.meas tran v_t1g1_start find v(xdut.t1_1) at={t_recycle_start}
+.meas tran v_t2g1_start find v(xdut.t2_1) at={t_recycle_start}
+.meas tran v_t3g1_start find v(xdut.t3_1) at={t_recycle_start}
+.meas tran v_t1g2_start find v(xdut.t1_2) at={t_recycle_start}
+.meas tran v_t2g2_start find v(xdut.t2_2) at={t_recycle_start}
+.meas tran v_t3g2_start find v(xdut.t3_2) at={t_recycle_start}
+.meas tran v_t1g3_start find v(xdut.t1_3) at={t_recycle_start}
+.meas tran v_t2g3_start find v(xdut.t2_3) at={t_recycle_start}
+.meas tran v_t3g3_start find v(xdut.t3_3) at={t_recycle_start}
+.meas tran v_t1g0_stop find v(xdut.t1_0) at={t_recycle_stop}
+.meas tran v_t2g0_stop find v(xdut.t2_0) at={t_recycle_stop}
+.meas tran v_t3g0_stop find v(xdut.t3_0) at={t_recycle_stop}
+.meas tran v_t1g1_stop find v(xdut.t1_1) at={t_recycle_stop}
+.meas tran v_t2g1_stop find v(xdut.t2_1) at={t_recycle_stop}
+.meas tran v_t3g1_stop find v(xdut.t3_1) at={t_recycle_stop}
+.meas tran v_t1g2_stop find v(xdut.t1_2) at={t_recycle_stop}
+.meas tran v_t2g2_stop find v(xdut.t2_2) at={t_recycle_stop}
+.meas tran v_t3g2_stop find v(xdut.t3_2) at={t_recycle_stop}
+.meas tran v_t1g3_stop find v(xdut.t1_3) at={t_recycle_stop}
+.meas tran v_t2g3_stop find v(xdut.t2_3) at={t_recycle_stop}
+.meas tran v_t3g3_stop find v(xdut.t3_3) at={t_recycle_stop}
+.meas tran tank_drift_pct param='100*abs(c_tank*(v_t1g0_stop-v_t1g0_start+v_t2g0_stop-v_t2g0_start+v_t3g0_stop-v_t3g0_start+v_t1g1_stop-v_t1g1_start+v_t2g1_stop-v_t2g1_start+v_t3g1_stop-v_t3g1_start+v_t1g2_stop-v_t1g2_start+v_t2g2_stop-v_t2g2_start+v_t3g2_stop-v_t3g2_start+v_t1g3_stop-v_t1g3_start+v_t2g3_stop-v_t2g3_start+v_t3g3_stop-v_t3g3_start))*vdd/(8*e_baseline_fj*1e-15)'
+.end

@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Figures that the Tayro decks can't compute themselves, from the tables that they write.
+
+Run after a deck, in the project's root, as `python3 benches/measure.py BENCH`; it reads the run folder
+from SIGNOFF_DIR and the supply from SIGNOFF_VDD, and prints `name = number` lines.
+"""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+SAMPLE_BEFORE_EDGE_NS = 0.5
+UNDECIDED = (0.1, 0.9)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """A wrdata table written with wr_singlescale and wr_vecnames: {lower-case name: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    names = [name.lower() for name in lines[0].split()]
+    if len(names) < 2 or names[0] != "time":
+        raise MeasureError(f"{path}: the first line must name time and the vectors, not {lines[0][:60]!r}")
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path}: every row must hold {len(names)} numbers")
+    values = numpy.array(rows)
+    if numpy.any(numpy.diff(values[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def vector(table, name):
+    for key in (name.lower(), f"v({name.lower()})"):
+        if key in table:
+            return table[key]
+    raise MeasureError(f"the table has no vector {name}")
+
+
+def level_at(time, signal, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return float(numpy.interp(when, time, signal))
+
+
+def crossing(time, signal, level, after, before):
+    """The first time in (after, before) at which the signal crosses level, either way, by linear interpolation."""
+    inside = numpy.nonzero((time > after) & (time < before))[0]
+    if len(inside) < 2:
+        raise MeasureError(f"no samples between {after:.4g} and {before:.4g} s")
+    above = signal[inside] > level
+    changes = numpy.nonzero(above[1:] != above[:-1])[0]
+    if not len(changes):
+        return None
+    first, second = inside[changes[0]], inside[changes[0] + 1]
+    return float(time[first] + (level - signal[first]) * (time[second] - time[first]) / (signal[second] - signal[first]))
+
+
+def bit_errors(table, reads, period_ns, vdd, bits=16):
+    """Bits of each read that differ from the word written, sampled just before the next clock edge.
+
+    A level between 10% and 90% of the supply is undecided and counts as an error.
+    """
+    time, errors = vector(table, "time"), 0
+    for read in reads:
+        if read.get("word") is None:
+            raise MeasureError(f"the read of cycle {read.get('cycle')} has no expected word")
+        when = (read["edge_ns"] + period_ns - SAMPLE_BEFORE_EDGE_NS) * 1e-9
+        for bit in range(bits):
+            level = level_at(time, vector(table, f"q{bit}"), when) / vdd
+            expected = read["word"] >> bit & 1
+            errors += UNDECIDED[0] < level < UNDECIDED[1] or (level >= UNDECIDED[1]) != bool(expected)
+    return int(errors)
+
+
+def highest_while(table, names, enable, vdd):
+    """The highest level of any named signal while the enable is above half the supply."""
+    on = vector(table, enable) > vdd / 2
+    if not numpy.any(on):
+        raise MeasureError(f"{enable} never rises above half the supply")
+    return float(max(numpy.max(vector(table, name)[on]) for name in names))
+
+
+def clock_to_q(table, reads, period_ns, vdd, bits=16):
+    """The worst delay from the clock's rise to a Q crossing half the supply, over the given reads and every bit."""
+    time, clock, worst = vector(table, "time"), vector(table, "clk"), 0.0
+    for read in reads:
+        edge = read["edge_ns"] * 1e-9
+        start = crossing(time, clock, vdd / 2, edge - 1e-9, edge + 2e-9)
+        if start is None:
+            raise MeasureError(f"the clock does not rise near {read['edge_ns']} ns")
+        for bit in range(bits):
+            end = crossing(time, vector(table, f"q{bit}"), vdd / 2, start, edge + period_ns * 1e-9)
+            if end is None:
+                raise MeasureError(f"q{bit} does not toggle in the read at {read['edge_ns']} ns")
+            worst = max(worst, end - start)
+    return worst * 1e9
+
+
+def expectations(name):
+    return json.loads(Path("tests/cases", f"{name}.expect.json").read_text())
+
+
+def run_folder():
+    if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_VDD" not in os.environ:
+        raise MeasureError("SIGNOFF_DIR and SIGNOFF_VDD must be set, as signoff sets them for a post script")
+    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+
+
+def macro():
+    folder, vdd = run_folder()
+    table, expect = read_table(folder / "macro.dat"), expectations("macro")
+    print(f"bit_errors = {bit_errors(table, expect['reads'], expect['period_ns'], vdd)}")
+    buses = [f"xdut.xcore.xgroup{group}.bus" for group in range(4)]
+    print(f"bus_wd_max_v = {highest_while(table, buses, 'xdut.xcore.wd', vdd):.4f}")
+
+
+def read():
+    folder, vdd = run_folder()
+    table, expect = read_table(folder / "read.dat"), expectations("read")
+    # the last two reads toggle every Q
+    print(f"clk_to_q_ns = {clock_to_q(table, expect['reads'][-2:], expect['period_ns'], vdd):.4f}")
+    print(f"bit_errors = {bit_errors(table, expect['reads'], expect['period_ns'], vdd)}")
+
+
+def main(argv):
+    benches = {"macro": macro, "read": read}
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: measure.py {{{','.join(benches)}}}", file=sys.stderr)
+        return 2
+    try:
+        benches[argv[1]]()
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,46 @@
+.subckt tayro_bench_inputs CLK_src RST_N_src EN_src WE_src RCY_EN_src A0_src A1_src A2_src A3_src D0_src D1_src D2_src D3_src D4_src D5_src D6_src D7_src D8_src D9_src D10_src D11_src D12_src D13_src D14_src D15_src CLK RST_N EN WE RCY_EN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VBENCH VSS
+xbuffer_clk CLK_src VSS VSS VBENCH VBENCH CLK sky130_fd_sc_hd__buf_2
+xbuffer_rst_n RST_N_src VSS VSS VBENCH VBENCH RST_N sky130_fd_sc_hd__buf_2
+xbuffer_en EN_src VSS VSS VBENCH VBENCH EN sky130_fd_sc_hd__buf_2
+xbuffer_we WE_src VSS VSS VBENCH VBENCH WE sky130_fd_sc_hd__buf_2
+xbuffer_rcy_en RCY_EN_src VSS VSS VBENCH VBENCH RCY_EN sky130_fd_sc_hd__buf_2
+xbuffer_a0 A0_src VSS VSS VBENCH VBENCH A0 sky130_fd_sc_hd__buf_2
+xbuffer_a1 A1_src VSS VSS VBENCH VBENCH A1 sky130_fd_sc_hd__buf_2
+xbuffer_a2 A2_src VSS VSS VBENCH VBENCH A2 sky130_fd_sc_hd__buf_2
+xbuffer_a3 A3_src VSS VSS VBENCH VBENCH A3 sky130_fd_sc_hd__buf_2
+xbuffer_d0 D0_src VSS VSS VBENCH VBENCH D0 sky130_fd_sc_hd__buf_2
+xbuffer_d1 D1_src VSS VSS VBENCH VBENCH D1 sky130_fd_sc_hd__buf_2
+xbuffer_d2 D2_src VSS VSS VBENCH VBENCH D2 sky130_fd_sc_hd__buf_2
+xbuffer_d3 D3_src VSS VSS VBENCH VBENCH D3 sky130_fd_sc_hd__buf_2
+xbuffer_d4 D4_src VSS VSS VBENCH VBENCH D4 sky130_fd_sc_hd__buf_2
+xbuffer_d5 D5_src VSS VSS VBENCH VBENCH D5 sky130_fd_sc_hd__buf_2
+xbuffer_d6 D6_src VSS VSS VBENCH VBENCH D6 sky130_fd_sc_hd__buf_2
+xbuffer_d7 D7_src VSS VSS VBENCH VBENCH D7 sky130_fd_sc_hd__buf_2
+xbuffer_d8 D8_src VSS VSS VBENCH VBENCH D8 sky130_fd_sc_hd__buf_2
+xbuffer_d9 D9_src VSS VSS VBENCH VBENCH D9 sky130_fd_sc_hd__buf_2
+xbuffer_d10 D10_src VSS VSS VBENCH VBENCH D10 sky130_fd_sc_hd__buf_2
+xbuffer_d11 D11_src VSS VSS VBENCH VBENCH D11 sky130_fd_sc_hd__buf_2
+xbuffer_d12 D12_src VSS VSS VBENCH VBENCH D12 sky130_fd_sc_hd__buf_2
+xbuffer_d13 D13_src VSS VSS VBENCH VBENCH D13 sky130_fd_sc_hd__buf_2
+xbuffer_d14 D14_src VSS VSS VBENCH VBENCH D14 sky130_fd_sc_hd__buf_2
+xbuffer_d15 D15_src VSS VSS VBENCH VBENCH D15 sky130_fd_sc_hd__buf_2
+.ends tayro_bench_inputs
+
+.subckt tayro_bench_loads Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VBENCH VSS
+xload0 Q0 VSS VSS VBENCH VBENCH load0 sky130_fd_sc_hd__inv_1
+xload1 Q1 VSS VSS VBENCH VBENCH load1 sky130_fd_sc_hd__inv_1
+xload2 Q2 VSS VSS VBENCH VBENCH load2 sky130_fd_sc_hd__inv_1
+xload3 Q3 VSS VSS VBENCH VBENCH load3 sky130_fd_sc_hd__inv_1
+xload4 Q4 VSS VSS VBENCH VBENCH load4 sky130_fd_sc_hd__inv_1
+xload5 Q5 VSS VSS VBENCH VBENCH load5 sky130_fd_sc_hd__inv_1
+xload6 Q6 VSS VSS VBENCH VBENCH load6 sky130_fd_sc_hd__inv_1
+xload7 Q7 VSS VSS VBENCH VBENCH load7 sky130_fd_sc_hd__inv_1
+xload8 Q8 VSS VSS VBENCH VBENCH load8 sky130_fd_sc_hd__inv_1
+xload9 Q9 VSS VSS VBENCH VBENCH load9 sky130_fd_sc_hd__inv_1
+xload10 Q10 VSS VSS VBENCH VBENCH load10 sky130_fd_sc_hd__inv_1
+xload11 Q11 VSS VSS VBENCH VBENCH load11 sky130_fd_sc_hd__inv_1
+xload12 Q12 VSS VSS VBENCH VBENCH load12 sky130_fd_sc_hd__inv_1
+xload13 Q13 VSS VSS VBENCH VBENCH load13 sky130_fd_sc_hd__inv_1
+xload14 Q14 VSS VSS VBENCH VBENCH load14 sky130_fd_sc_hd__inv_1
+xload15 Q15 VSS VSS VBENCH VBENCH load15 sky130_fd_sc_hd__inv_1
+.ends tayro_bench_loads

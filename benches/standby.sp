@@ -1,0 +1,36 @@
+* tayro standby bench: supply current with the clock stopped, and with it running while EN is low
+.include ../cells/tayro_macro.sp
+.include pins.sp
+.include ../tests/cases/standby.stim.sp
+
+xinputs CLK_src RST_N_src EN_src WE_src RCY_EN_src A0_src A1_src A2_src A3_src
++ D0_src D1_src D2_src D3_src D4_src D5_src D6_src D7_src D8_src D9_src D10_src D11_src D12_src D13_src D14_src D15_src
++ CLK RST_N EN WE RCY_EN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VBENCH 0 tayro_bench_inputs
+xdut CLK RST_N EN WE RCY_EN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VDDB VDDC 0 tayro_macro
+xloads Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VBENCH 0 tayro_bench_loads
+
+vdd VDD 0 {vdd}
+vddb VDDB 0 {vdd}
+vddc VDDC 0 {vdd}
+vbench VBENCH 0 {vdd}
+
+* tanks at their settled levels
+.ic v(xdut.xcore.t1_0)={vdd/4} v(xdut.xcore.t2_0)={vdd/2} v(xdut.xcore.t3_0)={3*vdd/4}
+.ic v(xdut.xcore.t1_1)={vdd/4} v(xdut.xcore.t2_1)={vdd/2} v(xdut.xcore.t3_1)={3*vdd/4}
+.ic v(xdut.xcore.t1_2)={vdd/4} v(xdut.xcore.t2_2)={vdd/2} v(xdut.xcore.t3_2)={3*vdd/4}
+.ic v(xdut.xcore.t1_3)={vdd/4} v(xdut.xcore.t2_3)={vdd/2} v(xdut.xcore.t3_3)={3*vdd/4}
+
+.tran 0.5n {t_stop}
+.save i(vdd) i(vddb) i(vddc)
+
+* currents of every macro supply
+.meas tran i_vdd_stopped avg i(vdd) from={t_stopped_start} to={t_stopped_stop}
+.meas tran i_vddb_stopped avg i(vddb) from={t_stopped_start} to={t_stopped_stop}
+.meas tran i_vddc_stopped avg i(vddc) from={t_stopped_start} to={t_stopped_stop}
+.meas tran idd_ua param='-(i_vdd_stopped+i_vddb_stopped+i_vddc_stopped)*1e6'
+.meas tran i_vdd_running avg i(vdd) from={t_running_start} to={t_running_stop}
+.meas tran i_vddb_running avg i(vddb) from={t_running_start} to={t_running_stop}
+.meas tran i_vddc_running avg i(vddc) from={t_running_start} to={t_running_stop}
+.meas tran idd_clock_running_ua param='-(i_vdd_running+i_vddb_running+i_vddc_running)*1e6'
+.end
