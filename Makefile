@@ -2,7 +2,7 @@ SHELL := bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED_CELLS := cells/tayro_group.sp cells/tayro_macro.sp cells/tayro_slice.sp
-BLOCK_CELLS := $(filter-out $(GENERATED_CELLS),$(wildcard cells/*.sp))
+PERIPHERY_CELLS := cells/tayro_timing.sp cells/tayro_row_decoder.sp
 
 .PHONY: all netlists stimulus demo test pytest signoff r5 clean
 
@@ -10,10 +10,13 @@ all: netlists stimulus ctrl
 
 include mk/ctrl.mk
 
-netlists: $(GENERATED_CELLS)
+netlists: $(GENERATED_CELLS) $(PERIPHERY_CELLS)
 
-$(GENERATED_CELLS) &: scripts/gen_netlists.py $(BLOCK_CELLS)
+$(GENERATED_CELLS) &: scripts/gen_netlists.py cells/tayro_bitcell.sp
 	$(PYTHON) scripts/gen_netlists.py
+
+$(PERIPHERY_CELLS) &: scripts/gen_periphery.py
+	$(PYTHON) scripts/gen_periphery.py
 
 stimulus: tests/cases/macro.stim.sp
 

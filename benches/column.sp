@@ -25,16 +25,16 @@ vbench VBENCH 0 {vdd}
 .save v(xdut.se) v(xdut.xgroup3.bl3) v(xdut.xgroup3.blb3) v(q12) v(q13) v(q14) v(q15)
 
 * both reads of the far column, bit line pair 3 of group 3
-.meas tran diff_read0 find par('v(xdut.xgroup3.blb3)-v(xdut.xgroup3.bl3)') when v(xdut.se)={vdd/2} rise=1 td=55n
-.meas tran q12_read0 find v(q12) at=74.5n
-.meas tran q13_read0 find v(q13) at=74.5n
-.meas tran q14_read0 find v(q14) at=74.5n
-.meas tran q15_read0 find v(q15) at=74.5n
-.meas tran diff_read1 find par('v(xdut.xgroup3.bl3)-v(xdut.xgroup3.blb3)') when v(xdut.se)={vdd/2} rise=1 td=95n
-.meas tran q12_read1 find v(q12) at=114.5n
-.meas tran q13_read1 find v(q13) at=114.5n
-.meas tran q14_read1 find v(q14) at=114.5n
-.meas tran q15_read1 find v(q15) at=114.5n
+.meas tran diff_read0 find par('v(xdut.xgroup3.blb3)-v(xdut.xgroup3.bl3)') when v(xdut.se)={vdd/2} rise=1 td=35n
+.meas tran q12_read0 find v(q12) at=54.5n
+.meas tran q13_read0 find v(q13) at=54.5n
+.meas tran q14_read0 find v(q14) at=54.5n
+.meas tran q15_read0 find v(q15) at=54.5n
+.meas tran diff_read1 find par('v(xdut.xgroup3.bl3)-v(xdut.xgroup3.blb3)') when v(xdut.se)={vdd/2} rise=1 td=75n
+.meas tran q12_read1 find v(q12) at=94.5n
+.meas tran q13_read1 find v(q13) at=94.5n
+.meas tran q14_read1 find v(q14) at=94.5n
+.meas tran q15_read1 find v(q15) at=94.5n
 .meas tran errors param='(q12_read0 > vdd/2) + (q13_read0 > vdd/2) + (q14_read0 > vdd/2) + (q15_read0 > vdd/2) + (q12_read1 < vdd/2) + (q13_read1 < vdd/2) + (q14_read1 < vdd/2) + (q15_read1 < vdd/2)'
 .meas tran bl_diff_mv param='min(diff_read0, diff_read1)*1000'
 .end

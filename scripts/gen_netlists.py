@@ -79,7 +79,7 @@ def access_device(bitcell):
     for line in bitcell.split("\n"):
         words = line.split()
         if words and words[0][0] in "xXmM" and len(words) > 5 and words[2] == "WL" and "nfet" in words[5]:
-            return re.sub(r"\s*\*.*", "", " ".join(words[5:]))
+            return re.sub(r"\s+\$.*", "", " ".join(words[5:]))
     raise SystemExit("gen_netlists: no access device (gate on WL) in cells/tayro_bitcell.sp")
 
 

@@ -49,8 +49,8 @@ def energy(seed=11):
 
 
 def column():
-    return [Access("write", 15, 0xF000), Access("write", 15, 0x0000), Access("read", 15),
-            Access("write", 15, 0xF000), Access("read", 15)]
+    # word 9 powers up with all four bits of the far group set, so both writes flip every cell
+    return [Access("write", 9, 0x0000), Access("read", 9), Access("write", 9, 0xF000), Access("read", 9)]
 
 
 def read():

@@ -1,0 +1,55 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and the fix. All were found in schematic simulation at the corner named.
+
+Bit cell
+--------
+
+Write of 0 failed at tt with access 0.42/3.3 um
+   The long gates put about 20 fF on each storage node and the access device was too weak to pull it past the trip point. All three cell devices were shortened.
+
+Write of 0 failed at ff, 1.98 V, 85 C with access 0.42/2.0 and 0.42/1.8 um
+   At ff the write word line is open only about 0.55 ns. An access device of 0.42/1.6 um writes there down to a slot of 0.27 ns, at the cost of about 430 mV of read swing at tt.
+
+Idle leakage at ff, 85 C
+   The sense amplifier's Q pfet (1.26/0.15 um) leaked about 30 nA, and the minimum-length logic pfets of the mux and the recycler's drivers leaked too. Those pfets were lengthened to 0.25 um, which brings one group to about 13 nA.
+
+Recycler
+--------
+
+S2 down-step short at tt
+   With a 7 um T2 nfet and a 2 um pfet, the bus stopped about 25% of a step short of T2 in a 0.6 ns step. A 14 um nfet with a 6 um pfet brings it to 12%. A 20 um nfet gives 9.8% but adds about 190 fJ to part R, so it was not taken.
+
+Mid-rail dead band at ss, 1.62 V, -40 C (open)
+   Both the nfet and the pfet of the T2 gate, with body effect, are nearly off from about 0.85 to 1.1 V, and the bus stops near 1.09 V while T2 sits at 0.84 V. Widening the T2 nfet to 28 um or the mux nfet to 7 um did not move this level, so the plan's remedy (a wide nfet's lower threshold) does not close the band in the kit's models. The start-up row at ss and fs shows what it costs.
+
+Timing chain
+------------
+
+Chain leakage at ff, 85 C
+   The first chain used minimum-length pfets and leaked 295 nA with START low. Switching and tap pfets of 0.25 um length bring it to 4 nA.
+
+START pulse drifting along the chain
+   With both devices of each inverter slowed, the tap load on one inverter of a stage made the pulse grow or shrink by 30 to 40 ps a stage. Only the pfets now set the delay, with the loaded side widened to match, and the pulse keeps its width to TAP40 (1.81 ns in, 1.89 ns out at tt).
+
+Weak tracking at ss
+   The first chain was only 1.59 times slower at ss, because long-channel nfets speed up at -40 C. Pfet-limited stages raise this to 1.74 times.
+
+Row decoder and drivers
+-----------------------
+
+Word line rise too slow
+   With a 4 um driver pfet the word line rose in 191 ps into 32 access gates and 18 fF. A 6 um pfet gives 131 ps.
+
+Driver edges too slow
+   The 0.18 um pfets chosen for leakage are weaker, and the first sizes gave 160 ps edges. The pfets were widened by about 1.7 times.
+
+Benches
+-------
+
+Cells started metastable
+   A symmetric cell's operating point is its metastable one, and the first whole-macro run started every cell at 0.66 V. Every bench now starts each cell in a stable state with .nodeset, from a fixed-seed power-up pattern.
+
+Whole-macro runs too slow
+   With ngspice's default sparse solver and a 20 ps print step, the read bench (115 ns) took 17.5 minutes. KLU, device bypass and a 0.5 ns print step bring it to about 100 s.
