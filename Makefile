@@ -1,10 +1,12 @@
 SHELL := bash
 PYTHON ?= python3
+# each whole-macro ngspice run holds about 3.5 GB, so at most six run at once in 24 GB
+SIGNOFF_JOBS ?= 6
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED_CELLS := cells/tayro_group.sp cells/tayro_macro.sp cells/tayro_slice.sp
 PERIPHERY_CELLS := cells/tayro_timing.sp cells/tayro_row_decoder.sp
 
-.PHONY: all netlists stimulus demo test pytest signoff r5 clean
+.PHONY: all netlists stimulus demo test pytest signoff r5 column startup clean
 
 all: netlists stimulus ctrl
 
@@ -24,15 +26,15 @@ tests/cases/macro.stim.sp: scripts/gen_stimulus.py
 	$(PYTHON) scripts/gen_stimulus.py
 
 demo: all
-	signoff sim signoff/tayro.toml macro --corner tt
+	signoff sim -j $(SIGNOFF_JOBS) signoff/tayro.toml macro --corner tt
 
-test: all pytest signoff
+test: all pytest ctrl-test ctrl-test-gates signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 
 r5: all
 	mkdir -p build/r5
@@ -41,3 +43,10 @@ r5: all
 
 clean:
 	rm -rf build
+
+# long benches, outside CI: 200 mismatch samples of the critical slice, and 128 writes from empty tanks at every corner
+column: all
+	signoff sim -j $(SIGNOFF_JOBS) benches/long.toml column --corner ss
+
+startup: all
+	signoff sim -j $(SIGNOFF_JOBS) benches/long.toml startup

@@ -24,11 +24,11 @@ vbench VBENCH 0 {vdd}
 .tran 0.5n {t_stop}
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(xdut.xcore.wd) v(xdut.xcore.xgroup0.bus) v(xdut.xcore.xgroup1.bus) v(xdut.xcore.xgroup2.bus) v(xdut.xcore.xgroup3.bus)
++ v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.xgroup0.bus) v(xdut.xcore.xgroup1.bus) v(xdut.xcore.xgroup2.bus) v(xdut.xcore.xgroup3.bus)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata macro.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(xdut.xcore.wd) v(xdut.xcore.xgroup0.bus) v(xdut.xcore.xgroup1.bus) v(xdut.xcore.xgroup2.bus) v(xdut.xcore.xgroup3.bus)
++ v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.xgroup0.bus) v(xdut.xcore.xgroup1.bus) v(xdut.xcore.xgroup2.bus) v(xdut.xcore.xgroup3.bus)
 .endc
 .end

@@ -84,11 +84,11 @@ def bit_errors(table, reads, period_ns, vdd, bits=16):
     return int(errors)
 
 
-def highest_while(table, names, enable, vdd):
-    """The highest level of any named signal while the enable is above half the supply."""
-    on = vector(table, enable) > vdd / 2
+def highest_while(table, names, enables, vdd):
+    """The highest level of any named signal while every enable is above half the supply."""
+    on = numpy.all([vector(table, enable) > vdd / 2 for enable in enables], axis=0)
     if not numpy.any(on):
-        raise MeasureError(f"{enable} never rises above half the supply")
+        raise MeasureError(f"{' and '.join(enables)} are never all above half the supply")
     return float(max(numpy.max(vector(table, name)[on]) for name in names))
 
 
@@ -123,7 +123,8 @@ def macro():
     table, expect = read_table(folder / "macro.dat"), expectations("macro")
     print(f"bit_errors = {bit_errors(table, expect['reads'], expect['period_ns'], vdd)}")
     buses = [f"xdut.xcore.xgroup{group}.bus" for group in range(4)]
-    print(f"bus_wd_max_v = {highest_while(table, buses, 'xdut.xcore.wd', vdd):.4f}")
+    # the write fight: the bus while the pull-down holds it and the word line is open
+    print(f"bus_wd_max_v = {highest_while(table, buses, ['xdut.xcore.wd', 'xdut.xcore.wl_en'], vdd):.4f}")
 
 
 def read():

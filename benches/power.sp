@@ -1,4 +1,4 @@
-* tayro power bench: alternating word writes and reads of random data at 50 MHz
+* tayro power bench: alternating word writes and reads of random data at 50 MHz, after two warm-up pairs
 .include ../cells/tayro_macro.sp
 .include pins.sp
 .include ../tests/cases/power.stim.sp
@@ -24,9 +24,7 @@ vbench VBENCH 0 {vdd}
 .tran 0.5n {t_stop}
 .save i(vdd) i(vddb)
 
-* energy of each cycle, the controller's own supply left out
-.meas tran q_vdd_write0 integ i(vdd) from=15n to=35n
-.meas tran q_vdd_write2 integ i(vdd) from=55n to=75n
+* energy of each measured cycle, the controller's own supply left out
 .meas tran q_vdd_write4 integ i(vdd) from=95n to=115n
 .meas tran q_vdd_write6 integ i(vdd) from=135n to=155n
 .meas tran q_vdd_write8 integ i(vdd) from=175n to=195n
@@ -41,9 +39,9 @@ vbench VBENCH 0 {vdd}
 .meas tran q_vdd_write26 integ i(vdd) from=535n to=555n
 .meas tran q_vdd_write28 integ i(vdd) from=575n to=595n
 .meas tran q_vdd_write30 integ i(vdd) from=615n to=635n
-.meas tran e_write_vdd_fj param='-(q_vdd_write0+q_vdd_write2+q_vdd_write4+q_vdd_write6+q_vdd_write8+q_vdd_write10+q_vdd_write12+q_vdd_write14+q_vdd_write16+q_vdd_write18+q_vdd_write20+q_vdd_write22+q_vdd_write24+q_vdd_write26+q_vdd_write28+q_vdd_write30)*vdd/16*1e15'
-.meas tran q_vddb_write0 integ i(vddb) from=15n to=35n
-.meas tran q_vddb_write2 integ i(vddb) from=55n to=75n
+.meas tran q_vdd_write32 integ i(vdd) from=655n to=675n
+.meas tran q_vdd_write34 integ i(vdd) from=695n to=715n
+.meas tran e_write_vdd_fj param='-(q_vdd_write4+q_vdd_write6+q_vdd_write8+q_vdd_write10+q_vdd_write12+q_vdd_write14+q_vdd_write16+q_vdd_write18+q_vdd_write20+q_vdd_write22+q_vdd_write24+q_vdd_write26+q_vdd_write28+q_vdd_write30+q_vdd_write32+q_vdd_write34)*vdd/16*1e15'
 .meas tran q_vddb_write4 integ i(vddb) from=95n to=115n
 .meas tran q_vddb_write6 integ i(vddb) from=135n to=155n
 .meas tran q_vddb_write8 integ i(vddb) from=175n to=195n
@@ -58,9 +56,9 @@ vbench VBENCH 0 {vdd}
 .meas tran q_vddb_write26 integ i(vddb) from=535n to=555n
 .meas tran q_vddb_write28 integ i(vddb) from=575n to=595n
 .meas tran q_vddb_write30 integ i(vddb) from=615n to=635n
-.meas tran e_write_vddb_fj param='-(q_vddb_write0+q_vddb_write2+q_vddb_write4+q_vddb_write6+q_vddb_write8+q_vddb_write10+q_vddb_write12+q_vddb_write14+q_vddb_write16+q_vddb_write18+q_vddb_write20+q_vddb_write22+q_vddb_write24+q_vddb_write26+q_vddb_write28+q_vddb_write30)*vdd/16*1e15'
-.meas tran q_vdd_read1 integ i(vdd) from=35n to=55n
-.meas tran q_vdd_read3 integ i(vdd) from=75n to=95n
+.meas tran q_vddb_write32 integ i(vddb) from=655n to=675n
+.meas tran q_vddb_write34 integ i(vddb) from=695n to=715n
+.meas tran e_write_vddb_fj param='-(q_vddb_write4+q_vddb_write6+q_vddb_write8+q_vddb_write10+q_vddb_write12+q_vddb_write14+q_vddb_write16+q_vddb_write18+q_vddb_write20+q_vddb_write22+q_vddb_write24+q_vddb_write26+q_vddb_write28+q_vddb_write30+q_vddb_write32+q_vddb_write34)*vdd/16*1e15'
 .meas tran q_vdd_read5 integ i(vdd) from=115n to=135n
 .meas tran q_vdd_read7 integ i(vdd) from=155n to=175n
 .meas tran q_vdd_read9 integ i(vdd) from=195n to=215n
@@ -75,9 +73,9 @@ vbench VBENCH 0 {vdd}
 .meas tran q_vdd_read27 integ i(vdd) from=555n to=575n
 .meas tran q_vdd_read29 integ i(vdd) from=595n to=615n
 .meas tran q_vdd_read31 integ i(vdd) from=635n to=655n
-.meas tran e_read_vdd_fj param='-(q_vdd_read1+q_vdd_read3+q_vdd_read5+q_vdd_read7+q_vdd_read9+q_vdd_read11+q_vdd_read13+q_vdd_read15+q_vdd_read17+q_vdd_read19+q_vdd_read21+q_vdd_read23+q_vdd_read25+q_vdd_read27+q_vdd_read29+q_vdd_read31)*vdd/16*1e15'
-.meas tran q_vddb_read1 integ i(vddb) from=35n to=55n
-.meas tran q_vddb_read3 integ i(vddb) from=75n to=95n
+.meas tran q_vdd_read33 integ i(vdd) from=675n to=695n
+.meas tran q_vdd_read35 integ i(vdd) from=715n to=735n
+.meas tran e_read_vdd_fj param='-(q_vdd_read5+q_vdd_read7+q_vdd_read9+q_vdd_read11+q_vdd_read13+q_vdd_read15+q_vdd_read17+q_vdd_read19+q_vdd_read21+q_vdd_read23+q_vdd_read25+q_vdd_read27+q_vdd_read29+q_vdd_read31+q_vdd_read33+q_vdd_read35)*vdd/16*1e15'
 .meas tran q_vddb_read5 integ i(vddb) from=115n to=135n
 .meas tran q_vddb_read7 integ i(vddb) from=155n to=175n
 .meas tran q_vddb_read9 integ i(vddb) from=195n to=215n
@@ -92,7 +90,9 @@ vbench VBENCH 0 {vdd}
 .meas tran q_vddb_read27 integ i(vddb) from=555n to=575n
 .meas tran q_vddb_read29 integ i(vddb) from=595n to=615n
 .meas tran q_vddb_read31 integ i(vddb) from=635n to=655n
-.meas tran e_read_vddb_fj param='-(q_vddb_read1+q_vddb_read3+q_vddb_read5+q_vddb_read7+q_vddb_read9+q_vddb_read11+q_vddb_read13+q_vddb_read15+q_vddb_read17+q_vddb_read19+q_vddb_read21+q_vddb_read23+q_vddb_read25+q_vddb_read27+q_vddb_read29+q_vddb_read31)*vdd/16*1e15'
+.meas tran q_vddb_read33 integ i(vddb) from=675n to=695n
+.meas tran q_vddb_read35 integ i(vddb) from=715n to=735n
+.meas tran e_read_vddb_fj param='-(q_vddb_read5+q_vddb_read7+q_vddb_read9+q_vddb_read11+q_vddb_read13+q_vddb_read15+q_vddb_read17+q_vddb_read19+q_vddb_read21+q_vddb_read23+q_vddb_read25+q_vddb_read27+q_vddb_read29+q_vddb_read31+q_vddb_read33+q_vddb_read35)*vdd/16*1e15'
 .meas tran q_vdd_all integ i(vdd) from={t_pairs_start} to={t_pairs_stop}
 .meas tran q_vddb_all integ i(vddb) from={t_pairs_start} to={t_pairs_stop}
 .meas tran avg_uw param='-(q_vdd_all+q_vddb_all)*vdd/(t_pairs_stop-t_pairs_start)*1e6'

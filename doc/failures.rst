@@ -52,4 +52,7 @@ Cells started metastable
    A symmetric cell's operating point is its metastable one, and the first whole-macro run started every cell at 0.66 V. Every bench now starts each cell in a stable state with .nodeset, from a fixed-seed power-up pattern.
 
 Whole-macro runs too slow
-   With ngspice's default sparse solver and a 20 ps print step, the read bench (115 ns) took 17.5 minutes. KLU, device bypass and a 0.5 ns print step bring it to about 100 s.
+   With ngspice's default sparse solver and a 20 ps print step, the read bench (115 ns) took 17.5 minutes. KLU, device bypass and a 0.5 ns print step brought it to about 100 s.
+
+Baseline write energy six times too high
+   The first energy run gave 9.5 pJ of bit-line charge per baseline write. WM had turned on again 2.5 ns after the write, with the precharge on, and stayed inverted for the rest of the run. With the 0.5 ns step and ngspice's default truncation-error tolerance, the simulator stepped across the falling edge of TAP40 in one 0.37 ns step and the toggle flip-flop clocked by it changed state. trtol=2 resolves the edges (tap times within 0.1 ns of trtol=1), and the toggle no longer fires.

@@ -61,7 +61,8 @@ def power(seed=23):
     # seed 23: the power stimulus's own draw
     draw = random.Random(seed)
     accesses = []
-    for _ in range(16):
+    # two warm-up pairs, then the sixteen that are measured
+    for _ in range(18):
         address = draw.randrange(WORDS)
         accesses += [Access("write", address, draw.randrange(1 << BITS)), Access("read", draw.randrange(WORDS))]
     return accesses
@@ -188,7 +189,7 @@ def main():
     write(folder, "energy", energy(), core_cells, extra=[window("recycle", 8, 8), window("baseline", 24, 8)])
     write(folder, "column", column(), slice_cells)
     write(folder, "read", read(), macro_cells)
-    write(folder, "power", power(), macro_cells, extra=[window("pairs", 0, 32)])
+    write(folder, "power", power(), macro_cells, extra=[window("pairs", 4, 32)])
     write(folder, "startup", startup(), slice_cells)
     write(folder, "standby", [], macro_cells, clock=standby_clock(), stop=700.0,
           extra=[".param t_stopped_start=450n t_stopped_stop=500n t_running_start=600n t_running_stop=700n"])

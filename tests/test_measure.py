@@ -91,13 +91,21 @@ def test_clock_to_q_fails_when_a_bit_holds():
 def test_highest_while_looks_only_inside_the_enable():
     signals = {"wd": lambda time: numpy.where((time > 20e-9) & (time < 30e-9), VDD, 0.0),
                "bus": lambda time: numpy.where(time < 10e-9, VDD, numpy.where(time < 25e-9, 0.3, 0.1))}
-    assert measure.highest_while(table_of(**signals), ["bus"], "wd", VDD) == pytest.approx(0.3)
+    assert measure.highest_while(table_of(**signals), ["bus"], ["wd"], VDD) == pytest.approx(0.3)
+
+
+def test_highest_while_needs_every_enable():
+    signals = {"wd": lambda time: numpy.where((time > 20e-9) & (time < 30e-9), VDD, 0.0),
+               "wl": lambda time: numpy.where((time > 26e-9) & (time < 28e-9), VDD, 0.0),
+               "bus": lambda time: numpy.where(time < 25e-9, 0.5, 0.05)}
+    assert measure.highest_while(table_of(**signals), ["bus"], ["wd", "wl"], VDD) == pytest.approx(0.05)
+    assert measure.highest_while(table_of(**signals), ["bus"], ["wl", "wd"], VDD) == pytest.approx(0.05)
 
 
 def test_highest_while_fails_without_an_enable():
     signals = {"wd": lambda time: numpy.zeros_like(time), "bus": lambda time: numpy.zeros_like(time)}
     with pytest.raises(measure.MeasureError):
-        measure.highest_while(table_of(**signals), ["bus"], "wd", VDD)
+        measure.highest_while(table_of(**signals), ["bus"], ["wd"], VDD)
 
 
 def test_cli_fails_without_its_run_folder(monkeypatch):

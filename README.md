@@ -1,0 +1,79 @@
+# Tayro
+
+Tayro is a 16-word by 16-bit single-port SRAM macro on SKY130 (nfet_01v8 and pfet_01v8) whose writes recycle bit-line charge. The sixteen columns form four groups of four, and each group has one write bus and three tank rails, T1, T2 and T3, near VDD/4, VDD/2 and 3VDD/4, each held by a 1 pF cap_mim_m3_1 capacitor. A bit line that must go low steps down through T3, T2 and T1 before the pull-down takes it to ground, and steps back up through the same rails before the precharge restores VDD. The supply gives only the last quarter of each swing. With RCY_EN low the controller never enables a step, and the same netlist is the full-swing baseline.
+
+```
+ CLK EN ──► tayro_ctrl: clock gate, START ──► tayro_timing ── TAP1..TAP40 ──► tayro_ctrl: toggles
+ RST_N WE RCY_EN A[3:0] D[15:0] ──► tayro_ctrl registers (sky130_fd_sc_hd, VDDC)
+
+ tayro_ctrl ── PRE_N WM S1 S2 S3 WD ──► tayro_drivers (VDDB) ──┐
+            ── WL_EN SE AQ[3:0] ──────► tayro_drivers (VDD) ───┼──► tayro_row_decoder ── WL[15:0]
+            ── DQ[15:0] ───────────────────────────────────────┤
+        ┌──────────────────────────────────────────────────────┴──────────────────────┐
+        │ tayro_group x 4: 16 x 4 tayro_bitcell; per column tayro_precharge,          │
+        │ tayro_write_mux, tayro_sense_amp; one tayro_recycler with T1 T2 T3 tanks    │
+        └─────────────────────────────────────────┬───────────────────────────────────┘
+                                                  Q[15:0]
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| CLK | input | 50 MHz clock; an access starts at its rising edge |
+| RST_N | input | controller reset, active low, asynchronous assertion |
+| EN | input | access enable, sampled at the rising edge; low gates the clock |
+| WE | input | 1 for a write, 0 for a read |
+| RCY_EN | input | 1 for recycling writes, 0 for the full-swing baseline |
+| A[3:0] | input | word address |
+| D[15:0] | input | write data |
+| Q[15:0] | output | read data, held until the next read |
+| VDD, VDDB, VDDC | supply | array and periphery, bit-line and write path, controller; tied together in use |
+| VSS | ground | |
+
+## Results
+
+All figures come from schematic simulation (ngspice, the kit's models, estimated wire loads), made with `signoff sim` on this checkout's benches. Nothing is drawn or extracted yet, and the model is not built.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| function_typical | 0 bit errors at tt | 0 (met) | macro bench, tt |
+| function | 0 bit errors at every corner | 0 at ss; 272 at ff (every read returns 0) | macro bench, ss and ff |
+| energy_ratio | at most 45% | 129% (recycling 3.83 pJ, baseline 2.97 pJ a word write) | energy bench, tt |
+| energy_tank_drift | at most 1% | 1.64% | energy bench, tt |
+| access_time | at most 8 ns | 3.68 ns at tt, 6.38 ns at ss, -40 C; no figure at ff | read bench |
+| standby | at most 3 uA | 0.094 uA (0.52 uA with the clock running and EN low) | standby bench, ff |
+| power | at most 100 uW | 243 uW | power bench, tt (first run, which counted a start-up cycle) |
+| bl_diff at SE | mean at least 60 mV | 445 mV, one sample without mismatch | column bench, ss, -40 C (outside CI) |
+| ctrl_reset | 0 unknown outputs | 0 (met) | Icarus reset test |
+
+Write energy per word by part at tt (energy bench):
+
+| Part | Baseline | Recycling |
+|---|---|---|
+| L: bit lines and buses (VDDBL) | 1725 fJ | 695 fJ |
+| P: PRE_N line (VDDBP) | 207 fJ | 205 fJ |
+| W: mux selects, WM and WD lines (VDDBW) | 1035 fJ | 1006 fJ |
+| R: step switches and lines (VDDBR) | 0 fJ | 1929 fJ |
+
+Recycling saves 1.03 pJ of bit-line charge, but the step switches and their drivers cost 1.93 pJ, so the first cut draws more than the baseline. The open rows and their reasons are listed in `signoff/pending`.
+
+Bench run times (one ngspice thread each, six runs at once on this machine, about 3.5 GB of memory each):
+
+| Bench | Simulated | Wall time | Per 20 ns cycle | Minutes set |
+|---|---|---|---|---|
+| macro | 97 cycles | 44.7 min at tt, 49.3 min at ss | 28 to 30 s | 60 |
+| energy | 33 cycles | 15.8 min at tt | 29 s | 40 |
+| power | 33 cycles (37 now, with two warm-up pairs) | 16.4 min at tt | 30 s | 45 |
+| read | 5.75 cycles | 4.9 min at ss, -40 C | 51 s | 20 |
+| standby | 35 cycles, mostly idle | 4.4 min at ff | 7.5 s | 20 |
+| column (outside CI) | 4.75 cycles | 1.7 min at ss | 21 s | 10 |
+
+
+## Building and testing
+
+`make` builds everything from source: the controller's kit-cell netlist (Yosys, then `scripts/ctrl_netlist.py`), the generated netlists and the bench stimulus. `make demo` runs the macro bench at the typical corner with `signoff sim` and prints its figures. `make test` runs the pytest tests, the controller's Icarus testbench on the RTL and on the synthesised netlist, and then `signoff run` whole on each configuration in `signoff/`. `make r5` runs the on-resistance sweep of the mux and T2 gates at ss, 1.62 V, -40 C, outside CI.
+
+The project needs `signoff`, the sign-off command installed on this machine, beside ngspice, Yosys and Icarus Verilog. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items not met yet are listed with their reasons in `signoff/pending`, which CI prints.
+
+The design notes are in `doc/design.rst`, the review findings in `doc/design_review.rst` and the failures met on the way in `doc/failures.rst`.
