@@ -21,11 +21,11 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - high
      - A word line open while the bus sat on T1 drained 16 to 35 fC a write from T1, which then settled 13 to 15% of VDD low.
      - The word line opens half a slot after WD and closes a slot and a half before the up-step to T1 (WL_EN TAP19 to TAP23, WD TAP18 to TAP25, S1 from TAP26).
-     - startup bench at every corner (tank_startup) with a repeated word and then alternating inverse words; controller testbench checks WL_EN inside WD
+     - startup bench at every corner (tank_startup), a repeated word and then alternating inverse words, which runs outside CI and has not run to its end yet; the controller testbench checks that WL_EN lies inside WD
    * - R3
      - high
      - One shared pull-down sized only to settle the bus fought four flipping cells and held the bus near 0.56 V, above the write trip at fs, -40 C.
-     - The pull-down and the mux are sized so that the bus stays below the cell's write trip while four cells flip at fs, -40 C.
+     - The pull-down (2 um) and the mux nfets (3 um) hold the bus at or below 52 mV while four cells flip at every corner, and at 42 mV at fs, -40 C, against a write trip of 0.51 V there (group slice with ideal enables).
      - macro bench prints bus_wd_max_v, the highest bus voltage during WD in any group, at every corner
    * - R4
      - high
@@ -35,8 +35,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R5
      - high
      - Minimum-width mux and T2 gates stall near mid-rail at ss, 1.62 V, -40 C, so T2 charges only to 0.66 V and T1 and T3 settle 6% off.
-     - The nfets of the mux and of the T2 gate take their width from that corner.
-     - ``make r5`` on-resistance sweep at ss, 1.62 V, -40 C (outside CI); startup bench at ss
+     - The plan's fix, wide nfets in the mux and the T2 gate, does not close the dead band in the kit's models: ``make r5`` gives 710 kOhm at 0.915 V with a 14 um T2 nfet, and 28 um changes nothing. The case stays open.
+     - ``make r5`` on-resistance sweep at ss, 1.62 V, -40 C (outside CI); startup bench at ss, outside CI
    * - R6
      - medium
      - The sf and fs corners ran at their easy temperatures.
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - low
      - The controller's registers and chain ran on every clock edge whatever EN was, about 30 uA at 50 MHz.
      - The controller gates its clock and the chain with EN through the kit's clock-gate cell.
-     - standby bench, which also prints idd_clock_running_ua with the clock running and EN low
+     - standby bench at ff: 0.094 uA with the clock stopped, 0.52 uA with the clock running and EN low
    * - C1
      - high
      - After a write, the WE register of the next read settles about 0.35 ns after the gated clock, near the first tap, so WM could be set during the read.
