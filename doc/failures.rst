@@ -61,7 +61,7 @@ Whole macro
 -----------
 
 No read at ff (open)
-   At ff, 1.98 V, 85 C every read of the macro bench returns 0 and Q never leaves 0, so the macro bench counts 272 bit errors and the read bench gives no clock-to-Q figure there. The same benches read correctly at tt, ss, fs and sf. The cause is not found yet. The suspects are the sense-enable pulse and the output latch at the fast corner, where the half slot is 0.13 ns.
+   At ff, 1.98 V, 85 C every read of the macro bench returns 0 and Q never leaves 0, so the macro bench counts 272 bit errors and the read bench gives no clock-to-Q figure at ff, 85 C. The same benches read correctly at tt, ss, fs and sf, and the read bench reads at ff, -40 C (2.66 ns). The cause is not found yet. The suspects are the sense-enable pulse and the output latch at the fast corner, where the half slot is 0.13 ns.
 
 Recycling write costs more than the baseline (open)
    The energy bench at tt gives 3.83 pJ a recycling word write against 2.97 pJ for the baseline (129%). Recycling saves 1.03 pJ of bit-line charge, but the step switches, their local drivers and the step lines draw 1.93 pJ from VDDBR. The switches were sized to settle 92 fF in a 0.6 ns step, which needs tens of femtofarads of gate per group, switched twice per write. The plan's levers (longer steps where ss allows, switches sized from the device, stepping the periphery's own lines) are not yet tried.
@@ -70,4 +70,4 @@ Tanks lend charge in the energy window (open)
    Started at exactly k VDD/4, the tanks' net charge changes by 1.64% of the baseline energy over the eight measured writes, against the 1% that the energy_tank_drift row allows. The energy bench must start from the tanks' settled levels, which the start-up bench has not yet given.
 
 Power above the row (open)
-   Alternating writes and reads at 50 MHz draw 243 uW at tt (first power run, which also counted a start-up cycle). The timing chain alone draws about 0.9 pJ an access, the read swing is about 430 mV, and the recycling write costs more than planned.
+   Alternating writes and reads at 50 MHz draw 230 uW at tt (power bench, after two warm-up pairs). The timing chain alone draws about 0.9 pJ an access, the read swing is about 430 mV, and the recycling write costs more than planned.

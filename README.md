@@ -33,18 +33,20 @@ Tayro is a 16-word by 16-bit single-port SRAM macro on SKY130 (nfet_01v8 and pfe
 
 ## Results
 
-All figures come from schematic simulation (ngspice, the kit's models, estimated wire loads), made with `signoff sim` on this checkout's benches. Nothing is drawn or extracted yet, and the model is not built.
+All figures come from schematic simulation (ngspice, the kit's models, estimated wire loads). Those of the CI benches come from one whole `signoff run` of this checkout in a clean clone; the column figures come from `signoff sim` of benches/long.toml. Nothing is drawn or extracted yet, and the model is not built.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | function_typical | 0 bit errors at tt | 0 (met) | macro bench, tt |
-| function | 0 bit errors at every corner | 0 at ss; 272 at ff (every read returns 0) | macro bench, ss and ff |
+| function | 0 bit errors at every corner | 0 at tt, ss, sf and fs; 272 at ff (every read returns 0) | macro bench |
 | energy_ratio | at most 45% | 129% (recycling 3.83 pJ, baseline 2.97 pJ a word write) | energy bench, tt |
 | energy_tank_drift | at most 1% | 1.64% | energy bench, tt |
-| access_time | at most 8 ns | 3.68 ns at tt, 6.38 ns at ss, -40 C; no figure at ff | read bench |
+| access_time | at most 8 ns | 6.38 ns worst (ss, -40 C); 3.81 ns at tt, -40 C; 2.66 ns at ff, -40 C; Q never toggles at ff, 85 C | read bench, 5 corners at -40 and 85 C |
 | standby | at most 3 uA | 0.094 uA (0.52 uA with the clock running and EN low) | standby bench, ff |
-| power | at most 100 uW | 243 uW | power bench, tt (first run, which counted a start-up cycle) |
-| bl_diff at SE | mean at least 60 mV | 445 mV, one sample without mismatch | column bench, ss, -40 C (outside CI) |
+| power | at most 100 uW | 230 uW (write 1.92 pJ on VDD and 3.82 pJ on VDDB, read 2.36 pJ and 1.11 pJ) | power bench, tt |
+| bl_diff at SE | mean at least 60 mV | 417 mV at -40 C and 170 mV at 85 C, mean of 2 mismatch samples, 0 errors | column bench, ss (outside CI, 2 of the 100 samples) |
+| write fight | below the write trip | bus at most 81 mV while WD and the word line are on (ff), 39 to 47 mV elsewhere | macro bench, bus_wd_max_v |
+| function_1v5 (stretch) | 0 bit errors | 0 at -40 C | macro bench, tt, 1.5 V |
 | ctrl_reset | 0 unknown outputs | 0 (met) | Icarus reset test |
 
 Write energy per word by part at tt (energy bench):
