@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes cover the first cut of every block, the places where it departs from the plan, and the figures that led to its sizes. Every figure here comes from schematic simulation in ngspice with the kit's models. No block is drawn yet, so nothing is extracted.
+These notes cover the first cut of every block, the places where it departs from the plan, and the figures that led to its sizes. Every figure here comes from schematic simulation in ngspice with the kit's models. No block is drawn yet, so nothing is extracted. The block figures (cell trip points and noise margins, switch settling, sense amplifier offset, tap spacing, word-line edges) come from scratch decks run on each block while it was sized, with ideal enables where the block's neighbours were not yet in place; those decks are not committed. The whole-circuit figures are those of the README, from the committed benches.
 
 Composition
 -----------

@@ -75,14 +75,6 @@ def startup():
     return accesses
 
 
-def standby():
-    return []
-
-
-def edge(time_ns):
-    return time_ns * 1e-9
-
-
 class Waveform:
     """One piecewise-linear source that changes only at given times."""
 
