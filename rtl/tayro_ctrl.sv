@@ -20,120 +20,216 @@ module tayro_ctrl (
   output logic [15:0] DQ
 );
 
-  logic        gclk;
-  logic        armed;
-  logic        we_q;
-  logic        rcy_q;
-  logic        any;
-  logic        read;
-  logic        write;
-  logic        rcy;
-  logic        start_set;
-  logic        start_reset;
-  logic [2:0]  pre_n_toggle;
-  logic [1:0]  wm_toggle;
-  logic [3:0]  s3_toggle;
-  logic [3:0]  s2_toggle;
-  logic [3:0]  s1_toggle;
-  logic [1:0]  wd_toggle;
-  logic [3:0]  wl_en_toggle;
-  logic [1:0]  se_toggle;
+  // set and reset taps
+  localparam int START_RESET       = 8;
+  localparam int START_LATE_RESET  = 9;
+  localparam int CLEAR_END         = 2;
+  localparam int LAST_TAP          = 40;
+
+  localparam int PRE_N_SET         = 4;
+  localparam int PRE_N_READ_RESET  = 12;
+  localparam int PRE_N_WRITE_RESET = 38;
+  localparam int WM_SET            = 4;
+  localparam int WM_RESET          = 40;
+  localparam int S3_DOWN_SET       = 6;
+  localparam int S3_DOWN_RESET     = 9;
+  localparam int S3_UP_SET         = 34;
+  localparam int S3_UP_RESET       = 37;
+  localparam int S2_DOWN_SET       = 10;
+  localparam int S2_DOWN_RESET     = 13;
+  localparam int S2_UP_SET         = 30;
+  localparam int S2_UP_RESET       = 33;
+  localparam int S1_DOWN_SET       = 14;
+  localparam int S1_DOWN_RESET     = 17;
+  localparam int S1_DOWN_RESET_END = 23;
+  localparam int S1_UP_SET         = 26;
+  localparam int S1_UP_RESET       = 29;
+  localparam int WD_SET            = 18;
+  localparam int WD_RESET          = 25;
+  localparam int WL_EN_WRITE_SET   = 19;
+  localparam int WL_EN_WRITE_RESET = 23;
+  localparam int WL_EN_READ_SET    = 6;
+  localparam int WL_EN_READ_RESET  = 8;
+  localparam int SE_SET            = 8;
+  localparam int SE_RESET          = 12;
+
+  // tap table check
+  // a tap is high for eight half slots plus the START reset delay, counted
+  // here as one more half slot, and a set edge must come at least two half
+  // slots after every reset window of its own enable has released
+  localparam int HELD = START_RESET + 1;
+
+  function automatic bit apart(input int set, input int reset, input int release_tap);
+    return set < reset || set >= release_tap + 2;
+  endfunction
+
+  function automatic bit settable(input int set, input int first_reset, input int first_release,
+                                  input int second_reset, input int second_release);
+    return apart(set, 0, CLEAR_END) && apart(set, LAST_TAP, LAST_TAP + HELD) &&
+           apart(set, first_reset, first_release) && apart(set, second_reset, second_release);
+  endfunction
+
+  if (!settable(PRE_N_SET, PRE_N_READ_RESET, PRE_N_READ_RESET + HELD,
+                PRE_N_WRITE_RESET, PRE_N_WRITE_RESET + HELD))
+    $error("tayro_ctrl: PRE_N set tap meets a reset window");
+  if (!settable(WM_SET, WM_RESET, WM_RESET + HELD, WM_RESET, WM_RESET + HELD))
+    $error("tayro_ctrl: WM set tap meets a reset window");
+  if (!settable(S3_DOWN_SET, S3_DOWN_RESET, S3_DOWN_RESET + HELD, S3_UP_RESET, S3_UP_RESET + HELD) ||
+      !settable(S3_UP_SET, S3_DOWN_RESET, S3_DOWN_RESET + HELD, S3_UP_RESET, S3_UP_RESET + HELD))
+    $error("tayro_ctrl: S3 set tap meets a reset window");
+  if (!settable(S2_DOWN_SET, S2_DOWN_RESET, S2_DOWN_RESET + HELD, S2_UP_RESET, S2_UP_RESET + HELD) ||
+      !settable(S2_UP_SET, S2_DOWN_RESET, S2_DOWN_RESET + HELD, S2_UP_RESET, S2_UP_RESET + HELD))
+    $error("tayro_ctrl: S2 set tap meets a reset window");
+  if (!settable(S1_DOWN_SET, S1_DOWN_RESET, S1_DOWN_RESET_END, S1_UP_RESET, S1_UP_RESET + HELD) ||
+      !settable(S1_UP_SET, S1_DOWN_RESET, S1_DOWN_RESET_END, S1_UP_RESET, S1_UP_RESET + HELD))
+    $error("tayro_ctrl: S1 set tap meets a reset window");
+  if (!settable(WD_SET, WD_RESET, WD_RESET + HELD, WD_RESET, WD_RESET + HELD))
+    $error("tayro_ctrl: WD set tap meets a reset window");
+  if (!settable(WL_EN_WRITE_SET, WL_EN_WRITE_RESET, WL_EN_WRITE_RESET + HELD,
+                WL_EN_WRITE_RESET, WL_EN_WRITE_RESET + HELD) ||
+      !settable(WL_EN_READ_SET, WL_EN_READ_RESET, WL_EN_READ_RESET + HELD,
+                WL_EN_WRITE_RESET, WL_EN_WRITE_RESET + HELD))
+    $error("tayro_ctrl: WL_EN set tap meets a reset window");
+  if (!settable(SE_SET, SE_RESET, SE_RESET + HELD, SE_RESET, SE_RESET + HELD))
+    $error("tayro_ctrl: SE set tap meets a reset window");
+
+  logic gated_clock;
+  logic read_q;
+  logic write_q;
+  logic recycle_q;
+  logic start_reset_n;
+  logic clear_n;
 
   // clock gate
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
     .CLK  (CLK),
     .GATE (EN),
-    .GCLK (gclk)
+    .GCLK (gated_clock)
   );
 
   // access registers
-  always_ff @(posedge gclk or negedge RST_N) begin
+  // read_q and write_q are both low after reset, so no tap edge sets an
+  // enable before the first access, even with taps still in flight
+  always_ff @(posedge gated_clock or negedge RST_N) begin
     if (!RST_N) begin
-      armed     <= 1'b0;
-      we_q      <= 1'b0;
-      rcy_q     <= 1'b0;
-      start_set <= 1'b0;
+      read_q    <= 1'b0;
+      write_q   <= 1'b0;
+      recycle_q <= 1'b0;
       AQ        <= '0;
       DQ        <= '0;
     end else begin
-      armed     <= 1'b1;
-      we_q      <= WE;
-      rcy_q     <= RCY_EN;
-      start_set <= ~start_set;
+      read_q    <= ~WE;
+      write_q   <= WE;
+      recycle_q <= WE & RCY_EN;
       AQ        <= A;
       DQ        <= D;
     end
   end
 
-  // no edge applies until the first access after reset, so taps left over
-  // from an access cut short by reset cannot desynchronise the toggles
-  assign any   = armed;
-  assign read  = armed & ~we_q;
-  assign write = armed & we_q;
-  assign rcy   = armed & we_q & rcy_q;
+  // chain start
+  // the later reset tap ends START if the TAP8 pulse is lost, because a
+  // START left high would fill the chain and block every later access
+  assign start_reset_n = RST_N & ~TAP[START_RESET] & ~TAP[START_LATE_RESET];
 
-  // tap edge toggles
-  tayro_ctrl_toggle start_tap8  (.TAP(TAP[8]),  .APPLY(any),   .RST_N, .Q(start_reset));
+  always_ff @(posedge gated_clock or negedge start_reset_n)
+    if (!start_reset_n)
+      START <= 1'b0;
+    else
+      START <= 1'b1;
 
-  tayro_ctrl_toggle pre_n_tap4  (.TAP(TAP[4]),  .APPLY(any),   .RST_N, .Q(pre_n_toggle[0]));
-  tayro_ctrl_toggle pre_n_tap12 (.TAP(TAP[12]), .APPLY(read),  .RST_N, .Q(pre_n_toggle[1]));
-  tayro_ctrl_toggle pre_n_tap38 (.TAP(TAP[38]), .APPLY(write), .RST_N, .Q(pre_n_toggle[2]));
-
-  tayro_ctrl_toggle wm_tap4     (.TAP(TAP[4]),  .APPLY(write), .RST_N, .Q(wm_toggle[0]));
-  tayro_ctrl_toggle wm_tap40    (.TAP(TAP[40]), .APPLY(write), .RST_N, .Q(wm_toggle[1]));
-
-  tayro_ctrl_toggle s3_tap6     (.TAP(TAP[6]),  .APPLY(rcy),   .RST_N, .Q(s3_toggle[0]));
-  tayro_ctrl_toggle s3_tap9     (.TAP(TAP[9]),  .APPLY(rcy),   .RST_N, .Q(s3_toggle[1]));
-  tayro_ctrl_toggle s3_tap34    (.TAP(TAP[34]), .APPLY(rcy),   .RST_N, .Q(s3_toggle[2]));
-  tayro_ctrl_toggle s3_tap37    (.TAP(TAP[37]), .APPLY(rcy),   .RST_N, .Q(s3_toggle[3]));
-
-  tayro_ctrl_toggle s2_tap10    (.TAP(TAP[10]), .APPLY(rcy),   .RST_N, .Q(s2_toggle[0]));
-  tayro_ctrl_toggle s2_tap13    (.TAP(TAP[13]), .APPLY(rcy),   .RST_N, .Q(s2_toggle[1]));
-  tayro_ctrl_toggle s2_tap30    (.TAP(TAP[30]), .APPLY(rcy),   .RST_N, .Q(s2_toggle[2]));
-  tayro_ctrl_toggle s2_tap33    (.TAP(TAP[33]), .APPLY(rcy),   .RST_N, .Q(s2_toggle[3]));
-
-  tayro_ctrl_toggle s1_tap14    (.TAP(TAP[14]), .APPLY(rcy),   .RST_N, .Q(s1_toggle[0]));
-  tayro_ctrl_toggle s1_tap17    (.TAP(TAP[17]), .APPLY(rcy),   .RST_N, .Q(s1_toggle[1]));
-  tayro_ctrl_toggle s1_tap26    (.TAP(TAP[26]), .APPLY(rcy),   .RST_N, .Q(s1_toggle[2]));
-  tayro_ctrl_toggle s1_tap29    (.TAP(TAP[29]), .APPLY(rcy),   .RST_N, .Q(s1_toggle[3]));
-
-  tayro_ctrl_toggle wd_tap18    (.TAP(TAP[18]), .APPLY(write), .RST_N, .Q(wd_toggle[0]));
-  tayro_ctrl_toggle wd_tap25    (.TAP(TAP[25]), .APPLY(write), .RST_N, .Q(wd_toggle[1]));
-
-  tayro_ctrl_toggle wl_en_tap6  (.TAP(TAP[6]),  .APPLY(read),  .RST_N, .Q(wl_en_toggle[0]));
-  tayro_ctrl_toggle wl_en_tap10 (.TAP(TAP[10]), .APPLY(read),  .RST_N, .Q(wl_en_toggle[1]));
-  tayro_ctrl_toggle wl_en_tap19 (.TAP(TAP[19]), .APPLY(write), .RST_N, .Q(wl_en_toggle[2]));
-  tayro_ctrl_toggle wl_en_tap23 (.TAP(TAP[23]), .APPLY(write), .RST_N, .Q(wl_en_toggle[3]));
-
-  tayro_ctrl_toggle se_tap10    (.TAP(TAP[10]), .APPLY(read),  .RST_N, .Q(se_toggle[0]));
-  tayro_ctrl_toggle se_tap14    (.TAP(TAP[14]), .APPLY(read),  .RST_N, .Q(se_toggle[1]));
+  // access clear
+  // an enable left on by an extra or lost tap edge is cleared while TAP40 is
+  // high and again at the start of the next access, before its first set tap
+  assign clear_n = RST_N & ~(START & ~TAP[CLEAR_END]) & ~TAP[LAST_TAP];
 
   // enables
-  // every enable is the XOR of its own toggles, so exactly one input of the
-  // XOR changes at each tap edge and the enable cannot glitch
-  assign START = start_set ^ start_reset;
-  assign PRE_N = ^pre_n_toggle;
-  assign WM    = ^wm_toggle;
-  assign S3    = ^s3_toggle;
-  assign S2    = ^s2_toggle;
-  assign S1    = ^s1_toggle;
-  assign WD    = ^wd_toggle;
-  assign WL_EN = ^wl_en_toggle;
-  assign SE    = ^se_toggle;
+  tayro_ctrl_phase pre_n_phase (
+    .SET     (TAP[PRE_N_SET]),
+    .APPLY   (read_q | write_q),
+    .RESET   (TAP[PRE_N_WRITE_RESET] | (read_q & TAP[PRE_N_READ_RESET])),
+    .CLEAR_N (clear_n),
+    .Q       (PRE_N)
+  );
+
+  tayro_ctrl_phase wm_phase (
+    .SET     (TAP[WM_SET]),
+    .APPLY   (write_q),
+    .RESET   (TAP[WM_RESET]),
+    .CLEAR_N (clear_n),
+    .Q       (WM)
+  );
+
+  tayro_ctrl_phase s3_phase (
+    .SET     (TAP[S3_DOWN_SET] | TAP[S3_UP_SET]),
+    .APPLY   (recycle_q),
+    .RESET   (TAP[S3_DOWN_RESET] | TAP[S3_UP_RESET]),
+    .CLEAR_N (clear_n),
+    .Q       (S3)
+  );
+
+  tayro_ctrl_phase s2_phase (
+    .SET     (TAP[S2_DOWN_SET] | TAP[S2_UP_SET]),
+    .APPLY   (recycle_q),
+    .RESET   (TAP[S2_DOWN_RESET] | TAP[S2_UP_RESET]),
+    .CLEAR_N (clear_n),
+    .Q       (S2)
+  );
+
+  // a tap stays high for eight half slots plus the START reset delay, so
+  // TAP17 alone would still hold S1 in reset at TAP26; its window is cut
+  // at TAP23 to release the reset three half slots before the up-step
+  tayro_ctrl_phase s1_phase (
+    .SET     (TAP[S1_DOWN_SET] | TAP[S1_UP_SET]),
+    .APPLY   (recycle_q),
+    .RESET   ((TAP[S1_DOWN_RESET] & ~TAP[S1_DOWN_RESET_END]) | TAP[S1_UP_RESET]),
+    .CLEAR_N (clear_n),
+    .Q       (S1)
+  );
+
+  tayro_ctrl_phase wd_phase (
+    .SET     (TAP[WD_SET]),
+    .APPLY   (write_q),
+    .RESET   (TAP[WD_RESET]),
+    .CLEAR_N (clear_n),
+    .Q       (WD)
+  );
+
+  // the mode selects the set tap and gates the read reset, so the TAP8
+  // window of a read never holds WL_EN in reset near a write set edge
+  tayro_ctrl_phase wl_en_phase (
+    .SET     ((read_q & TAP[WL_EN_READ_SET]) | (write_q & TAP[WL_EN_WRITE_SET])),
+    .APPLY   (1'b1),
+    .RESET   (TAP[WL_EN_WRITE_RESET] | (read_q & TAP[WL_EN_READ_RESET])),
+    .CLEAR_N (clear_n),
+    .Q       (WL_EN)
+  );
+
+  tayro_ctrl_phase se_phase (
+    .SET     (TAP[SE_SET]),
+    .APPLY   (read_q),
+    .RESET   (TAP[SE_RESET]),
+    .CLEAR_N (clear_n),
+    .Q       (SE)
+  );
 
 endmodule
 
-module tayro_ctrl_toggle (
-  input  logic TAP,
+module tayro_ctrl_phase (
+  input  logic SET,
   input  logic APPLY,
-  input  logic RST_N,
+  input  logic RESET,
+  input  logic CLEAR_N,
   output logic Q
 );
 
-  always_ff @(posedge TAP or negedge RST_N)
-    if (!RST_N)
+  logic reset_n;
+
+  assign reset_n = CLEAR_N & ~RESET;
+
+  always_ff @(posedge SET or negedge reset_n)
+    if (!reset_n)
       Q <= 1'b0;
-    else if (APPLY)
-      Q <= ~Q;
+    else
+      Q <= APPLY;
 
 endmodule

@@ -10,6 +10,7 @@ module tb_tayro_ctrl;
   localparam int MESSAGES    = 20;
 
   typedef enum int {IDLE, READ, BASE, RCY} access_t;
+  typedef enum int {NONE, EXTRA, LOST} fault_t;
 
   // enable lines
   localparam int LINE_PRE_N = 0;
@@ -31,12 +32,15 @@ module tb_tayro_ctrl;
   logic [3:0]  A = '0;
   logic [15:0] D = '0;
   logic [40:1] TAP = '0;
+  logic [40:1] extra = '0;
+  logic [40:1] lost = '0;
+  wire  [40:1] tap_in = (TAP | extra) & ~lost;
   wire         START, PRE_N, WM, S1, S2, S3, WD, WL_EN, SE;
   wire  [3:0]  AQ;
   wire  [15:0] DQ;
 
   tayro_ctrl dut (
-    .CLK, .RST_N, .EN, .WE, .RCY_EN, .A, .D, .TAP,
+    .CLK, .RST_N, .EN, .WE, .RCY_EN, .A, .D, .TAP(tap_in),
     .START, .PRE_N, .WM, .S1, .S2, .S3, .WD, .WL_EN, .SE, .AQ, .DQ
   );
 
@@ -47,9 +51,13 @@ module tb_tayro_ctrl;
   int          failures = 0;
   bit          checking = 1'b0;
   bit          done = 1'b0;
+  bit          faulted = 1'b0;
   access_t     access [CYCLES];
   logic [3:0]  address [CYCLES];
   logic [15:0] data [CYCLES];
+  fault_t      fault [CYCLES];
+  int          fault_tap [CYCLES];
+  int          fault_at [CYCLES];
   access_t     current = IDLE;
   realtime     start_rise;
   realtime     wl_fall;
@@ -91,9 +99,9 @@ module tb_tayro_ctrl;
       LINE_S2:    expected = kind == RCY && (inside_window(k, 10, 13) || inside_window(k, 30, 33));
       LINE_S1:    expected = kind == RCY && (inside_window(k, 14, 17) || inside_window(k, 26, 29));
       LINE_WD:    expected = write && inside_window(k, 18, 25);
-      LINE_WL_EN: expected = kind == READ ? inside_window(k, 6, 10)
+      LINE_WL_EN: expected = kind == READ ? inside_window(k, 6, 8)
                                           : write && inside_window(k, 19, 23);
-      LINE_SE:    expected = kind == READ && inside_window(k, 10, 14);
+      LINE_SE:    expected = kind == READ && inside_window(k, 8, 12);
       LINE_START: expected = kind != IDLE && k < 8;
       default:    expected = 1'b0;
     endcase
@@ -110,6 +118,10 @@ module tb_tayro_ctrl;
     endcase
   endfunction
 
+  function automatic bit after_fault(input int c);
+    after_fault = c > 0 && fault[c - 1] != NONE;
+  endfunction
+
   function automatic bit expected_in_cycle(input int index, input int c, input int k);
     if (reset_tap(c) >= 0 && k > reset_tap(c))
       expected_in_cycle = 1'b0;
@@ -117,9 +129,11 @@ module tb_tayro_ctrl;
       expected_in_cycle = expected(index, access[c], k);
   endfunction
 
+  // an enable that a fault left on may fall in the clear at the start of the
+  // next access, so after a fault the count starts at the first check
   function automatic int expected_transitions(input int index, input int c);
     bit level;
-    level = 1'b0;
+    level = after_fault(c) ? expected_in_cycle(index, c, 0) : 1'b0;
     expected_transitions = 0;
     for (int k = 0; k <= 40; k++) begin
       if (expected_in_cycle(index, c, k) != level)
@@ -151,11 +165,24 @@ module tb_tayro_ctrl;
     endcase
   endfunction
 
-  // fixed-seed access sequence
+  // an extra pulse starts a quarter of a half slot after the tap given by at
+  // and lasts half a half slot, and a lost pulse is hidden whole from the dut
+  task automatic add_fault(input int c, input fault_t kind, input int tap, input int at,
+                           input access_t faulted_access, input access_t next_access);
+    fault[c] = kind;
+    fault_tap[c] = tap;
+    fault_at[c] = at;
+    access[c] = faulted_access;
+    access[c + 1] = next_access;
+  endtask
+
+  // fixed-seed access sequence and tap faults
   initial begin
     int seed;
     int draw;
     seed = SEED;
+    for (int c = 0; c < CYCLES; c++)
+      fault[c] = NONE;
     for (int c = 0; c < CYCLES; c++) begin
       draw = $unsigned($random(seed)) % 100;
       if (c < 2)
@@ -173,6 +200,14 @@ module tb_tayro_ctrl;
       address[c] = $random(seed);
       data[c] = $random(seed);
     end
+    add_fault(60,  LOST,  40,  0, RCY,  READ);
+    add_fault(75,  LOST,   8,  0, READ, RCY);
+    add_fault(90,  LOST,  17,  0, RCY,  BASE);
+    add_fault(135, EXTRA, 26, 38, RCY,  RCY);
+    add_fault(150, EXTRA,  8,  4, BASE, READ);
+    add_fault(190, EXTRA, 23, 20, BASE, RCY);
+    add_fault(205, EXTRA, 40, 10, READ, BASE);
+    add_fault(215, EXTRA, 18, 34, BASE, IDLE);
   end
 
   // clock, reset and inputs
@@ -192,6 +227,10 @@ module tb_tayro_ctrl;
         count += access[c] == kind;
       $display("  %0d cycles of %s", count, access_name(kind));
     end
+    for (int c = 0; c < CYCLES; c++)
+      if (fault[c] != NONE)
+        $display("  cycle %0d (%s): %s pulse on TAP%0d", c, access_name(access[c]),
+                 fault[c] == LOST ? "lost" : "extra", fault_tap[c]);
     #1ps RST_N = 1'b0;
     #(FIRST_EDGE * 1ps / 2) RST_N = 1'b1;
   end
@@ -221,6 +260,26 @@ module tb_tayro_ctrl;
     EN = 1'b0;
   end
 
+  // tap faults
+  initial begin
+    @(posedge RST_N);
+    for (int c = 0; c < CYCLES; c++) begin
+      if (fault[c] == NONE)
+        continue;
+      wait_until((FIRST_EDGE + c * PERIOD_PS) * 1ps);
+      if (fault[c] == LOST) begin
+        lost[fault_tap[c]] = 1'b1;
+        @(posedge TAP[fault_tap[c]]);
+        @(negedge TAP[fault_tap[c]]);
+        lost[fault_tap[c]] = 1'b0;
+      end else begin
+        @(posedge START);
+        #((fault_at[c] * half_ps + half_ps / 4) * 1ps) extra[fault_tap[c]] = 1'b1;
+        #((half_ps / 2) * 1ps) extra[fault_tap[c]] = 1'b0;
+      end
+    end
+  end
+
   // transition counts
   for (genvar i = 0; i < LINES; i++) begin : count
     always @(line[i])
@@ -230,7 +289,7 @@ module tb_tayro_ctrl;
 
   // invariants
   always @(S1 or S2 or S3 or WD or PRE_N or WM or WL_EN) begin
-    if (checking && RST_N) begin
+    if (checking && RST_N && !faulted) begin
       if (S1 + S2 + S3 + WD > 1)
         fail($sformatf("bus connections overlap (S1 %b S2 %b S3 %b WD %b)", S1, S2, S3, WD));
       if ((S1 || S2 || S3 || WD) && !(PRE_N && WM))
@@ -247,7 +306,7 @@ module tb_tayro_ctrl;
     wl_fall = $realtime;
 
   always @(posedge S1)
-    if (checking && wl_opened && (WL_EN || $realtime - wl_fall < half_ps * 1ps))
+    if (checking && !faulted && wl_opened && (WL_EN || $realtime - wl_fall < half_ps * 1ps))
       fail("S1 up-step starts before the word line has closed");
 
   always @(posedge START)
@@ -261,6 +320,8 @@ module tb_tayro_ctrl;
   task automatic check_levels(int c, int k);
     if ((^{line, AQ, DQ}) === 1'bx)
       fail($sformatf("cycle %0d tap %0d: unknown output (%b %h %h)", c, k, line, AQ, DQ));
+    if (faulted)
+      return;
     for (int i = 0; i < LINES; i++)
       if (line[i] !== expected_in_cycle(i, c, k))
         fail($sformatf("cycle %0d (%s) after TAP%0d: %s is %b, expected %b", c,
@@ -278,6 +339,7 @@ module tb_tayro_ctrl;
     for (int c = 0; c < CYCLES; c++) begin
       @(posedge CLK);
       current = access[c];
+      faulted = fault[c] != NONE;
       wl_opened = 1'b0;
       for (int i = 0; i < LINES; i++)
         transitions[i] = 0;
@@ -293,6 +355,9 @@ module tb_tayro_ctrl;
       for (int k = 0; k <= 40; k++) begin
         wait_until(anchor + (k * half_ps + half_ps / 2) * 1ps);
         check_levels(c, k);
+        if (k == 0 && after_fault(c))
+          for (int i = 0; i < LINES; i++)
+            transitions[i] = 0;
         if (AQ !== last_address || DQ !== last_data)
           fail($sformatf("cycle %0d: AQ %h DQ %h, expected %h %h", c, AQ, DQ,
                          last_address, last_data));
@@ -306,7 +371,7 @@ module tb_tayro_ctrl;
       end
       wait_until((FIRST_EDGE + (c + 1) * PERIOD_PS - 100) * 1ps);
       for (int i = 0; i < LINES; i++)
-        if (transitions[i] != expected_transitions(i, c))
+        if (!faulted && transitions[i] != expected_transitions(i, c))
           fail($sformatf("cycle %0d (%s): %s made %0d transitions, expected %0d", c,
                          access_name(access[c]), line_name(i), transitions[i],
                          expected_transitions(i, c)));
