@@ -5,6 +5,7 @@ SIGNOFF_JOBS ?= 6
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED_CELLS := cells/tayro_group.sp cells/tayro_macro.sp cells/tayro_slice.sp
 PERIPHERY_CELLS := cells/tayro_timing.sp cells/tayro_row_decoder.sp
+STIMULUS := $(foreach bench,macro energy column read power startup standby,tests/cases/$(bench).stim.sp tests/cases/$(bench).expect.json)
 
 .PHONY: all netlists stimulus demo test pytest signoff r5 column startup clean
 
@@ -20,9 +21,9 @@ $(GENERATED_CELLS) &: scripts/gen_netlists.py cells/tayro_bitcell.sp
 $(PERIPHERY_CELLS) &: scripts/gen_periphery.py
 	$(PYTHON) scripts/gen_periphery.py
 
-stimulus: tests/cases/macro.stim.sp
+stimulus: $(STIMULUS)
 
-tests/cases/macro.stim.sp: scripts/gen_stimulus.py
+$(STIMULUS) &: scripts/gen_stimulus.py
 	$(PYTHON) scripts/gen_stimulus.py
 
 demo: all

@@ -21,20 +21,33 @@ vbench VBENCH 0 {vdd}
 * tanks at their settled levels
 .ic v(t1)={vdd/4} v(t2)={vdd/2} v(t3)={3*vdd/4}
 
-.tran 0.5n {t_stop}
 .save v(xdut.se) v(xdut.xgroup3.bl3) v(xdut.xgroup3.blb3) v(q12) v(q13) v(q14) v(q15)
 
 * both reads of the far column, bit line pair 3 of group 3
-.meas tran diff_read0 find par('v(xdut.xgroup3.blb3)-v(xdut.xgroup3.bl3)') when v(xdut.se)={vdd/2} rise=1 td=35n
+.meas tran bl_read0 find v(xdut.xgroup3.bl3) when v(xdut.se)={vdd/2} rise=1 td=35n
+.meas tran blb_read0 find v(xdut.xgroup3.blb3) when v(xdut.se)={vdd/2} rise=1 td=35n
+.meas tran diff_read0 param='blb_read0-bl_read0'
 .meas tran q12_read0 find v(q12) at=54.5n
 .meas tran q13_read0 find v(q13) at=54.5n
 .meas tran q14_read0 find v(q14) at=54.5n
 .meas tran q15_read0 find v(q15) at=54.5n
-.meas tran diff_read1 find par('v(xdut.xgroup3.bl3)-v(xdut.xgroup3.blb3)') when v(xdut.se)={vdd/2} rise=1 td=75n
+.meas tran bl_read1 find v(xdut.xgroup3.bl3) when v(xdut.se)={vdd/2} rise=1 td=75n
+.meas tran blb_read1 find v(xdut.xgroup3.blb3) when v(xdut.se)={vdd/2} rise=1 td=75n
+.meas tran diff_read1 param='bl_read1-blb_read1'
 .meas tran q12_read1 find v(q12) at=94.5n
 .meas tran q13_read1 find v(q13) at=94.5n
 .meas tran q14_read1 find v(q14) at=94.5n
 .meas tran q15_read1 find v(q15) at=94.5n
 .meas tran errors param='(q12_read0 > vdd/2) + (q13_read0 > vdd/2) + (q14_read0 > vdd/2) + (q15_read0 > vdd/2) + (q12_read1 < vdd/2) + (q13_read1 < vdd/2) + (q14_read1 < vdd/2) + (q15_read1 < vdd/2)'
 .meas tran bl_diff_mv param='min(diff_read0, diff_read1)*1000'
+
+* the control block starts the only run, since ngspice -b runs the .tran again after the block when a deck has .meas lines
+* a step longer than a tap can skip an edge of the timing chain or clock a toggle twice
+.control
+save v(clk) v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
+tran 0.5n $&t_stop 0 50p
+set wr_singlescale
+set wr_vecnames
+wrdata column.dat v(clk) v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
+.endc
 .end

@@ -27,7 +27,6 @@ vbench VBENCH 0 {vdd}
 * the kit's cap_mim_m3_1 of 22 x 22 um, for the tanks' charge balance
 .param c_tank=1p
 
-.tran 0.5n {t_stop}
 .save i(vddbl) i(vddbp) i(vddbw) i(vddbr) v(xdut.t1_0) v(xdut.t2_0) v(xdut.t3_0) v(xdut.t1_1) v(xdut.t2_1) v(xdut.t3_1) v(xdut.t1_2) v(xdut.t2_2) v(xdut.t3_2) v(xdut.t1_3) v(xdut.t2_3) v(xdut.t3_3)
 
 * each part per word write, over the last eight writes of each mode
@@ -75,4 +74,14 @@ vbench VBENCH 0 {vdd}
 .meas tran v_t2g3_stop find v(xdut.t2_3) at={t_recycle_stop}
 .meas tran v_t3g3_stop find v(xdut.t3_3) at={t_recycle_stop}
 .meas tran tank_drift_pct param='100*abs(c_tank*(v_t1g0_stop-v_t1g0_start+v_t2g0_stop-v_t2g0_start+v_t3g0_stop-v_t3g0_start+v_t1g1_stop-v_t1g1_start+v_t2g1_stop-v_t2g1_start+v_t3g1_stop-v_t3g1_start+v_t1g2_stop-v_t1g2_start+v_t2g2_stop-v_t2g2_start+v_t3g2_stop-v_t3g2_start+v_t1g3_stop-v_t1g3_start+v_t2g3_stop-v_t2g3_start+v_t3g3_stop-v_t3g3_start))*vdd/(8*e_baseline_fj*1e-15)'
+
+* the control block starts the only run, since ngspice -b runs the .tran again after the block when a deck has .meas lines
+* a step longer than a tap can skip an edge of the timing chain or clock a toggle twice
+.control
+save v(clk) v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
+tran 0.5n $&t_stop 0 50p
+set wr_singlescale
+set wr_vecnames
+wrdata energy.dat v(clk) v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
+.endc
 .end

@@ -14,6 +14,9 @@ import numpy
 
 SAMPLE_BEFORE_EDGE_NS = 0.5
 UNDECIDED = (0.1, 0.9)
+ENABLES = ("pre_n", "wm", "s1", "s2", "s3", "wd", "wl_en", "se")
+# half the supply, plus or minus 5% of it
+HYSTERESIS = 0.05
 
 
 class MeasureError(Exception):
@@ -108,6 +111,88 @@ def clock_to_q(table, reads, period_ns, vdd, bits=16):
     return worst * 1e9
 
 
+def logic_levels(signal, vdd):
+    """0 or 1 at every sample: a level changes only once it is past half the supply by the hysteresis."""
+    marks = numpy.where(signal > vdd * (0.5 + HYSTERESIS), 1, numpy.where(signal < vdd * (0.5 - HYSTERESIS), 0, -1))
+    if marks[0] < 0:
+        marks[0] = signal[0] > vdd / 2
+    held = numpy.maximum.accumulate(numpy.where(marks >= 0, numpy.arange(len(marks)), 0))
+    return marks[held]
+
+
+def rising_edges(time, signal, vdd):
+    """The times at which the signal rises through half the supply, one for each low to high change of its level."""
+    levels = logic_levels(signal, vdd)
+    edges = []
+    for index in numpy.nonzero((levels[1:] == 1) & (levels[:-1] == 0))[0] + 1:
+        below = index - 1
+        while below > 0 and signal[below] > vdd / 2:
+            below -= 1
+        low, high = signal[below], signal[below + 1]
+        edges.append(float(time[below] + (vdd / 2 - low) * (time[below + 1] - time[below]) / (high - low)))
+    return edges
+
+
+def expected_changes(access):
+    """How often each enable changes in one access."""
+    counts = dict.fromkeys(ENABLES, 0)
+    kind = access["kind"]
+    if kind == "read":
+        counts.update(pre_n=2, wl_en=2, se=2)
+    elif kind == "write":
+        counts.update(pre_n=2, wm=2, wd=2, wl_en=2)
+        if access["recycle"]:
+            counts.update(s1=4, s2=4, s3=4)
+    elif kind != "idle":
+        raise MeasureError(f"unknown access kind {kind!r}")
+    return counts
+
+
+def sequence_errors(table, prefix, accesses, first_edge_ns, period_ns, vdd):
+    """Enables high at a rising clock edge, and accesses in which an enable changes a wrong number of times.
+
+    A clock edge that belongs to no access in the list is an idle cycle, in which no enable may change.
+    Returns the count and a line for each error.
+    """
+    time = vector(table, "time")
+    edges = rising_edges(time, vector(table, "clk"), vdd)
+    if not edges:
+        raise MeasureError("the clock never rises")
+    owners = {}
+    for edge in edges:
+        index = round((edge * 1e9 - first_edge_ns) / period_ns)
+        if 0 <= index < len(accesses) and abs(edge * 1e9 - first_edge_ns - index * period_ns) < period_ns / 4:
+            owners[edge] = index
+    missing = sorted(set(range(len(accesses))) - set(owners.values()))
+    if missing:
+        raise MeasureError(f"no clock edge starts access {missing[0]}")
+    errors = []
+    for name in ENABLES:
+        levels = logic_levels(vector(table, f"{prefix}.{name}"), vdd)
+        changes = time[numpy.nonzero(levels[1:] != levels[:-1])[0] + 1]
+        for number, edge in enumerate(edges):
+            end = edges[number + 1] if number + 1 < len(edges) else time[-1] + 1.0
+            if levels[numpy.searchsorted(time, edge, side="right") - 1]:
+                errors.append(f"{name} is high at the clock edge at {edge * 1e9:.2f} ns")
+            access = accesses[owners[edge]] if edge in owners else {"kind": "idle"}
+            wanted = expected_changes(access)[name]
+            found = int(numpy.count_nonzero((changes > edge) & (changes < end)))
+            if found != wanted:
+                errors.append(f"{name} changes {found} times in the {access['kind']} at {edge * 1e9:.2f} ns, not {wanted}")
+    return len(errors), errors
+
+
+def cells_not_at_rail(table, when):
+    """The count that the deck's cells_off_rail source gives at the given time.
+
+    A count caught between two samples is rounded up, since a cell crosses a limit there.
+    """
+    count = level_at(vector(table, "time"), vector(table, "cells_off_rail"), when)
+    if not numpy.isfinite(count) or count < -0.01:
+        raise MeasureError(f"cells_off_rail reads {count} at {when:.4g} s")
+    return int(numpy.ceil(count - 0.01))
+
+
 def expectations(name):
     return json.loads(Path("tests/cases", f"{name}.expect.json").read_text())
 
@@ -118,9 +203,20 @@ def run_folder():
     return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
 
 
-def macro():
+def checks(name, prefix):
+    """Reads the bench's table, prints the start state and the enable sequence, and returns the table."""
     folder, vdd = run_folder()
-    table, expect = read_table(folder / "macro.dat"), expectations("macro")
+    table, expect = read_table(folder / f"{name}.dat"), expectations(name)
+    print(f"cells_not_at_rail = {cells_not_at_rail(table, expect['start_state_ns'] * 1e-9)}")
+    count, errors = sequence_errors(table, prefix, expect["accesses"], expect["first_edge_ns"], expect["period_ns"], vdd)
+    for error in errors[:20]:
+        print(f"measure.py: {error}", file=sys.stderr)
+    print(f"sequence_errors = {count}")
+    return table, expect, vdd
+
+
+def macro():
+    table, expect, vdd = checks("macro", "xdut.xcore")
     print(f"bit_errors = {bit_errors(table, expect['reads'], expect['period_ns'], vdd)}")
     buses = [f"xdut.xcore.xgroup{group}.bus" for group in range(4)]
     # the write fight: the bus while the pull-down holds it and the word line is open
@@ -128,8 +224,7 @@ def macro():
 
 
 def read():
-    folder, vdd = run_folder()
-    table, expect = read_table(folder / "read.dat"), expectations("read")
+    table, expect, vdd = checks("read", "xdut.xcore")
     # the last two reads toggle every Q
     print(f"clk_to_q_ns = {clock_to_q(table, expect['reads'][-2:], expect['period_ns'], vdd):.4f}")
     print(f"bit_errors = {bit_errors(table, expect['reads'], expect['period_ns'], vdd)}")
@@ -137,6 +232,8 @@ def read():
 
 def main(argv):
     benches = {"macro": macro, "read": read}
+    benches |= {name: lambda name=name: checks(name, "xdut.xcore") for name in ("power", "standby")}
+    benches |= {name: lambda name=name: checks(name, "xdut") for name in ("energy", "column", "startup")}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: measure.py {{{','.join(benches)}}}", file=sys.stderr)
         return 2

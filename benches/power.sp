@@ -21,7 +21,6 @@ vbench VBENCH 0 {vdd}
 .ic v(xdut.xcore.t1_2)={vdd/4} v(xdut.xcore.t2_2)={vdd/2} v(xdut.xcore.t3_2)={3*vdd/4}
 .ic v(xdut.xcore.t1_3)={vdd/4} v(xdut.xcore.t2_3)={vdd/2} v(xdut.xcore.t3_3)={3*vdd/4}
 
-.tran 0.5n {t_stop}
 .save i(vdd) i(vddb)
 
 * energy of each measured cycle, the controller's own supply left out
@@ -96,4 +95,14 @@ vbench VBENCH 0 {vdd}
 .meas tran q_vdd_all integ i(vdd) from={t_pairs_start} to={t_pairs_stop}
 .meas tran q_vddb_all integ i(vddb) from={t_pairs_start} to={t_pairs_stop}
 .meas tran avg_uw param='-(q_vdd_all+q_vddb_all)*vdd/(t_pairs_stop-t_pairs_start)*1e6'
+
+* the control block starts the only run, since ngspice -b runs the .tran again after the block when a deck has .meas lines
+* a step longer than a tap can skip an edge of the timing chain or clock a toggle twice
+.control
+save v(clk) v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail)
+tran 0.5n $&t_stop 0 50p
+set wr_singlescale
+set wr_vecnames
+wrdata power.dat v(clk) v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail)
+.endc
 .end

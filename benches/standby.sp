@@ -21,7 +21,6 @@ vbench VBENCH 0 {vdd}
 .ic v(xdut.xcore.t1_2)={vdd/4} v(xdut.xcore.t2_2)={vdd/2} v(xdut.xcore.t3_2)={3*vdd/4}
 .ic v(xdut.xcore.t1_3)={vdd/4} v(xdut.xcore.t2_3)={vdd/2} v(xdut.xcore.t3_3)={3*vdd/4}
 
-.tran 0.5n {t_stop}
 .save i(vdd) i(vddb) i(vddc)
 
 * currents of every macro supply
@@ -33,4 +32,14 @@ vbench VBENCH 0 {vdd}
 .meas tran i_vddb_running avg i(vddb) from={t_running_start} to={t_running_stop}
 .meas tran i_vddc_running avg i(vddc) from={t_running_start} to={t_running_stop}
 .meas tran idd_clock_running_ua param='-(i_vdd_running+i_vddb_running+i_vddc_running)*1e6'
+
+* the control block starts the only run, since ngspice -b runs the .tran again after the block when a deck has .meas lines
+* a step longer than a tap can skip an edge of the timing chain or clock a toggle twice
+.control
+save v(clk) v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail)
+tran 0.5n $&t_stop 0 50p
+set wr_singlescale
+set wr_vecnames
+wrdata standby.dat v(clk) v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail)
+.endc
 .end

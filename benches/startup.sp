@@ -21,7 +21,6 @@ vbench VBENCH 0 {vdd}
 * tanks empty
 .ic v(t1)=0 v(t2)=0 v(t3)=0
 
-.tran 0.5n {t_stop}
 .save v(t1) v(t2) v(t3)
 
 * worst tank error at the end of the run, as a share of the supply
@@ -29,4 +28,14 @@ vbench VBENCH 0 {vdd}
 .meas tran v_t2 find v(t2) at={t_stop-1n}
 .meas tran v_t3 find v(t3) at={t_stop-1n}
 .meas tran tank_error_pct param='100*max(max(abs(v_t1-vdd/4), abs(v_t2-vdd/2)), abs(v_t3-3*vdd/4))/vdd'
+
+* the control block starts the only run, since ngspice -b runs the .tran again after the block when a deck has .meas lines
+* a step longer than a tap can skip an edge of the timing chain or clock a toggle twice
+.control
+save v(clk) v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
+tran 0.5n $&t_stop 0 50p
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(clk) v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
+.endc
 .end

@@ -31,10 +31,11 @@ def checkerboard(word):
 
 
 def macro():
+    # the inverse flips every cell, so it is the pattern written in the full-swing baseline
     accesses = []
-    patterns = [checkerboard, lambda word: checkerboard(word) ^ 0xFFFF, lambda word: 1 << word]
-    for pattern in patterns:
-        accesses += [Access("write", word, pattern(word)) for word in range(WORDS)]
+    patterns = [(checkerboard, 1), (lambda word: checkerboard(word) ^ 0xFFFF, 0), (lambda word: 1 << word, 1)]
+    for pattern, recycle in patterns:
+        accesses += [Access("write", word, pattern(word), recycle) for word in range(WORDS)]
         accesses += [Access("read", word) for word in range(WORDS)]
     return accesses
 
@@ -96,18 +97,37 @@ def initial_words(seed=5):
     return [draw.randrange(1 << BITS) for _ in range(WORDS)]
 
 
-def nodesets(words, cells):
-    """Start every cell in a stable state, since a symmetric cell's operating point is its metastable one."""
-    lines = []
-    for address, word in enumerate(words):
+def array_cells(cells):
+    """(address, bit, instance path) of every cell that the bench simulates."""
+    found = []
+    for address in range(WORDS):
         for bit in range(BITS):
             group, column = divmod(bit, 4)
-            if cells(group) is None:
-                continue
-            level = "{vdd}" if word >> bit & 1 else "0"
-            other = "0" if word >> bit & 1 else "{vdd}"
-            cell = f"{cells(group)}.xcell_r{address}_c{column}"
-            lines.append(f".nodeset v({cell}.q)={level} v({cell}.qb)={other}")
+            if cells(group) is not None:
+                found.append((address, bit, f"{cells(group)}.xcell_r{address}_c{column}"))
+    return found
+
+
+def initial_state(words, cells):
+    """.ic on both nodes of every cell, since a .nodeset is lost in gmin stepping and the cell then starts metastable."""
+    lines = []
+    for address, bit, cell in array_cells(cells):
+        level, other = ("{vdd}", "0") if words[address] >> bit & 1 else ("0", "{vdd}")
+        lines.append(f".ic v({cell}.q)={level} v({cell}.qb)={other}")
+    return lines
+
+
+def rail_counter(cells, low=0.1, high=0.9):
+    """A source whose voltage is the number of cells with either node between 10% and 90% of the supply.
+
+    The bench saves this one node instead of both nodes of every cell, and samples it at the start of its window.
+    """
+    terms = []
+    for _, _, cell in array_cells(cells):
+        inside = [f"(v({cell}.{node})>{low}*vdd)*(v({cell}.{node})<{high}*vdd)" for node in ("q", "qb")]
+        terms.append(f"max({inside[0]},{inside[1]})")
+    lines = ["bcells_off_rail cells_off_rail 0 v=" + terms[0]]
+    lines += [f"+ +{term}" for term in terms[1:]]
     return lines
 
 
@@ -155,16 +175,17 @@ def waveforms(accesses, clock_cycles):
     return pins, expect
 
 
-def write(folder, name, accesses, cells, extra=(), clock=None, stop=None):
+def write(folder, name, accesses, cells, start_state_ns, extra=(), clock=None, stop=None):
     pins, expect = waveforms(accesses, len(accesses))
     if clock:
         pins["CLK"] = clock
     stop = stop or FIRST_EDGE_NS + len(accesses) * PERIOD_NS
-    lines = [NOTICE, f".param period={PERIOD_NS}n first_edge={FIRST_EDGE_NS}n t_stop={stop:g}n", *extra]
+    lines = [NOTICE, f".param period={PERIOD_NS}n first_edge={FIRST_EDGE_NS}n t_stop={stop:g}n", ".csparam t_stop={t_stop}", *extra]
     lines += [waveform.card(pin) for pin, waveform in pins.items()]
-    lines += nodesets(initial_words(), cells)
+    lines += initial_state(initial_words(), cells)
+    lines += rail_counter(cells)
     (folder / f"{name}.stim.sp").write_text("\n".join(lines) + "\n")
-    record = {"period_ns": PERIOD_NS, "first_edge_ns": FIRST_EDGE_NS, "stop_ns": stop,
+    record = {"period_ns": PERIOD_NS, "first_edge_ns": FIRST_EDGE_NS, "stop_ns": stop, "start_state_ns": start_state_ns,
               "accesses": [access.__dict__ for access in accesses], "reads": expect}
     (folder / f"{name}.expect.json").write_text(json.dumps(record, indent=1) + "\n")
 
@@ -174,16 +195,21 @@ def window(name, first, count):
     return f".param t_{name}_start={start:g}n t_{name}_stop={start + count * PERIOD_NS:g}n"
 
 
+def edge(cycle):
+    return FIRST_EDGE_NS + cycle * PERIOD_NS
+
+
 def main():
+    # each bench's start state is judged where its measured window opens
     folder = Path("tests/cases")
     folder.mkdir(parents=True, exist_ok=True)
-    write(folder, "macro", macro(), macro_cells)
-    write(folder, "energy", energy(), core_cells, extra=[window("recycle", 8, 8), window("baseline", 24, 8)])
-    write(folder, "column", column(), slice_cells)
-    write(folder, "read", read(), macro_cells)
-    write(folder, "power", power(), macro_cells, extra=[window("pairs", 4, 32)])
-    write(folder, "startup", startup(), slice_cells)
-    write(folder, "standby", [], macro_cells, clock=standby_clock(), stop=700.0,
+    write(folder, "macro", macro(), macro_cells, edge(0))
+    write(folder, "energy", energy(), core_cells, edge(8), extra=[window("recycle", 8, 8), window("baseline", 24, 8)])
+    write(folder, "column", column(), slice_cells, edge(0))
+    write(folder, "read", read(), macro_cells, edge(2))
+    write(folder, "power", power(), macro_cells, edge(4), extra=[window("pairs", 4, 32)])
+    write(folder, "startup", startup(), slice_cells, edge(0))
+    write(folder, "standby", [], macro_cells, 450.0, clock=standby_clock(), stop=700.0,
           extra=[".param t_stopped_start=450n t_stopped_stop=500n t_running_start=600n t_running_stop=700n"])
 
 

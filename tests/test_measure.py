@@ -112,3 +112,146 @@ def test_cli_fails_without_its_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert measure.main(["measure.py", "macro"]) == 1
     assert measure.main(["measure.py", "nokit"]) == 2
+
+
+def pulses(windows, level=VDD):
+    """A signal that is high inside each (start, stop) window, in ns, with 0.1 ns edges."""
+    def signal(time):
+        total = numpy.zeros_like(time)
+        for start, stop in windows:
+            total += ramp(time, start * 1e-9, 0, level) - ramp(time, stop * 1e-9, 0, level)
+        return total
+    return signal
+
+
+FIRST_EDGE_NS = 5.0
+READ_WINDOWS = {"pre_n": [(1, 3)], "wl_en": [(1.5, 2.5)], "se": [(2.5, 3.5)]}
+WRITE_WINDOWS = {"pre_n": [(1, 9)], "wm": [(1, 9.5)], "wd": [(4, 6)], "wl_en": [(4.5, 5.5)]}
+STEP_WINDOWS = {"s3": [(1.5, 2), (8, 8.5)], "s2": [(2.5, 3), (7, 7.5)], "s1": [(3, 3.5), (6.5, 7)]}
+
+
+def sequence_table(accesses, changes=None, cycles=None):
+    """A clock with one edge for each access (or for cycles), and enables that follow each access by kind."""
+    windows = {name: [] for name in measure.ENABLES}
+    for index, access in enumerate(accesses):
+        edge = FIRST_EDGE_NS + index * PERIOD_NS
+        shapes = {"read": READ_WINDOWS, "write": WRITE_WINDOWS, "idle": {}}[access["kind"]]
+        if access["kind"] == "write" and access["recycle"]:
+            shapes = shapes | STEP_WINDOWS
+        for name, spans in shapes.items():
+            windows[name] += [(edge + start, edge + stop) for start, stop in spans]
+    for name, spans in (changes or {}).items():
+        windows[name] += spans
+    cycles = cycles or len(accesses)
+    clock = [(FIRST_EDGE_NS + index * PERIOD_NS, FIRST_EDGE_NS + index * PERIOD_NS + PERIOD_NS / 2) for index in range(cycles)]
+    time = numpy.linspace(0, (FIRST_EDGE_NS + cycles * PERIOD_NS) * 1e-9, 20001)
+    table = {"time": time, "v(clk)": pulses(clock)(time)}
+    for name, spans in windows.items():
+        table[f"v(xdut.{name})"] = pulses(spans)(time)
+    return table
+
+
+def errors_of(table, accesses):
+    return measure.sequence_errors(table, "xdut", accesses, FIRST_EDGE_NS, PERIOD_NS, VDD)
+
+
+WRITE = {"kind": "write", "recycle": 1}
+BASELINE = {"kind": "write", "recycle": 0}
+READ = {"kind": "read", "recycle": 1}
+
+
+def test_expected_changes_by_access():
+    assert measure.expected_changes(WRITE) == {"pre_n": 2, "wm": 2, "s1": 4, "s2": 4, "s3": 4, "wd": 2, "wl_en": 2, "se": 0}
+    assert measure.expected_changes(BASELINE)["s2"] == 0
+    assert measure.expected_changes(READ) == {"pre_n": 2, "wm": 0, "s1": 0, "s2": 0, "s3": 0, "wd": 0, "wl_en": 2, "se": 2}
+    assert set(measure.expected_changes({"kind": "idle"}).values()) == {0}
+    with pytest.raises(measure.MeasureError):
+        measure.expected_changes({"kind": "refresh"})
+
+
+def test_logic_levels_ignore_ringing_inside_the_hysteresis():
+    signal = numpy.array([0.0, 0.85, 0.95, 0.85, 0.95, 1.8, 0.95, 0.85, 0.8, 0.0])
+    assert list(measure.logic_levels(signal, VDD)) == [0, 0, 0, 0, 0, 1, 1, 1, 0, 0]
+    assert list(measure.logic_levels(numpy.array([1.0, 0.5]), VDD)) == [1, 0]
+
+
+def test_rising_edges_at_half_the_supply():
+    time = numpy.linspace(0, 40e-9, 4001)
+    clock = pulses([(10, 20), (30, 35)])(time)
+    assert measure.rising_edges(time, clock, VDD) == pytest.approx([10.05e-9, 30.05e-9], abs=1e-12)
+
+
+def test_a_clean_sequence_has_no_error():
+    accesses = [WRITE, BASELINE, READ, {"kind": "idle"}, WRITE]
+    assert errors_of(sequence_table(accesses), accesses) == (0, [])
+
+
+def test_extra_edges_without_an_access_are_idle():
+    table = sequence_table([READ], cycles=3)
+    assert errors_of(table, [READ]) == (0, [])
+    late = sequence_table([READ], changes={"se": [(48, 49)]}, cycles=3)
+    count, errors = errors_of(late, [READ])
+    assert count == 1 and "idle" in errors[0]
+
+
+def test_step_pulses_count_against_the_mode():
+    # a baseline write that steps, and a recycling write that does not
+    assert errors_of(sequence_table([WRITE]), [BASELINE])[0] == 3
+    assert errors_of(sequence_table([BASELINE]), [WRITE])[0] == 3
+
+
+def test_an_extra_or_missing_pulse_is_one_error():
+    extra = sequence_table([WRITE], changes={"s2": [(15, 15.3)]})
+    count, errors = errors_of(extra, [WRITE])
+    assert count == 1 and "s2 changes 6 times" in errors[0]
+    read_as_write = sequence_table([READ])
+    assert errors_of(read_as_write, [WRITE])[0] == 6
+
+
+def test_an_enable_high_at_the_clock_edge():
+    # wm held across the next edge: high there, one change short in the first access and one over in the second
+    table = sequence_table([WRITE, WRITE], changes={"wm": [(24.8, 25.5)]})
+    count, errors = errors_of(table, [WRITE, WRITE])
+    assert any("wm is high at the clock edge at 25.05 ns" in error for error in errors)
+    assert count == 3
+
+
+def test_ringing_on_an_enable_is_not_counted():
+    table = sequence_table([READ])
+    table["v(xdut.se)"] = table["v(xdut.se)"] + pulses([(12, 12.5)], level=0.08)(table["time"])
+    assert errors_of(table, [READ]) == (0, [])
+
+
+def test_sequence_check_fails_without_its_inputs():
+    table = sequence_table([READ])
+    with pytest.raises(measure.MeasureError):
+        errors_of({key: value for key, value in table.items() if key != "v(xdut.wd)"}, [READ])
+    with pytest.raises(measure.MeasureError):
+        errors_of(table | {"v(clk)": numpy.zeros_like(table["time"])}, [READ])
+    with pytest.raises(measure.MeasureError):
+        errors_of(table, [READ, READ])
+
+
+def count_table(levels):
+    time = numpy.arange(len(levels)) * 1e-9
+    return {"time": time, "v(cells_off_rail)": numpy.array(levels, dtype=float)}
+
+
+def test_cells_not_at_rail_at_the_window():
+    table = count_table([512, 12, 0, 0, 3, 3])
+    assert measure.cells_not_at_rail(table, 2.5e-9) == 0
+    assert measure.cells_not_at_rail(table, 4.0e-9) == 3
+    assert measure.cells_not_at_rail(table, 1.0e-9) == 12
+    # caught between samples, a cell that crosses a limit counts
+    assert measure.cells_not_at_rail(table, 3.5e-9) == 2
+
+
+@pytest.mark.parametrize("levels, when", [([0, float("nan"), 0], 1e-9), ([0, -2, 0], 1e-9), ([0, 0, 0], 5e-9)])
+def test_cells_not_at_rail_rejects_a_bad_count(levels, when):
+    with pytest.raises(measure.MeasureError):
+        measure.cells_not_at_rail(count_table(levels), when)
+
+
+def test_cells_not_at_rail_needs_its_vector():
+    with pytest.raises(measure.MeasureError):
+        measure.cells_not_at_rail({"time": numpy.arange(3) * 1e-9}, 1e-9)

@@ -1,3 +1,5 @@
+import json
+import re
 import sys
 from pathlib import Path
 
@@ -33,9 +35,56 @@ def test_a_read_expects_the_last_word_written():
     assert expect[1]["word"] == gen_stimulus.initial_words()[4]
 
 
-def test_nodesets_hold_each_bit_in_its_cell():
-    lines = gen_stimulus.nodesets([0x8001] + [0] * 15, gen_stimulus.macro_cells)
-    assert ".nodeset v(xdut.xcore.xgroup0.xcell_r0_c0.q)={vdd} v(xdut.xcore.xgroup0.xcell_r0_c0.qb)=0" in lines
-    assert ".nodeset v(xdut.xcore.xgroup3.xcell_r0_c3.q)={vdd} v(xdut.xcore.xgroup3.xcell_r0_c3.qb)=0" in lines
-    assert ".nodeset v(xdut.xcore.xgroup0.xcell_r0_c1.q)=0 v(xdut.xcore.xgroup0.xcell_r0_c1.qb)={vdd}" in lines
-    assert len(gen_stimulus.nodesets([0] * 16, gen_stimulus.slice_cells)) == 64
+def test_initial_state_sets_both_nodes_of_each_cell():
+    lines = gen_stimulus.initial_state([0x8001] + [0] * 15, gen_stimulus.macro_cells)
+    assert ".ic v(xdut.xcore.xgroup0.xcell_r0_c0.q)={vdd} v(xdut.xcore.xgroup0.xcell_r0_c0.qb)=0" in lines
+    assert ".ic v(xdut.xcore.xgroup3.xcell_r0_c3.q)={vdd} v(xdut.xcore.xgroup3.xcell_r0_c3.qb)=0" in lines
+    assert ".ic v(xdut.xcore.xgroup0.xcell_r0_c1.q)=0 v(xdut.xcore.xgroup0.xcell_r0_c1.qb)={vdd}" in lines
+    assert ".ic v(xdut.xcore.xgroup0.xcell_r1_c0.q)=0 v(xdut.xcore.xgroup0.xcell_r1_c0.qb)={vdd}" in lines
+    assert len(lines) == 256 and not any(".nodeset" in line for line in lines)
+    assert len(gen_stimulus.initial_state([0] * 16, gen_stimulus.slice_cells)) == 64
+
+
+def counted(lines, levels, vdd=1.8):
+    """Evaluates the rail counter's expression with each node at the given level (a rail unless listed)."""
+    expression = " ".join(line.removeprefix("+ ") for line in lines).split(" v=", 1)[1]
+    names = set(re.findall(r"v\(([^)]+)\)", expression))
+    values = {name: levels.get(name, vdd if name.endswith(".q") else 0.0) for name in names}
+    return eval(re.sub(r"v\(([^)]+)\)", lambda match: repr(values[match.group(1)]), expression), {"vdd": vdd, "max": max})
+
+
+def test_rail_counter_counts_each_cell_once():
+    lines = gen_stimulus.rail_counter(gen_stimulus.macro_cells)
+    assert lines[0].startswith("bcells_off_rail cells_off_rail 0 v=") and len(lines) == 256
+    cell = "xdut.xcore.xgroup2.xcell_r7_c1"
+    other = "xdut.xcore.xgroup0.xcell_r15_c3"
+    assert counted(lines, {}) == 0
+    assert counted(lines, {f"{cell}.q": 0.9}) == 1
+    assert counted(lines, {f"{cell}.q": 0.9, f"{cell}.qb": 0.9}) == 1
+    assert counted(lines, {f"{cell}.qb": 0.9, f"{other}.q": 0.3}) == 2
+
+
+def test_rail_counter_limits_are_ten_percent_of_the_supply():
+    lines = gen_stimulus.rail_counter(gen_stimulus.slice_cells)
+    cell = "xdut.xgroup3.xcell_r0_c0"
+    assert len(lines) == 64
+    assert counted(lines, {f"{cell}.q": 0.17}) == 0
+    assert counted(lines, {f"{cell}.q": 0.19}) == 1
+    assert counted(lines, {f"{cell}.qb": 1.63}) == 0
+    assert counted(lines, {f"{cell}.qb": 1.61}) == 1
+
+
+def test_macro_writes_the_inverse_in_the_baseline():
+    accesses = gen_stimulus.macro()
+    writes = [access for access in accesses if access.kind == "write"]
+    assert [access.recycle for access in writes] == [1] * 16 + [0] * 16 + [1] * 16
+    assert writes[16].data == 0xAAAA and writes[17].data == 0x5555
+
+
+def test_every_bench_judges_its_start_state_at_a_clock_edge():
+    for path in sorted(Path(__file__).resolve().parent.joinpath("cases").glob("*.expect.json")):
+        record = json.loads(path.read_text())
+        start = record["start_state_ns"]
+        assert start < record["stop_ns"], path.name
+        if record["accesses"]:
+            assert (start - record["first_edge_ns"]) % record["period_ns"] == 0, path.name
