@@ -27,7 +27,7 @@ module tayro_ctrl (
   localparam int LAST_TAP          = 40;
 
   localparam int PRE_N_SET         = 4;
-  localparam int PRE_N_READ_RESET  = 12;
+  localparam int PRE_N_READ_RESET  = 13;
   localparam int PRE_N_WRITE_RESET = 38;
   localparam int WM_SET            = 4;
   localparam int WM_RESET          = 40;
@@ -47,11 +47,11 @@ module tayro_ctrl (
   localparam int WD_SET            = 18;
   localparam int WD_RESET          = 25;
   localparam int WL_EN_WRITE_SET   = 19;
-  localparam int WL_EN_WRITE_RESET = 23;
+  localparam int WL_EN_WRITE_RESET = 22;
   localparam int WL_EN_READ_SET    = 6;
   localparam int WL_EN_READ_RESET  = 8;
-  localparam int SE_SET            = 8;
-  localparam int SE_RESET          = 12;
+  localparam int SE_SET            = 11;
+  localparam int SE_RESET          = 15;
 
   // tap table check
   // a tap is high for eight half slots plus the START reset delay, counted

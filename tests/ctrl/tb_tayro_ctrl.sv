@@ -92,7 +92,7 @@ module tb_tayro_ctrl;
     bit write;
     write = kind == BASE || kind == RCY;
     case (index)
-      LINE_PRE_N: expected = kind == READ ? inside_window(k, 4, 12)
+      LINE_PRE_N: expected = kind == READ ? inside_window(k, 4, 13)
                                           : write && inside_window(k, 4, 38);
       LINE_WM:    expected = write && inside_window(k, 4, 40);
       LINE_S3:    expected = kind == RCY && (inside_window(k, 6, 9) || inside_window(k, 34, 37));
@@ -100,8 +100,8 @@ module tb_tayro_ctrl;
       LINE_S1:    expected = kind == RCY && (inside_window(k, 14, 17) || inside_window(k, 26, 29));
       LINE_WD:    expected = write && inside_window(k, 18, 25);
       LINE_WL_EN: expected = kind == READ ? inside_window(k, 6, 8)
-                                          : write && inside_window(k, 19, 23);
-      LINE_SE:    expected = kind == READ && inside_window(k, 8, 12);
+                                          : write && inside_window(k, 19, 22);
+      LINE_SE:    expected = kind == READ && inside_window(k, 11, 15);
       LINE_START: expected = kind != IDLE && k < 8;
       default:    expected = 1'b0;
     endcase
@@ -205,7 +205,7 @@ module tb_tayro_ctrl;
     add_fault(90,  LOST,  17,  0, RCY,  BASE);
     add_fault(135, EXTRA, 26, 38, RCY,  RCY);
     add_fault(150, EXTRA,  8,  4, BASE, READ);
-    add_fault(190, EXTRA, 23, 20, BASE, RCY);
+    add_fault(190, EXTRA, 22, 20, BASE, RCY);
     add_fault(205, EXTRA, 40, 10, READ, BASE);
     add_fault(215, EXTRA, 18, 34, BASE, IDLE);
   end
