@@ -1,13 +1,13 @@
 SHELL := bash
 PYTHON ?= python3
-# each whole-macro ngspice run holds about 3.5 GB, so at most six run at once in 24 GB
-SIGNOFF_JOBS ?= 6
+# each whole-macro ngspice run holds about 2.9 GiB, so the seven whole-macro runs of the macro bench fit at once in 23 GiB
+SIGNOFF_JOBS ?= 7
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED_CELLS := cells/tayro_group.sp cells/tayro_macro.sp cells/tayro_slice.sp
 PERIPHERY_CELLS := cells/tayro_timing.sp cells/tayro_row_decoder.sp
 STIMULUS := $(foreach bench,macro energy column read power startup standby,tests/cases/$(bench).stim.sp tests/cases/$(bench).expect.json)
 
-.PHONY: all netlists stimulus demo test pytest signoff r5 column startup clean
+.PHONY: all netlists stimulus demo test pytest signoff r5 column margins startup clean
 
 all: netlists stimulus ctrl
 
@@ -45,9 +45,13 @@ r5: all
 clean:
 	rm -rf build
 
-# long benches, outside CI: 200 mismatch samples of the critical slice, and 128 writes from empty tanks at every corner
+# long benches, outside CI: mismatch samples of the critical slice at ss, ff and fs, the word line against
+# WD and S1 at every corner, and 128 writes from empty tanks at every corner
 column: all
-	signoff sim -j $(SIGNOFF_JOBS) benches/long.toml column --corner ss
+	for corner in ss ff fs; do signoff sim -j $(SIGNOFF_JOBS) benches/long.toml column --corner $$corner || exit 1; done
+
+margins: all
+	for corner in tt ss ff sf fs; do signoff sim benches/long.toml margins --corner $$corner || exit 1; done
 
 startup: all
 	signoff sim -j $(SIGNOFF_JOBS) benches/long.toml startup

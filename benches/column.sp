@@ -41,13 +41,17 @@ vbench VBENCH 0 {vdd}
 .meas tran errors param='(q12_read0 > vdd/2) + (q13_read0 > vdd/2) + (q14_read0 > vdd/2) + (q15_read0 > vdd/2) + (q12_read1 < vdd/2) + (q13_read1 < vdd/2) + (q14_read1 < vdd/2) + (q15_read1 < vdd/2)'
 .meas tran bl_diff_mv param='min(diff_read0, diff_read1)*1000'
 
-* the control block starts the only run, since ngspice -b runs the .tran again after the block when a deck has .meas lines
-* a step longer than a tap can skip an edge of the timing chain or clock a toggle twice
+* a step longer than a tap can skip an edge of the timing chain or clock an enable flip-flop twice
+.tran 0.5n {t_stop} 0 50p
+
+* the control block runs the .tran line once, so that .meas param lines see their inputs,
+* and quits, since ngspice -b otherwise runs the .tran again after the block when a deck has .meas lines
 .control
 save v(clk) v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
-tran 0.5n $&t_stop 0 50p
+run
 set wr_singlescale
 set wr_vecnames
 wrdata column.dat v(clk) v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
+quit
 .endc
 .end

@@ -75,13 +75,17 @@ vbench VBENCH 0 {vdd}
 .meas tran v_t3g3_stop find v(xdut.t3_3) at={t_recycle_stop}
 .meas tran tank_drift_pct param='100*abs(c_tank*(v_t1g0_stop-v_t1g0_start+v_t2g0_stop-v_t2g0_start+v_t3g0_stop-v_t3g0_start+v_t1g1_stop-v_t1g1_start+v_t2g1_stop-v_t2g1_start+v_t3g1_stop-v_t3g1_start+v_t1g2_stop-v_t1g2_start+v_t2g2_stop-v_t2g2_start+v_t3g2_stop-v_t3g2_start+v_t1g3_stop-v_t1g3_start+v_t2g3_stop-v_t2g3_start+v_t3g3_stop-v_t3g3_start))*vdd/(8*e_baseline_fj*1e-15)'
 
-* the control block starts the only run, since ngspice -b runs the .tran again after the block when a deck has .meas lines
-* a step longer than a tap can skip an edge of the timing chain or clock a toggle twice
+* a step longer than a tap can skip an edge of the timing chain or clock an enable flip-flop twice
+.tran 0.5n {t_stop} 0 50p
+
+* the control block runs the .tran line once, so that .meas param lines see their inputs,
+* and quits, since ngspice -b otherwise runs the .tran again after the block when a deck has .meas lines
 .control
 save v(clk) v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
-tran 0.5n $&t_stop 0 50p
+run
 set wr_singlescale
 set wr_vecnames
 wrdata energy.dat v(clk) v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
+quit
 .endc
 .end

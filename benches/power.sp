@@ -96,13 +96,17 @@ vbench VBENCH 0 {vdd}
 .meas tran q_vddb_all integ i(vddb) from={t_pairs_start} to={t_pairs_stop}
 .meas tran avg_uw param='-(q_vdd_all+q_vddb_all)*vdd/(t_pairs_stop-t_pairs_start)*1e6'
 
-* the control block starts the only run, since ngspice -b runs the .tran again after the block when a deck has .meas lines
-* a step longer than a tap can skip an edge of the timing chain or clock a toggle twice
+* a step longer than a tap can skip an edge of the timing chain or clock an enable flip-flop twice
+.tran 0.5n {t_stop} 0 50p
+
+* the control block runs the .tran line once, so that .meas param lines see their inputs,
+* and quits, since ngspice -b otherwise runs the .tran again after the block when a deck has .meas lines
 .control
 save v(clk) v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail)
-tran 0.5n $&t_stop 0 50p
+run
 set wr_singlescale
 set wr_vecnames
 wrdata power.dat v(clk) v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail)
+quit
 .endc
 .end

@@ -33,13 +33,17 @@ vbench VBENCH 0 {vdd}
 .meas tran i_vddc_running avg i(vddc) from={t_running_start} to={t_running_stop}
 .meas tran idd_clock_running_ua param='-(i_vdd_running+i_vddb_running+i_vddc_running)*1e6'
 
-* the control block starts the only run, since ngspice -b runs the .tran again after the block when a deck has .meas lines
-* a step longer than a tap can skip an edge of the timing chain or clock a toggle twice
+* a step longer than a tap can skip an edge of the timing chain or clock an enable flip-flop twice
+.tran 0.5n {t_stop} 0 50p
+
+* the control block runs the .tran line once, so that .meas param lines see their inputs,
+* and quits, since ngspice -b otherwise runs the .tran again after the block when a deck has .meas lines
 .control
 save v(clk) v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail)
-tran 0.5n $&t_stop 0 50p
+run
 set wr_singlescale
 set wr_vecnames
 wrdata standby.dat v(clk) v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail)
+quit
 .endc
 .end

@@ -29,13 +29,17 @@ vbench VBENCH 0 {vdd}
 .meas tran v_t3 find v(t3) at={t_stop-1n}
 .meas tran tank_error_pct param='100*max(max(abs(v_t1-vdd/4), abs(v_t2-vdd/2)), abs(v_t3-3*vdd/4))/vdd'
 
-* the control block starts the only run, since ngspice -b runs the .tran again after the block when a deck has .meas lines
-* a step longer than a tap can skip an edge of the timing chain or clock a toggle twice
+* a step longer than a tap can skip an edge of the timing chain or clock an enable flip-flop twice
+.tran 0.5n {t_stop} 0 50p
+
+* the control block runs the .tran line once, so that .meas param lines see their inputs,
+* and quits, since ngspice -b otherwise runs the .tran again after the block when a deck has .meas lines
 .control
 save v(clk) v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
-tran 0.5n $&t_stop 0 50p
+run
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(clk) v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
+quit
 .endc
 .end

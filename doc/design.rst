@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes cover the first cut of every block, the places where it departs from the plan, and the figures that led to its sizes. Every figure here comes from schematic simulation in ngspice with the kit's models. No block is drawn yet, so nothing is extracted. The block figures (cell trip points and noise margins, switch settling, sense amplifier offset, tap spacing, word-line edges) come from scratch decks run on each block while it was sized, with ideal enables where the block's neighbours were not yet in place; those decks are not committed. The whole-circuit figures are those of the README, from the committed benches.
+These notes cover every block as built, the places where it departs from the plan, and the figures that led to its sizes. Every figure here comes from schematic simulation in ngspice with the kit's models. No block is drawn yet, so nothing is extracted. The block figures (cell trip points and noise margins, switch settling, sense amplifier offset, tap spacing, word-line edges) come from scratch decks run on each block while it was sized, with ideal enables where the block's neighbours were not yet in place; those decks are not committed. The whole-circuit figures are those of the README, from the committed benches.
 
 Composition
 -----------
@@ -46,7 +46,7 @@ The timing chain has 40 taps at half-slot spacing (h = t_u/2). Slot k of the pla
    * - PRE_N (high: precharge off)
      - TAP4 to TAP38
      - TAP4 to TAP38
-     - TAP4 to TAP12
+     - TAP4 to TAP13
    * - WM
      - TAP4 to TAP40
      - TAP4 to TAP40
@@ -68,40 +68,109 @@ The timing chain has 40 taps at half-slot spacing (h = t_u/2). Slot k of the pla
      - TAP18 to TAP25
      - never
    * - WL_EN
-     - TAP19 to TAP23
-     - TAP19 to TAP23
-     - TAP6 to TAP10
+     - TAP19 to TAP22
+     - TAP19 to TAP22
+     - TAP6 to TAP8
    * - SE
      - never
      - never
-     - TAP10 to TAP14
+     - TAP11 to TAP15
 
-The controller raises START on the gated clock's edge and lowers it on TAP8, so the chain carries a pulse of eight half slots. Each enable is the XOR of toggle flip-flops clocked by its taps, and the registered WE and RCY_EN decide whether a toggle applies. Only one input of each XOR changes at a tap, so the enables cannot glitch. The synthesised controller has 100 kit cells (50 dfrtp_1) and 1,879 transistors.
+The read word line is two taps long. A one-tap read pulse was swallowed by the decoder's NAND and driver in a scratch run of the column bench, and the read failed. SE rises at TAP11, after the read word line has closed, so the sense amplifier sees the whole bit-line swing and the cell is isolated while the latch resolves.
 
-The chain's pfets set its delay, which makes it 1.74 times slower at ss than at tt rather than the plan's 1.9. The tap spacing is 0.20 ns at tt, 0.35 ns at ss and 0.13 ns at ff. A write word line at ff is open for about 0.55 ns, and the cell writes there only while the slot is at least 0.27 ns.
-
-Column and cell
----------------
-
-The bit cell uses long channels: access 0.42/1.6 um, pull-down 0.42/1.0 um and pull-up 0.42/2.0 um. The cell ratio is 1.6 and the pull-up ratio 0.8. Its leakage at ff, 1.98 V, 85 C is about 18 pA. The access length is the longest that still writes at ff, and it sets a read swing of about 430 mV at tt, above the plan's 300 mV read budget.
+Stages 20 to 23 of the chain are made like the cell. Each stage's pull-down is an access-like nfet (0.42/0.5 um, gate on the stage input) in series with a pull-down-like nfet (0.84/0.5 um, gate on VDD), so the write word-line window from TAP19 to TAP22, and the guard stage before the S1 up-step, follow the cell's write current over corners and temperature. The other stages are pfet-limited, which makes the chain 1.74 times slower at ss than at tt.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell check (one cell, DC)
+   * - Corner
+     - Tap spacing (ns)
+   * - tt, 1.8 V, 27 C
+     - 0.204
+   * - ss, 1.62 V, -40 C
+     - 0.353
+   * - ss, 1.62 V, 85 C
+     - 0.298
+   * - ff, 1.98 V, 85 C
+     - 0.133
+   * - fs, 1.62 V, -40 C
+     - 0.263
+   * - sf, 1.62 V, 85 C
+     - 0.250
+
+The margins bench (``make margins``, nominal devices) runs the column bench's accesses on the critical slice and measures the write word line of the far group against the enables around it. The write window is the word line's time above half the supply. The write time runs from the word line's 50% point to the crossing of q and qb in the flipping cell. The last two columns give the time from the word line's fall below 10% of the supply to the fall of WD and to the S1 up-step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Write window (ns)
+     - Write time (ns)
+     - WD after word line (ps)
+     - S1 after word line (ps)
+   * - tt, 1.8 V, 27 C
+     - 0.96
+     - 0.19
+     - 130
+     - 376
+   * - ss, 1.62 V, -40 C
+     - 1.33
+     - 0.23
+     - 199
+     - 626
+   * - ff, 1.98 V, 85 C
+     - 0.75
+     - 0.17
+     - 78
+     - 248
+   * - sf, 1.62 V, 85 C
+     - 1.29
+     - 0.23
+     - 208
+     - 487
+   * - fs, 1.62 V, -40 C
+     - 1.05
+     - 0.20
+     - 153
+     - 488
+
+TAP40 falls 15.65 ns after the clock edge at ss, 1.62 V, -40 C, so the whole write ends inside the 20 ns cycle. The chain is started by the gated clock's rising edge alone, so a clock high time of 40% does not shorten any slot.
+
+Controller
+----------
+
+START is set by the gated clock's rising edge and cleared by TAP8, or by TAP9 if the TAP8 pulse is lost. Each enable is one flip-flop (a dfrtp_1 of the kit) clocked by its set taps, whose D input is the registered access mode (read, write or recycling write) and whose reset is held by its reset taps. Every enable is also cleared while TAP40 is high and at the start of every access, until TAP2, so an extra or a lost tap edge spoils at most the access in which it happens. The RTL checks at elaboration that no set tap falls inside a reset window of its own enable.
+
+The synthesised controller has 53 kit cells (32 flip-flops) and 1,044 transistors. Its Icarus testbench runs the RTL and the synthesised netlist at tap spacings of 0.4 and 0.86 ns and clock duties of 40% and 60%, and adds eight lost or extra tap pulses. The access after each fault must be exactly right.
+
+Column and cell
+---------------
+
+The bit cell is a plain 6T: access 0.42/0.5 um, pull-down 0.84/0.5 um and pull-up 0.42/0.6 um, giving a cell ratio of 2.0 and a pull-up ratio of 0.83. A length of 0.5 um keeps the threshold sigma at about 16 mV (56 mV at 0.15 um) and puts a third of the first cut's gate load on each word line. The ratios were set at sf, 1.62 V, 85 C for reads and at fs, 1.62 V, -40 C for writes, in scratch decks of one cell with the kit's mismatch (100 samples where a sigma is given).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell check (one cell)
      - Result
-   * - Write trip, fs, -40 C
-     - 0.51 V
-   * - Write trip, tt / ff, 85 C
-     - 0.65 V / 0.76 V
    * - Read static noise margin, sf, 1.62 V, 85 C
-     - 233 mV
-   * - Hold static noise margin, sf, 85 C
-     - 541 mV
+     - 298 mV
+   * - Hold static noise margin, sf, 1.62 V, 85 C
+     - 576 mV
+   * - Write trip, fs, 1.62 V, -40 C
+     - 0.539 V (mismatch mean 0.521 V, sigma 14 mV)
+   * - Read disturb, sf, 1.62 V, 85 C, mismatch
+     - mean 185 mV, mean plus 4 sigma 206 mV
+   * - Leakage, ff, 1.98 V, 85 C
+     - 0.022 nA a cell
+
+The time from the word line's 50% point to the crossing of q and qb in a cell 4 sigma weak was 159 ps at tt, 151 ps at ff, 85 C, 168 ps at fs, -40 C and 244 ps at ss, 85 C, in the same scratch decks.
 
 The sense amplifier's input pass gates are two pfets in series, one gated by SE and one by WM, so the latch is isolated during every write without a separate enable. The latch devices are 1/0.5 um (nfet) and 0.84/0.5 um (pfet) for an offset sigma of about 15 to 20 mV at ss, -40 C, estimated from 60 mismatch instances at each of four input levels. The output is a NAND set-reset latch that holds Q until the next read.
 
 The precharge is one minimum pfet on each bit line. It restores a baseline bit line and the bus to within 10 mV of VDD in 2.6 ns at ss, -40 C.
+
+The read swing is not yet near the plan's 200 mV. The two-tap read word line lets the bit line fall about 1 V at tt (the column bench), because the shorter cell conducts several times more than the first cut's. The power attempt will shorten the read pulse or the bit-line current.
 
 Recycler and R5
 ---------------
@@ -133,4 +202,4 @@ The R5 bench (``make r5``) sweeps a mux gate in series with the T2 gate at ss, 1
 Simulation settings
 -------------------
 
-The whole-circuit benches run with KLU, device bypass and trtol=2, with a print step of 0.5 ns. With ngspice's default step control and a 0.5 ns maximum step, the tap edges that clock the controller were stepped over and a toggle flip-flop clocked twice, which turned WM upside down for the rest of the run. trtol=2 gave the same tap times as trtol=1 within 0.1 ns, in about two thirds of the time.
+The whole-circuit benches run with KLU, device bypass and trtol=2, with a print step of 0.5 ns and a maximum time step of 50 ps. A tap pulse at ff, 85 C is eight taps of 0.133 ns, so it holds at least 20 points, and the shortest enable (a read word line of two taps, 0.27 ns at ff) holds five. The first cut's 0.5 ns maximum step stepped over a tap edge at tt and clocked a flip-flop twice (see doc/failures.rst). Every whole-circuit bench starts its cells with ``.ic`` on both nodes from a written pattern, counts the cells not within 10% of a rail where its measured window opens, and checks the enable sequence at every access (``benches/measure.py``).

@@ -20,17 +20,17 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R2
      - high
      - A word line open while the bus sat on T1 drained 16 to 35 fC a write from T1, which then settled 13 to 15% of VDD low.
-     - The word line opens half a slot after WD and closes a slot and a half before the up-step to T1 (WL_EN TAP19 to TAP23, WD TAP18 to TAP25, S1 from TAP26).
-     - startup bench at every corner (tank_startup), a repeated word and then alternating inverse words, which runs outside CI and has not run to its end yet; the controller testbench checks that WL_EN lies inside WD
+     - The word line opens half a slot after WD and closes a slot and a half before the up-step to T1 (WL_EN TAP19 to TAP22, WD TAP18 to TAP25, S1 from TAP26).
+     - startup bench at every corner (tank_startup), a repeated word and then alternating inverse words, which runs outside CI and has not run to its end yet; the controller testbench checks that WL_EN lies inside WD; the margins bench (benches/long.toml) measures the word line's fall against WD and the S1 up-step
    * - R3
      - high
      - One shared pull-down sized only to settle the bus fought four flipping cells and held the bus near 0.56 V, above the write trip at fs, -40 C.
-     - The pull-down (2 um) and the mux nfets (3 um) hold the bus at or below 52 mV while four cells flip at every corner, and at 42 mV at fs, -40 C, against a write trip of 0.51 V there (group slice with ideal enables).
+     - The pull-down (2 um) and the mux nfets (3 um) hold the bus at or below 52 mV while four cells flip at every corner, and at 42 mV at fs, -40 C, against the first cut's write trip of 0.51 V there (group slice with ideal enables). The present cell's trip there is 0.54 V.
      - macro bench prints bus_wd_max_v, the highest bus voltage during WD in any group, at every corner
    * - R4
      - high
      - Enables decoded from tap levels were cut short at ss, where the sequence outlasts the clock's high time.
-     - The controller sets and resets each enable on the rising edge of a tap (toggle flip-flops whose XOR forms the enable), and the chain carries a START pulse that ends at TAP8.
+     - The controller sets each enable on the rising edge of its set tap and holds it reset while its reset tap is high, and the chain carries a START pulse that ends at TAP8.
      - controller testbench at t_u of 0.4 and 0.86 ns and clock duty of 40 and 60%; startup bench at ss
    * - R5
      - high
@@ -72,3 +72,53 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - The energy bench starts its tanks at exactly k VDD/4, so charge that the tanks lend during the measured writes can read as saved energy.
      - The energy bench prints tank_drift_pct, the tanks' net charge change over the measured writes times VDD as a share of the baseline energy, and the project's row energy_tank_drift holds it to 1%.
      - energy bench at tt (energy_tank_drift)
+   * - R11
+     - high
+     - The first landing's recycling write drew 129% of its baseline at tt. The six step-line pulses and the mid-rail T2 gate dominate part R, and the shared overheads P and W are as large as L at 16 rows, so a one-group study put the floor of the architecture at 60 to 67% even with free switches.
+     - Not fixed yet. The energy bench runs on the new cell and controller (131% at tt), and the energy attempts two and three and the floor analysis are still to be made.
+     - energy bench at tt; the row is pending (tayro:spec:energy_ratio, attempt 1 of 3)
+   * - R12
+     - high
+     - Every write failed at ff, 1.98 V, 85 C. The long-channel cell drove about 2.5 times less current hot than cold, while the chain's taps hardly changed with temperature, so the falling node reached only 0.37 V before the word line closed.
+     - A 6T cell with 0.5 and 0.6 um channels (cell ratio 2.0, pull-up ratio 0.83) set at sf, 85 C and fs, -40 C, and chain stages 20 to 23 made like the cell, so the write window (TAP19 to TAP22) follows the cell's current. A 4-sigma cell writes in 151 ps at ff, 85 C and 168 ps at fs, -40 C (scratch decks with mismatch), against write word lines of 0.75 ns and 1.05 ns (margins bench).
+     - macro bench at every corner (function) and read bench at every point (access_time) in CI; the column bench under mismatch at ff, 85 C and fs, -40 C as the project rows column_write_ff and column_write_fs, and the margins bench at every corner, both in benches/long.toml
+   * - R13
+     - high
+     - Every bench started its cells at the metastable point, because gmin stepping drops .nodeset, so a failed write read as the power-up state.
+     - Every whole-circuit bench sets both nodes of every cell with .ic from a written pattern, and benches/measure.py counts the cells with a node further than 10% of the supply from a rail where the measured window opens.
+     - the rows macro_start_state, read_start_state, energy_start_state, power_start_state and standby_start_state in CI, and column_start_state and startup_start_state in benches/long.toml, each at most 0 cells
+   * - R14
+     - high
+     - Each enable was the XOR of toggle flip-flops, so one extra or missed tap edge inverted it until reset.
+     - One flip-flop per enable, set on its set tap and held reset by its reset taps, and every enable cleared while TAP40 is high and at the start of every access. The maximum time step is 50 ps, which puts at least five points in the shortest enable at ff. benches/measure.py fails a run in which an enable is high at a clock edge or changes a wrong number of times in an access.
+     - controller testbench with eight lost or extra tap pulses on the RTL and the synthesised netlist (make test); the sequence rows of every whole-circuit bench (macro_sequence and the others) at every corner they run
+   * - R15
+     - high
+     - A whole-macro run took 28 to 30 s per cycle and 3.5 GB, CI took 82 minutes, and three binding rows and a goal never ran in CI.
+     - In part. The controller has 1,044 transistors (1,879 before) and the cell puts a third of the gate load on each word line. The critical slice with stand-in loads and the column and start-up rows in CI are not built yet.
+     - run times in the README; the column and start-up rows are pending (tayro:spec:column_mismatch, tayro:spec:bl_diff_cold, tayro:spec:bl_diff_hot, tayro:spec:tank_startup)
+   * - R16
+     - medium
+     - Power was 230 uW at tt against 100 uW, from the word lines' long-channel access gates, the timing chain and a read swing of about 430 mV.
+     - In part. The cell has a third of the word-line load, but the read swing is about 1 V at tt (column bench), since the shorter cell conducts more in the two-tap read pulse. Lighter taps and a shorter read swing are not made yet.
+     - power bench at tt (220 uW); the row is pending (tayro:spec:power)
+   * - R17
+     - medium
+     - The critical slice drives the shared lines into a quarter of their load, so SE rises about four times faster than in the macro.
+     - Not built yet. The slice still carries only the far group's loads on the shared lines.
+     - column bench; the column rows are pending (tayro:spec:column_mismatch, tayro:spec:bl_diff_cold, tayro:spec:bl_diff_hot)
+   * - R18
+     - medium
+     - The tanks are not held when idle. T2 charged at 6.4 nA at ff, 85 C through the floating bus and its switch.
+     - Not built yet. The standby bench does not yet print the tank currents.
+     - standby bench at ff; the energy rows it affects are pending (tayro:spec:energy_ratio, tayro:spec:energy_tank_drift)
+   * - R19
+     - low
+     - The drift check sums the signed changes of all twelve tanks, so a rise on one tank and a fall on another read as no drift.
+     - Not built yet. The energy bench still prints the summed drift.
+     - energy bench at tt; the row is pending (tayro:spec:energy_tank_drift)
+   * - R20
+     - medium
+     - No bench read back a baseline write, in which WD starts one tap before the word line while the bus is still falling.
+     - The macro bench writes the inverse checkerboard, which flips every cell, with RCY_EN low and reads it back.
+     - macro bench at every corner (function)

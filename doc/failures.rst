@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and the fix. All were found in schematic simulation at the corner named.
+Each failure met while the design was built, with its cause and the fix. All were found in schematic simulation at the corner named.
 
 Bit cell
 --------
@@ -11,6 +11,9 @@ Write of 0 failed at tt with access 0.42/3.3 um
 
 Write of 0 failed at ff, 1.98 V, 85 C with access 0.42/2.0 and 0.42/1.8 um
    At ff the write word line is open only about 0.55 ns. An access device of 0.42/1.6 um writes there down to a slot of 0.27 ns, at the cost of about 430 mV of read swing at tt.
+
+Every write failed at ff, 1.98 V, 85 C with access 0.42/1.6 um
+   The long-channel cell drove about 2.5 times less current hot than cold, while the pfet-limited chain gave nearly the same taps at 85 C as at -40 C. The word line was open 0.54 to 0.63 ns, and the falling node reached only 0.37 V before it closed. The cell now has channels of 0.5 um (access and pull-down) and 0.6 um (pull-up), with its ratios set at sf, 85 C and fs, -40 C, and the chain stages that time the write window are made like the cell.
 
 Idle leakage at ff, 85 C
    The sense amplifier's Q pfet (1.26/0.15 um) leaked about 30 nA, and the minimum-length logic pfets of the mux and the recycler's drivers leaked too. Those pfets were lengthened to 0.25 um, which brings one group to about 13 nA.
@@ -36,6 +39,15 @@ START pulse drifting along the chain
 Weak tracking at ss
    The first chain was only 1.59 times slower at ss, because long-channel nfets speed up at -40 C. Pfet-limited stages raise this to 1.74 times.
 
+One-tap read word line swallowed
+   A read word line of one tap (0.2 ns at tt) did not pass the decoder's NAND and driver in a scratch column run, and the read failed. The read word line is two taps long (TAP6 to TAP8).
+
+Sense enable before the word line opened
+   The word line lags its tap by about 0.92 ns at tt (1.50 ns at ss, -40 C) through the decoder, while SE lags by 0.54 ns, so SE set at TAP8 would sample the bit lines before the read swing had formed. SE now rises at TAP11, after the read word line has closed, and the read precharge stays off until TAP13.
+
+S1 up-step before the word line had fallen
+   With the write word line closing at TAP23, S1 rose 80 to 160 ps before the word line fell below 0.1 V in a scratch slice run, which would connect T1 to a bit line while a cell could still be disturbed. The write word line now closes at TAP22. The margins bench gives S1 376 ps after the word line at tt, 248 ps at ff, 85 C and 626 ps at ss, -40 C.
+
 Row decoder and drivers
 -----------------------
 
@@ -45,11 +57,23 @@ Word line rise too slow
 Driver edges too slow
    The 0.18 um pfets chosen for leakage are weaker, and the first sizes gave 160 ps edges. The pfets were widened by about 1.7 times.
 
+Controller
+----------
+
+An enable inverted until reset
+   Each enable was the XOR of toggle flip-flops, so one extra or lost tap edge inverted it for every later access. Each enable is now one flip-flop set by its set tap and held reset by its reset taps, and every enable is cleared while TAP40 is high and at the start of every access.
+
 Benches
 -------
 
 Cells started metastable
-   A symmetric cell's operating point is its metastable one, and the first whole-macro run started every cell at 0.66 V. Every bench now starts each cell in a stable state with .nodeset, from a fixed-seed power-up pattern.
+   A symmetric cell's operating point is its metastable one, and the first whole-macro run started every cell at 0.66 V. The first fix, .nodeset from a fixed-seed power-up pattern, did not hold, because gmin stepping drops the nodesets, and every cell still started near 0.66 V. Every bench now sets both nodes of every cell with .ic from a written pattern, and counts the cells that are not at a rail where its measured window opens.
+
+Measures failed when the transient ran from the control block
+   With ``tran`` typed inside the control block, ngspice replaced each ``.meas ... param=`` expression with a number before the run ("insertnumber: fails"), and every derived figure (errors, bl_diff_mv, ratio_pct) came out as failed, so signoff voided every run. The decks now hold a ``.tran`` line, and the control block runs it once with ``run`` and then quits, which also keeps ngspice -b from running it a second time.
+
+Whole signoff run of 101 minutes
+   With the 50 ps step bound, a whole-macro run takes 51 to 57 minutes, and with six runs at once the seventh whole-macro run of the macro bench started only after the first six had ended, so the whole ``signoff run`` took 101 minutes. A run now holds about 2.9 GiB (the smaller controller), so seven run at once, and the configuration lists the power and energy benches right after the macro bench, so the longest runs after the first hour start first. A step bound of 100 ps was tried on the read bench at ff, 85 C and ss, -40 C and was no faster.
 
 Whole-macro runs too slow
    With ngspice's default sparse solver and a 20 ps print step, the read bench (115 ns) took 17.5 minutes. KLU, device bypass and a 0.5 ns print step brought it to about 100 s.
@@ -60,14 +84,14 @@ Baseline write energy six times too high
 Whole macro
 -----------
 
-No read at ff (open)
-   At ff, 1.98 V, 85 C every read of the macro bench returns 0 and Q never leaves 0, so the macro bench counts 272 bit errors and the read bench gives no clock-to-Q figure at ff, 85 C. The same benches read correctly at tt, ss, fs and sf, and the read bench reads at ff, -40 C (2.66 ns). The cause is not found yet. The suspects are the sense-enable pulse and the output latch at the fast corner, where the half slot is 0.13 ns.
+No read at ff
+   At ff, 1.98 V, 85 C every read of the first cut's macro bench returned 0, with 272 bit errors, and the read bench gave no clock-to-Q figure there. The reads were not at fault. Every write had failed (the bit cell entry above), and the cells had started at their metastable point and drifted to 0, so the failed writes read as the power-up state. With the new cell, the cell-like window stages and the written start state, the macro bench gives 0 bit errors at every corner and the read bench 2.46 ns at ff, 85 C (whole signoff run of this design, schematic).
 
 Recycling write costs more than the baseline (open)
-   The energy bench at tt gives 3.83 pJ a recycling word write against 2.97 pJ for the baseline (129%). Recycling saves 1.03 pJ of bit-line charge, but the step switches, their local drivers and the step lines draw 1.93 pJ from VDDBR. The switches were sized to settle 92 fF in a 0.6 ns step, which needs tens of femtofarads of gate per group, switched twice per write. The plan's levers (longer steps where ss allows, switches sized from the device, stepping the periphery's own lines) are not yet tried.
+   The first cut's energy bench at tt gave 3.83 pJ a recycling word write against 2.97 pJ for the baseline (129%). With the new cell and controller it gives 3.80 pJ against 2.90 pJ (131%). Recycling saves 1.03 pJ of bit-line charge, but the step switches, their local drivers and the step lines draw 1.93 pJ from VDDBR. The switches were sized to settle 92 fF in a 0.6 ns step, which needs tens of femtofarads of gate per group, switched twice per write. The plan's levers (longer steps where ss allows, switches sized from the device, stepping the periphery's own lines) are not yet tried.
 
-Tanks lend charge in the energy window (open)
-   Started at exactly k VDD/4, the tanks' net charge changes by 1.64% of the baseline energy over the eight measured writes, against the 1% that the energy_tank_drift row allows. The energy bench must start from the tanks' settled levels, which the start-up bench has not yet given.
+Tanks lend charge in the energy window
+   Started at exactly k VDD/4, the first cut's tanks changed their net charge by 1.64% of the baseline energy over the eight measured writes, against the 1% that the energy_tank_drift row allows. With the new cell and controller the same start gives 0.63%, so the row is met, but the bench still starts the tanks at k VDD/4 rather than at their settled levels, and the summed drift can hide opposite changes on two tanks (finding R19).
 
 Power above the row (open)
-   Alternating writes and reads at 50 MHz draw 230 uW at tt (power bench, after two warm-up pairs). The timing chain alone draws about 0.9 pJ an access, the read swing is about 430 mV, and the recycling write costs more than planned.
+   Alternating writes and reads at 50 MHz drew 230 uW at tt in the first cut (power bench, after two warm-up pairs), and draw 220 uW with the new cell and controller. The timing chain drew about 0.9 pJ an access in the first cut, the new cell's read swing is about 1 V at tt (430 mV before), and the recycling write costs more than planned.

@@ -1,0 +1,63 @@
+* tayro enable margins: the far group's word line against WD, S1 and SE in both writes and a read of the column bench
+.include ../cells/tayro_slice.sp
+.include pins.sp
+.include ../tests/cases/column.stim.sp
+
+xinputs CLK_src RST_N_src EN_src WE_src RCY_EN_src A0_src A1_src A2_src A3_src
++ D0_src D1_src D2_src D3_src D4_src D5_src D6_src D7_src D8_src D9_src D10_src D11_src D12_src D13_src D14_src D15_src
++ CLK RST_N EN WE RCY_EN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VBENCH 0 tayro_bench_inputs
+xdut CLK RST_N EN WE RCY_EN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ Q12 Q13 Q14 Q15 T1 T2 T3 VDD VDDBL VDDBP VDDBW VDDBR VDDC 0 tayro_slice
+xloads 0 0 0 0 0 0 0 0 0 0 0 0 Q12 Q13 Q14 Q15 VBENCH 0 tayro_bench_loads
+
+vdd VDD 0 {vdd}
+vddbl VDDBL 0 {vdd}
+vddbp VDDBP 0 {vdd}
+vddbw VDDBW 0 {vdd}
+vddbr VDDBR 0 {vdd}
+vddc VDDC 0 {vdd}
+vbench VBENCH 0 {vdd}
+
+* tanks at their settled levels
+.ic v(t1)={vdd/4} v(t2)={vdd/2} v(t3)={3*vdd/4}
+
+
+* word line 9 is written at 15 ns and 55 ns and read at 35 ns
+.save v(xdut.wl9) v(xdut.s1) v(xdut.wd) v(xdut.se) v(xdut.xgroup3.xcell_r9_c3.q) v(xdut.xgroup3.xcell_r9_c3.qb)
+
+* write word line open (above half the supply) and closed (below 10%)
+.meas tran word_line_open_0 when v(xdut.wl9)={0.5*vdd} rise=1 td=15n
+.meas tran word_line_half_0 when v(xdut.wl9)={0.5*vdd} fall=1 td=15n
+.meas tran word_line_closed_0 when v(xdut.wl9)={0.1*vdd} fall=1 td=15n
+.meas tran word_line_closed_1 when v(xdut.wl9)={0.1*vdd} fall=1 td=55n
+
+* the second write flips cell 9 of column 3 from 0 to 1
+.meas tran word_line_open_1 when v(xdut.wl9)={0.5*vdd} rise=1 td=55n
+.meas tran cell_flipped_1 when v(xdut.xgroup3.xcell_r9_c3.q)=v(xdut.xgroup3.xcell_r9_c3.qb) td=55n
+
+* s1 up-step, the second rise of each write
+.meas tran s1_up_0 when v(xdut.s1)={0.5*vdd} rise=2 td=15n
+.meas tran s1_up_1 when v(xdut.s1)={0.5*vdd} rise=2 td=55n
+
+* write data released
+.meas tran wd_off_0 when v(xdut.wd)={0.5*vdd} fall=1 td=15n
+.meas tran wd_off_1 when v(xdut.wd)={0.5*vdd} fall=1 td=55n
+
+* read
+.meas tran read_word_line_closed when v(xdut.wl9)={0.1*vdd} fall=1 td=35n
+.meas tran read_sense when v(xdut.se)={0.5*vdd} rise=1 td=35n
+
+.meas tran write_word_line_ns param='(word_line_half_0-word_line_open_0)*1e9'
+.meas tran write_time_ns param='(cell_flipped_1-word_line_open_1)*1e9'
+.meas tran s1_after_word_line_ps param='min(s1_up_0-word_line_closed_0, s1_up_1-word_line_closed_1)*1e12'
+.meas tran wd_after_word_line_ps param='min(wd_off_0-word_line_closed_0, wd_off_1-word_line_closed_1)*1e12'
+.meas tran se_after_read_word_line_ps param='(read_sense-read_word_line_closed)*1e12'
+
+.tran 0.5n {t_stop} 0 50p
+
+* ngspice -b runs the .tran again after a control block when a deck has .meas lines, so the block runs it once and quits
+.control
+run
+quit
+.endc
+.end

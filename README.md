@@ -3,7 +3,7 @@
 Tayro is a 16-word by 16-bit single-port SRAM macro on SKY130 (nfet_01v8 and pfet_01v8) whose writes recycle bit-line charge. The sixteen columns form four groups of four, and each group has one write bus and three tank rails, T1, T2 and T3, near VDD/4, VDD/2 and 3VDD/4, each held by a 1 pF cap_mim_m3_1 capacitor. A bit line that must go low steps down through T3, T2 and T1 before the pull-down takes it to ground, and steps back up through the same rails before the precharge restores VDD. The supply gives only the last quarter of each swing. With RCY_EN low the controller never enables a step, and the same netlist is the full-swing baseline.
 
 ```
- CLK EN ──► tayro_ctrl: clock gate, START ──► tayro_timing ── TAP1..TAP40 ──► tayro_ctrl: toggles
+ CLK EN ──► tayro_ctrl: clock gate, START ──► tayro_timing ── TAP1..TAP40 ──► tayro_ctrl: enable flops
  RST_N WE RCY_EN A[3:0] D[15:0] ──► tayro_ctrl registers (sky130_fd_sc_hd, VDDC)
 
  tayro_ctrl ── PRE_N WM S1 S2 S3 WD ──► tayro_drivers (VDDB) ──┐
@@ -33,48 +33,54 @@ Tayro is a 16-word by 16-bit single-port SRAM macro on SKY130 (nfet_01v8 and pfe
 
 ## Results
 
-All figures come from schematic simulation (ngspice, the kit's models, estimated wire loads). Those of the CI benches come from one whole `signoff run` of this checkout in a clean clone; the column figures come from `signoff sim` of benches/long.toml. Nothing is drawn or extracted yet, and the model is not built.
+All figures come from schematic simulation (ngspice, the kit's models, estimated wire loads). Those of the CI benches come from one whole `signoff run signoff/tayro.toml` of this design on this machine, before the commit that CI ran. The column and margins figures come from `signoff sim` of benches/long.toml. Nothing is drawn or extracted yet, and the model is not built.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | function_typical | 0 bit errors at tt | 0 (met) | macro bench, tt |
-| function | 0 bit errors at every corner | 0 at tt, ss, sf and fs; 272 at ff (every read returns 0) | macro bench |
-| energy_ratio | at most 45% | 129% (recycling 3.83 pJ, baseline 2.97 pJ a word write) | energy bench, tt |
-| energy_tank_drift | at most 1% | 1.64% | energy bench, tt |
-| access_time | at most 8 ns | 6.38 ns worst (ss, -40 C); 3.81 ns at tt, -40 C; 2.66 ns at ff, -40 C; Q never toggles at ff, 85 C | read bench, 5 corners at -40 and 85 C |
-| standby | at most 3 uA | 0.094 uA (0.52 uA with the clock running and EN low) | standby bench, ff |
-| power | at most 100 uW | 230 uW (write 1.92 pJ on VDD and 3.82 pJ on VDDB, read 2.36 pJ and 1.11 pJ) | power bench, tt |
-| bl_diff at SE | mean at least 60 mV | 417 mV at -40 C and 170 mV at 85 C, mean of 2 mismatch samples, 0 errors | column bench, ss (outside CI, 2 of the 100 samples) |
-| write fight | below the write trip | bus at most 81 mV while WD and the word line are on (ff), 39 to 47 mV elsewhere | macro bench, bus_wd_max_v |
-| function_1v5 (stretch) | 0 bit errors | 0 at -40 C | macro bench, tt, 1.5 V |
+| function | 0 bit errors at every corner | 0 at tt, ss, ff, sf and fs (met) | macro bench |
+| energy_ratio | at most 45% | 131% (recycling 3.80 pJ, baseline 2.90 pJ a word write) | energy bench, tt |
+| energy_tank_drift | at most 1% | 0.63% (met) | energy bench, tt |
+| access_time | at most 8 ns | 5.73 ns worst (ss, -40 C); 3.50 ns at tt, -40 C; 2.46 ns at ff, 85 C (met at all ten points) | read bench, 5 corners at -40 and 85 C |
+| standby | at most 3 uA | 0.094 uA (0.51 uA with the clock running and EN low) | standby bench, ff |
+| power | at most 100 uW | 220 uW (write 1.71 pJ on VDD and 3.77 pJ on VDDB, read 2.26 pJ and 1.06 pJ) | power bench, tt |
+| function_1v5 (stretch) | 0 bit errors | 0 at -40 C and 85 C | macro bench, tt, 1.5 V |
+| start state and sequence | 0 cells off a rail, 0 sequence errors | 0 in every run of every whole-circuit bench (met) | all CI benches |
 | ctrl_reset | 0 unknown outputs | 0 (met) | Icarus reset test |
+| bl_diff at SE | mean at least 60 mV | 1231 mV at -40 C and 630 mV at 85 C, mean of 2 mismatch samples, 0 errors | column bench, ss (outside CI, 2 of the 100 samples) |
+| column_write_ff, column_write_fs | 0 bit errors under mismatch | 0 in 20 samples at ff, 85 C (bl_diff mean 579 mV, sigma 74 mV) and 0 in 20 at fs, -40 C (838 mV, sigma 106 mV) | column bench (outside CI) |
+| wd_after_word_line, s1_after_word_line | at least 0 | 78 ps and 248 ps at ff, the least of the five corners | margins bench (outside CI) |
+
+The macro bench also prints bus_wd_max_v, the highest bus level while WD and WL_EN are both high. It gives 0.88 V at ff, from the baseline writes, where WL_EN rises while the bus is still falling from VDD and the word line itself opens later. Read from the same runs' tables, the bus is at most 33 mV 0.3 ns after WL_EN rises in a baseline write, and at most 111 mV (ff) in the recycling writes, against a write trip of 0.54 V.
 
 Write energy per word by part at tt (energy bench):
 
 | Part | Baseline | Recycling |
 |---|---|---|
-| L: bit lines and buses (VDDBL) | 1725 fJ | 695 fJ |
-| P: PRE_N line (VDDBP) | 207 fJ | 205 fJ |
-| W: mux selects, WM and WD lines (VDDBW) | 1035 fJ | 1006 fJ |
+| L: bit lines and buses (VDDBL) | 1698 fJ | 656 fJ |
+| P: PRE_N line (VDDBP) | 206 fJ | 206 fJ |
+| W: mux selects, WM and WD lines (VDDBW) | 997 fJ | 1005 fJ |
 | R: step switches and lines (VDDBR) | 0 fJ | 1929 fJ |
 
-Recycling saves 1.03 pJ of bit-line charge, but the step switches and their drivers cost 1.93 pJ, so the first cut draws more than the baseline. The open rows and their reasons are listed in `signoff/pending`.
+Recycling saves 1.04 pJ of bit-line charge, but the step switches and their drivers cost 1.93 pJ, so the recycling write still draws more than the baseline. The open rows and their reasons are listed in `signoff/pending`.
 
-Bench run times (one ngspice thread each, six runs at once on this machine, about 3.5 GB of memory each):
+Bench run times in the whole run (one ngspice thread each, six runs at once beside a column run, about 2.9 GiB of memory each; CI runs seven at once):
 
-| Bench | Simulated | Wall time | Per 20 ns cycle | Minutes set |
-|---|---|---|---|---|
-| macro | 97 cycles | 44.7 min at tt, 49.3 min at ss | 28 to 30 s | 60 |
-| energy | 33 cycles | 15.8 min at tt | 29 s | 40 |
-| power | 33 cycles (37 now, with two warm-up pairs) | 16.4 min at tt | 30 s | 45 |
-| read | 5.75 cycles | 4.9 min at ss, -40 C | 51 s | 20 |
-| standby | 35 cycles, mostly idle | 4.4 min at ff | 7.5 s | 20 |
-| column (outside CI) | 4.75 cycles | 1.7 min at ss | 21 s | 10 |
+| Bench | Simulated | Wall time | Minutes set |
+|---|---|---|---|
+| macro | 97 cycles | 51 to 57 min a corner | 120 |
+| energy | 33 cycles | 20 min at tt | 40 |
+| power | 37 cycles | 21 min at tt | 45 |
+| read | 5.75 cycles | 5 to 11 min a point | 20 |
+| standby | 35 cycles, mostly idle | 12 min at ff | 40 |
+| column (outside CI) | 4.75 cycles | about 2 min a sample | 10 |
+| margins (outside CI) | 4.75 cycles | about 2 min a corner | 10 |
 
+The whole run took 101 minutes with six runs at once, because the seventh whole-macro run started after the first six.
 
 ## Building and testing
 
-`make` builds everything from source: the controller's kit-cell netlist (Yosys, then `scripts/ctrl_netlist.py`), the generated netlists and the bench stimulus. `make demo` runs the macro bench at the typical corner with `signoff sim` and prints its figures. `make test` runs the pytest tests, the controller's Icarus testbench on the RTL and on the synthesised netlist, and then `signoff run` whole on each configuration in `signoff/`. `make r5` runs the on-resistance sweep of the mux and T2 gates at ss, 1.62 V, -40 C, outside CI.
+`make` builds everything from source: the controller's kit-cell netlist (Yosys, then `scripts/ctrl_netlist.py`), the generated netlists and the bench stimulus. `make demo` runs the macro bench at the typical corner with `signoff sim` and prints its figures. `make test` runs the pytest tests, the controller's Icarus testbench on the RTL and on the synthesised netlist, and then `signoff run` whole on each configuration in `signoff/`. `make r5` runs the on-resistance sweep of the mux and T2 gates at ss, 1.62 V, -40 C, `make column` the column bench under mismatch at ss, ff and fs, and `make margins` the margins bench at every corner, all outside CI.
 
 The project needs `signoff`, the sign-off command installed on this machine, beside ngspice, Yosys and Icarus Verilog. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items not met yet are listed with their reasons in `signoff/pending`, which CI prints.
 
