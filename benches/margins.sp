@@ -57,7 +57,12 @@ vbench VBENCH 0 {vdd}
 
 * ngspice -b runs the .tran again after a control block when a deck has .meas lines, so the block runs it once and quits
 .control
+save v(clk) v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
++ v(xdut.wl9) v(xdut.xgroup3.xcell_r9_c3.q) v(xdut.xgroup3.xcell_r9_c3.qb)
 run
+set wr_singlescale
+set wr_vecnames
+wrdata margins.dat v(clk) v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
 quit
 .endc
 .end

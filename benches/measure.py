@@ -203,10 +203,11 @@ def run_folder():
     return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
 
 
-def checks(name, prefix):
-    """Reads the bench's table, prints the start state and the enable sequence, and returns the table."""
+def checks(name, prefix, stimulus=None):
+    """Reads the bench's table, prints the start state and the enable sequence, and returns the table.
+    A bench that runs another bench's stimulus names it."""
     folder, vdd = run_folder()
-    table, expect = read_table(folder / f"{name}.dat"), expectations(name)
+    table, expect = read_table(folder / f"{name}.dat"), expectations(stimulus or name)
     print(f"cells_not_at_rail = {cells_not_at_rail(table, expect['start_state_ns'] * 1e-9)}")
     count, errors = sequence_errors(table, prefix, expect["accesses"], expect["first_edge_ns"], expect["period_ns"], vdd)
     for error in errors[:20]:
@@ -234,6 +235,7 @@ def main(argv):
     benches = {"macro": macro, "read": read}
     benches |= {name: lambda name=name: checks(name, "xdut.xcore") for name in ("power", "standby")}
     benches |= {name: lambda name=name: checks(name, "xdut") for name in ("energy", "column", "startup")}
+    benches["margins"] = lambda: checks("margins", "xdut", stimulus="column")
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: measure.py {{{','.join(benches)}}}", file=sys.stderr)
         return 2

@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - high
      - Every bench started its cells at the metastable point, because gmin stepping drops .nodeset, so a failed write read as the power-up state.
      - Every whole-circuit bench sets both nodes of every cell with .ic from a written pattern, and benches/measure.py counts the cells with a node further than 10% of the supply from a rail where the measured window opens.
-     - the rows macro_start_state, read_start_state, energy_start_state, power_start_state and standby_start_state in CI, and column_start_state and startup_start_state in benches/long.toml, each at most 0 cells
+     - the rows macro_start_state, read_start_state, energy_start_state, power_start_state and standby_start_state in CI, and column_start_state, margins_start_state and startup_start_state in benches/long.toml, each at most 0 cells
    * - R14
      - high
      - Each enable was the XOR of toggle flip-flops, so one extra or missed tap edge inverted it until reset.

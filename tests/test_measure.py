@@ -114,6 +114,14 @@ def test_cli_fails_without_its_run_folder(monkeypatch):
     assert measure.main(["measure.py", "nokit"]) == 2
 
 
+def test_margins_reads_its_own_table_with_the_column_stimulus(monkeypatch, tmp_path):
+    monkeypatch.chdir(Path(__file__).resolve().parent.parent)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    (tmp_path / "column.dat").write_text(" time v(cells_off_rail)\n 0 0\n 1e-9 0\n")
+    assert measure.main(["measure.py", "margins"]) == 1
+
+
 def pulses(windows, level=VDD):
     """A signal that is high inside each (start, stop) window, in ns, with 0.1 ns edges."""
     def signal(time):
