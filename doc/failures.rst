@@ -73,7 +73,7 @@ Measures failed when the transient ran from the control block
    With ``tran`` typed inside the control block, ngspice replaced each ``.meas ... param=`` expression with a number before the run ("insertnumber: fails"), and every derived figure (errors, bl_diff_mv, ratio_pct) came out as failed, so signoff voided every run. The decks now hold a ``.tran`` line, and the control block runs it once with ``run`` and then quits, which also keeps ngspice -b from running it a second time.
 
 Whole signoff run of 101 minutes
-   With the 50 ps step bound, a whole-macro run takes 51 to 57 minutes, and with six runs at once the seventh whole-macro run of the macro bench started only after the first six had ended, so the whole ``signoff run`` took 101 minutes. A run now holds about 2.9 GiB (the smaller controller), so seven run at once, and the configuration lists the power and energy benches right after the macro bench, so the longest runs after the first hour start first. A step bound of 100 ps was tried on the read bench at ff, 85 C and ss, -40 C and was no faster.
+   With the 50 ps step bound, a whole-macro run takes 51 to 57 minutes, and with six runs at once the seventh whole-macro run of the macro bench started only after the first six had ended, so the whole ``signoff run`` took 101 minutes. A run now holds about 2.9 GiB (the smaller controller), so seven run at once. A step bound of 100 ps was tried on the read bench at ff, 85 C and ss, -40 C and was no faster. Listing the power and energy benches right after the macro bench did not start them earlier, because signoff starts the benches in the order of the locked rows, and the power run (21 minutes) still starts after the reads and ends the whole run (open).
 
 Whole-macro runs too slow
    With ngspice's default sparse solver and a 20 ps print step, the read bench (115 ns) took 17.5 minutes. KLU, device bypass and a 0.5 ns print step brought it to about 100 s.

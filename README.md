@@ -76,7 +76,7 @@ Bench run times in the whole run (one ngspice thread each, six runs at once besi
 | column (outside CI) | 4.75 cycles | about 2 min a sample | 10 |
 | margins (outside CI) | 4.75 cycles | about 2 min a corner | 10 |
 
-The whole run took 101 minutes with six runs at once, because the seventh whole-macro run started after the first six.
+The whole run took 101 minutes with six runs at once, because the seventh whole-macro run started after the first six. `.ci/run` on a clean clone of this design took 86 minutes with seven runs at once: the whole-macro runs took 53 to 59 minutes there, and the power run, which signoff starts after the reads, ended the run at 86 minutes, above the 82 minutes of the first landing's CI.
 
 ## Building and testing
 
