@@ -220,7 +220,7 @@ def macro():
     table, expect, vdd = checks("macro", "xdut.xcore")
     print(f"bit_errors = {bit_errors(table, expect['reads'], expect['period_ns'], vdd)}")
     buses = [f"xdut.xcore.xgroup{group}.bus" for group in range(4)]
-    # the write fight: the bus while the pull-down holds it and the word line is open
+    # the write fight: the bus while WD and WL_EN are high (WL_EN, not the word line, which opens later)
     print(f"bus_wd_max_v = {highest_while(table, buses, ['xdut.xcore.wd', 'xdut.xcore.wl_en'], vdd):.4f}")
 
 

@@ -180,7 +180,7 @@ def write(folder, name, accesses, cells, start_state_ns, extra=(), clock=None, s
     if clock:
         pins["CLK"] = clock
     stop = stop or FIRST_EDGE_NS + len(accesses) * PERIOD_NS
-    lines = [NOTICE, f".param period={PERIOD_NS}n first_edge={FIRST_EDGE_NS}n t_stop={stop:g}n", ".csparam t_stop={t_stop}", *extra]
+    lines = [NOTICE, f".param period={PERIOD_NS}n first_edge={FIRST_EDGE_NS}n t_stop={stop:g}n", *extra]
     lines += [waveform.card(pin) for pin, waveform in pins.items()]
     lines += initial_state(initial_words(), cells)
     lines += rail_counter(cells)
