@@ -76,7 +76,7 @@ The timing chain has 40 taps at half-slot spacing (h = t_u/2). Slot k of the pla
      - never
      - TAP11 to TAP15
 
-The read word line is two taps long. A one-tap read pulse was swallowed by the decoder's NAND and driver in a scratch run of the column bench, and the read failed. SE rises at TAP11, after the read word line has closed, so the sense amplifier sees the whole bit-line swing and the cell is isolated while the latch resolves.
+The read word line is two taps long. A one-tap enable (TAP6 to TAP7) does not leave the controller: in a scratch run of the column bench at tt, the TAP7 reset reached the WL_EN flip-flop 112 ps after its set clock, before its clock-to-Q of about 0.3 ns, so WL_EN stayed low and the read failed. SE rises at TAP11, after the read word line has closed, so the sense amplifier sees the whole bit-line swing and the cell is isolated while the latch resolves.
 
 Stages 20 to 23 of the chain are made like the cell. Each stage's pull-down is an access-like nfet (0.42/0.5 um, gate on the stage input) in series with a pull-down-like nfet (0.84/0.5 um, gate on VDD), so the write word-line window from TAP19 to TAP22, and the guard stage before the S1 up-step, follow the cell's write current over corners and temperature. The other stages are pfet-limited, which makes the chain 1.74 times slower at ss than at tt.
 
@@ -170,7 +170,12 @@ The sense amplifier's input pass gates are two pfets in series, one gated by SE 
 
 The precharge is one minimum pfet on each bit line. It restores a baseline bit line and the bus to within 10 mV of VDD in 2.6 ns at ss, -40 C.
 
-The read swing is not yet near the plan's 200 mV. The two-tap read word line lets the bit line fall about 1 V at tt (the column bench), because the shorter cell conducts several times more than the first cut's. The power attempt will shorten the read pulse or the bit-line current.
+Read swing
+----------
+
+The read swing is not near the plan's 200 mV. In a scratch copy of the column deck at tt without mismatch, the two-tap read word line is 341 ps wide at half height and the differential at sense enable is 800 mV. The 16-row bit line is light and the cell's read current moves it about 2.3 V/ns, so 200 mV would need a word line of about 90 ps, shorter than the word line's own rise of 135 ps.
+
+A read pulse chopper in the WL_EN driver was tried and withdrawn. While WM was low, it ended WL_EN when a ramp, discharged through an access-like and a pull-down-like nfet as in a cell and loaded by a 0.5/0.5 um nfet gate, had crossed two inverters. Without mismatch it gave 400 mV at tt and 188 to 436 mV at the other corners and at 1.5 V (column deck, one run each). A lighter ramp load (0.42/0.22 um) gave only 38 mV at ss, -40 C, where the word line peaked at 1.08 V, because pulses that short stop on the decoder's edges. With mismatch, 20 samples at ff, 1.98 V, 85 C gave 106 to 436 mV, and one sample read 4 wrong bits with no differential (``signoff sim`` of the column bench), since the chopper's own devices move its pulse towards that edge. In a whole ``signoff run`` the chopper took the power at tt from 220 to 216.6 uW only, because the bit lines are a small part of a read (0.23 pJ of a read's 3.15 pJ). It also loaded the controller's WL_EN output about 2.6 times more, which closed the write word line later (WD after the word line 48 ps at ff, 85 C, against 78 ps). A shorter read swing needs word-line edges well under 100 ps, or a pulse whose spread is small against its width. The power attempt takes this up.
 
 Recycler and R5
 ---------------

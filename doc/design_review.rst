@@ -100,7 +100,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R16
      - medium
      - Power was 230 uW at tt against 100 uW, from the word lines' long-channel access gates, the timing chain and a read swing of about 430 mV.
-     - In part. The cell has a third of the word-line load, but the read swing is about 1 V at tt (column bench), since the shorter cell conducts more in the two-tap read pulse. Lighter taps and a shorter read swing are not made yet.
+     - In part. The cell has a third of the word-line load, but the read swing is about 800 mV at tt (column deck without mismatch), since the shorter cell conducts more in the two-tap read pulse. A chopped read word line halved it but failed a read under mismatch at ff, 85 C and was withdrawn (doc/failures.rst). Lighter taps and a shorter read swing are not made yet.
      - power bench at tt (220 uW); the row is pending (tayro:spec:power)
    * - R17
      - medium

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the design was built, with its cause and the fix. All were found in schematic simulation at the corner named.
+Failures met while the design was built, each with its cause and the fix. All were found in schematic simulation at the corner named.
 
 Bit cell
 --------
@@ -41,6 +41,10 @@ Weak tracking at ss
 
 One-tap read word line swallowed
    A read word line of one tap (0.2 ns at tt) did not pass the decoder's NAND and driver in a scratch column run, and the read failed. The read word line is two taps long (TAP6 to TAP8).
+   With the set-and-reset controller, a one-tap enable does not leave the controller at all: in a scratch column run at tt the TAP7 reset reached the WL_EN flip-flop 112 ps after its set clock, before its clock-to-Q of about 0.3 ns.
+
+Read pulse chopper failed under mismatch (withdrawn)
+   To bring the read swing at tt from 800 mV towards the plan's 200 mV, a chopper in the WL_EN driver ended a read word line when a cell-like ramp had crossed two inverters. It gave 400 mV at tt without mismatch, but in 20 mismatch samples of the column bench at ff, 1.98 V, 85 C the differential ranged from 106 to 436 mV and one sample read 4 wrong bits with none. The pulse sat close to the shortest one that the decoder passes at full height (a lighter ramp left 38 mV at ss, -40 C), and the chopper's own mismatch moved it there. It saved 3.4 uW at tt in a whole signoff run and cut the WD margin after the write word line at ff from 78 to 48 ps, so it was withdrawn, and the read word line is again the controller's two taps (doc/design.rst, read swing).
 
 Sense enable before the word line opened
    The word line lags its tap by about 0.92 ns at tt (1.50 ns at ss, -40 C) through the decoder, while SE lags by 0.54 ns, so SE set at TAP8 would sample the bit lines before the read swing had formed. SE now rises at TAP11, after the read word line has closed, and the read precharge stays off until TAP13.
@@ -94,4 +98,4 @@ Tanks lend charge in the energy window
    Started at exactly k VDD/4, the first cut's tanks changed their net charge by 1.64% of the baseline energy over the eight measured writes, against the 1% that the energy_tank_drift row allows. With the new cell and controller the same start gives 0.63%, so the row is met, but the bench still starts the tanks at k VDD/4 rather than at their settled levels, and the summed drift can hide opposite changes on two tanks (finding R19).
 
 Power above the row (open)
-   Alternating writes and reads at 50 MHz drew 230 uW at tt in the first cut (power bench, after two warm-up pairs), and draw 220 uW with the new cell and controller. The timing chain drew about 0.9 pJ an access in the first cut, the new cell's read swing is about 1 V at tt (430 mV before), and the recycling write costs more than planned.
+   Alternating writes and reads at 50 MHz drew 230 uW at tt in the first cut (power bench, after two warm-up pairs), and draw 220 uW with the new cell and controller. The timing chain drew about 0.9 pJ an access in the first cut, the new cell's read swing is about 800 mV at tt (430 mV before), and the recycling write costs more than planned.
