@@ -175,7 +175,7 @@ Read swing
 
 The read swing is not near the plan's 200 mV. In a scratch copy of the column deck at tt without mismatch, the two-tap read word line is 341 ps wide at half height and the differential at sense enable is 800 mV. The 16-row bit line is light and the cell's read current moves it about 2.3 V/ns, so 200 mV would need a word line of about 90 ps, shorter than the word line's own rise of 135 ps.
 
-A read pulse chopper in the WL_EN driver was tried and withdrawn. While WM was low, it ended WL_EN when a ramp, discharged through an access-like and a pull-down-like nfet as in a cell and loaded by a 0.5/0.5 um nfet gate, had crossed two inverters. Without mismatch it gave 400 mV at tt and 188 to 436 mV at the other corners and at 1.5 V (column deck, one run each). A lighter ramp load (0.42/0.22 um) gave only 38 mV at ss, -40 C, where the word line peaked at 1.08 V, because pulses that short stop on the decoder's edges. With mismatch, 20 samples at ff, 1.98 V, 85 C gave 106 to 436 mV, and one sample read 4 wrong bits with no differential (``signoff sim`` of the column bench), since the chopper's own devices move its pulse towards that edge. In a whole ``signoff run`` the chopper took the power at tt from 220 to 216.6 uW only, because the bit lines are a small part of a read (0.23 pJ of a read's 3.15 pJ). It also loaded the controller's WL_EN output about 2.6 times more, which closed the write word line later (WD after the word line 48 ps at ff, 85 C, against 78 ps). A shorter read swing needs word-line edges well under 100 ps, or a pulse whose spread is small against its width. The power attempt takes this up.
+A read pulse chopper in the WL_EN driver halved the swing at tt but failed a read under mismatch at ff, 85 C, and saved only 3.4 uW, because the bit lines are a small part of a read; it was withdrawn (doc/failures.rst gives its figures). Pulses much shorter than two taps stop on the decoder's edges, so a shorter read swing needs word-line edges well under 100 ps, or a pulse whose spread is small against its width. The power attempt takes this up.
 
 Recycler and R5
 ---------------

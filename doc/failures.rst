@@ -40,11 +40,10 @@ Weak tracking at ss
    The first chain was only 1.59 times slower at ss, because long-channel nfets speed up at -40 C. Pfet-limited stages raise this to 1.74 times.
 
 One-tap read word line swallowed
-   A read word line of one tap (0.2 ns at tt) did not pass the decoder's NAND and driver in a scratch column run, and the read failed. The read word line is two taps long (TAP6 to TAP8).
-   With the set-and-reset controller, a one-tap enable does not leave the controller at all: in a scratch column run at tt the TAP7 reset reached the WL_EN flip-flop 112 ps after its set clock, before its clock-to-Q of about 0.3 ns.
+   A read word line of one tap (0.2 ns at tt) failed in a scratch column run of the first cut, where the loss was put down to the decoder and its driver. With the set-and-reset controller, a scratch column run at tt shows a cause before the decoder: the TAP7 reset reaches the WL_EN flip-flop 112 ps after its set clock, before its clock-to-Q of about 0.3 ns, so WL_EN never rises. The read word line is two taps long (TAP6 to TAP8).
 
 Read pulse chopper failed under mismatch (withdrawn)
-   To bring the read swing at tt from 800 mV towards the plan's 200 mV, a chopper in the WL_EN driver ended a read word line when a cell-like ramp had crossed two inverters. It gave 400 mV at tt without mismatch, but in 20 mismatch samples of the column bench at ff, 1.98 V, 85 C the differential ranged from 106 to 436 mV and one sample read 4 wrong bits with none. The pulse sat close to the shortest one that the decoder passes at full height (a lighter ramp left 38 mV at ss, -40 C), and the chopper's own mismatch moved it there. It saved 3.4 uW at tt in a whole signoff run and cut the WD margin after the write word line at ff from 78 to 48 ps, so it was withdrawn, and the read word line is again the controller's two taps (doc/design.rst, read swing).
+   To bring the read swing at tt from 800 mV towards the plan's 200 mV, a chopper in the WL_EN driver ended a read word line when a cell-like ramp had crossed two inverters. The ramp was discharged through an access-like and a pull-down-like nfet as in a cell and loaded by a 0.5/0.5 um nfet gate. Without mismatch it gave 400 mV at tt and 188 to 436 mV at the other corners and at 1.5 V (scratch column deck, one run each), but in 20 mismatch samples at ff, 1.98 V, 85 C (``signoff sim`` of the column bench) the differential ranged from 106 to 436 mV and one sample read 4 wrong bits with none. The pulse sat close to the shortest one that the decoder passes at full height (a lighter 0.42/0.22 um load left 38 mV at ss, -40 C, with the word line peaking at 1.08 V), and the chopper's own mismatch moved it there. In a whole signoff run it took the power at tt from 220 to 216.6 uW only (0.23 pJ of a read's 3.15 pJ is bit lines), and, since it loaded the controller's WL_EN output 2.6 times more, it cut the WD margin after the write word line at ff from 78 to 48 ps, so it was withdrawn, and the read word line is again the controller's two taps (doc/design.rst, read swing).
 
 Sense enable before the word line opened
    The word line lags its tap by about 0.92 ns at tt (1.50 ns at ss, -40 C) through the decoder, while SE lags by 0.54 ns, so SE set at TAP8 would sample the bit lines before the read swing had formed. SE now rises at TAP11, after the read word line has closed, and the read precharge stays off until TAP13.
