@@ -7,7 +7,7 @@ GENERATED_CELLS := cells/tayro_group.sp cells/tayro_macro.sp cells/tayro_slice.s
 PERIPHERY_CELLS := cells/tayro_timing.sp cells/tayro_row_decoder.sp
 STIMULUS := $(foreach bench,macro energy column read power startup standby,tests/cases/$(bench).stim.sp tests/cases/$(bench).expect.json)
 
-.PHONY: all netlists stimulus demo test pytest signoff r5 column margins startup clean
+.PHONY: all netlists stimulus demo test pytest signoff r5 energy-sweep column margins startup clean
 
 all: netlists stimulus ctrl
 
@@ -41,6 +41,10 @@ r5: all
 	mkdir -p build/r5
 	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/r5/.spiceinit
 	cd build/r5 && ngspice -b $(CURDIR)/benches/r5_onres.sp | tee r5.log | grep -E '^[a-z_0-9]+ += '
+
+# one group on its own line drivers at tt, each configuration with recycling and in the baseline, outside CI
+energy-sweep: all
+	$(PYTHON) scripts/energy_sweep.py -j 6
 
 clean:
 	rm -rf build

@@ -18,11 +18,11 @@ vddbr VDDBR 0 {vdd}
 vddc VDDC 0 {vdd}
 vbench VBENCH 0 {vdd}
 
-* tanks at their settled levels
-.ic v(xdut.t1_0)={vdd/4} v(xdut.t2_0)={vdd/2} v(xdut.t3_0)={3*vdd/4}
-.ic v(xdut.t1_1)={vdd/4} v(xdut.t2_1)={vdd/2} v(xdut.t3_1)={3*vdd/4}
-.ic v(xdut.t1_2)={vdd/4} v(xdut.t2_2)={vdd/2} v(xdut.t3_2)={3*vdd/4}
-.ic v(xdut.t1_3)={vdd/4} v(xdut.t2_3)={vdd/2} v(xdut.t3_3)={3*vdd/4}
+* tanks at their settled levels, the rails after 128 writes from empty tanks in the startup bench at tt
+.ic v(xdut.t1_0)=0.383 v(xdut.t2_0)=0.814 v(xdut.t3_0)=1.347
+.ic v(xdut.t1_1)=0.383 v(xdut.t2_1)=0.814 v(xdut.t3_1)=1.347
+.ic v(xdut.t1_2)=0.383 v(xdut.t2_2)=0.814 v(xdut.t3_2)=1.347
+.ic v(xdut.t1_3)=0.383 v(xdut.t2_3)=0.814 v(xdut.t3_3)=1.347
 
 * the kit's cap_mim_m3_1 of 22 x 22 um, for the tanks' charge balance
 .param c_tank=1p
@@ -74,6 +74,10 @@ vbench VBENCH 0 {vdd}
 .meas tran v_t2g3_stop find v(xdut.t2_3) at={t_recycle_stop}
 .meas tran v_t3g3_stop find v(xdut.t3_3) at={t_recycle_stop}
 .meas tran tank_drift_pct param='100*abs(c_tank*(v_t1g0_stop-v_t1g0_start+v_t2g0_stop-v_t2g0_start+v_t3g0_stop-v_t3g0_start+v_t1g1_stop-v_t1g1_start+v_t2g1_stop-v_t2g1_start+v_t3g1_stop-v_t3g1_start+v_t1g2_stop-v_t1g2_start+v_t2g2_stop-v_t2g2_start+v_t3g2_stop-v_t3g2_start+v_t1g3_stop-v_t1g3_start+v_t2g3_stop-v_t2g3_start+v_t3g3_stop-v_t3g3_start))*vdd/(8*e_baseline_fj*1e-15)'
+
+* the largest move of any rail, and the change of the energy the tanks store, as a share of the baseline energy
+.meas tran tank_rail_change_mv param='1000*max(max(max(max(max(max(max(max(max(max(max(abs(v_t1g0_stop-v_t1g0_start),abs(v_t2g0_stop-v_t2g0_start)),abs(v_t3g0_stop-v_t3g0_start)),abs(v_t1g1_stop-v_t1g1_start)),abs(v_t2g1_stop-v_t2g1_start)),abs(v_t3g1_stop-v_t3g1_start)),abs(v_t1g2_stop-v_t1g2_start)),abs(v_t2g2_stop-v_t2g2_start)),abs(v_t3g2_stop-v_t3g2_start)),abs(v_t1g3_stop-v_t1g3_start)),abs(v_t2g3_stop-v_t2g3_start)),abs(v_t3g3_stop-v_t3g3_start))'
+.meas tran tank_energy_pct param='100*c_tank/2*(v_t1g0_stop*v_t1g0_stop-v_t1g0_start*v_t1g0_start+v_t2g0_stop*v_t2g0_stop-v_t2g0_start*v_t2g0_start+v_t3g0_stop*v_t3g0_stop-v_t3g0_start*v_t3g0_start+v_t1g1_stop*v_t1g1_stop-v_t1g1_start*v_t1g1_start+v_t2g1_stop*v_t2g1_stop-v_t2g1_start*v_t2g1_start+v_t3g1_stop*v_t3g1_stop-v_t3g1_start*v_t3g1_start+v_t1g2_stop*v_t1g2_stop-v_t1g2_start*v_t1g2_start+v_t2g2_stop*v_t2g2_stop-v_t2g2_start*v_t2g2_start+v_t3g2_stop*v_t3g2_stop-v_t3g2_start*v_t3g2_start+v_t1g3_stop*v_t1g3_stop-v_t1g3_start*v_t1g3_start+v_t2g3_stop*v_t2g3_stop-v_t2g3_start*v_t2g3_start+v_t3g3_stop*v_t3g3_stop-v_t3g3_start*v_t3g3_start)/(8*e_baseline_fj*1e-15)'
 
 * a step longer than a tap can skip an edge of the timing chain or clock an enable flip-flop twice
 .tran 0.5n {t_stop} 0 50p

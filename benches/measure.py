@@ -193,6 +193,32 @@ def cells_not_at_rail(table, when):
     return int(numpy.ceil(count - 0.01))
 
 
+def tank_currents(table, groups=4):
+    """The mean current into each tank while stopped_window is 1, in nA: {(rail, group): current}."""
+    time, window = vector(table, "time"), vector(table, "stopped_window")
+    if not numpy.all((window == 0) | (window == 1)):
+        raise MeasureError("stopped_window holds a value other than 0 and 1")
+    inside = numpy.nonzero(window)[0]
+    if len(inside) < 2 or numpy.any(numpy.diff(inside) != 1):
+        raise MeasureError("stopped_window must mark one run of at least two samples")
+    span = time[inside[-1]] - time[inside[0]]
+    currents = {}
+    for rail in (1, 2, 3):
+        for group in range(groups):
+            current = vector(table, f"tank_t{rail}_{group}")[inside]
+            if not numpy.all(numpy.isfinite(current)):
+                raise MeasureError(f"tank_t{rail}_{group} is not finite in the stopped window")
+            charge = numpy.sum((current[1:] + current[:-1]) / 2 * numpy.diff(time[inside]))
+            currents[rail, group] = float(charge / span * 1e9)
+    return currents
+
+
+def largest_by_rail(currents):
+    """The signed current of largest magnitude on each rail, over the groups."""
+    rails = sorted({rail for rail, _ in currents})
+    return {rail: max((value for (key, _), value in currents.items() if key == rail), key=abs) for rail in rails}
+
+
 def expectations(name):
     return json.loads(Path("tests/cases", f"{name}.expect.json").read_text())
 
@@ -231,9 +257,19 @@ def read():
     print(f"bit_errors = {bit_errors(table, expect['reads'], expect['period_ns'], vdd)}")
 
 
+def standby():
+    table, _, _ = checks("standby", "xdut.xcore")
+    currents = tank_currents(table)
+    for (rail, group), current in currents.items():
+        print(f"tank_t{rail}_{group}_idle_na = {current:.5f}")
+    for rail, current in largest_by_rail(currents).items():
+        print(f"tank_t{rail}_idle_na = {current:.5f}")
+    print(f"tank_idle_max_na = {max(abs(current) for current in currents.values()):.5f}")
+
+
 def main(argv):
-    benches = {"macro": macro, "read": read}
-    benches |= {name: lambda name=name: checks(name, "xdut.xcore") for name in ("power", "standby")}
+    benches = {"macro": macro, "read": read, "standby": standby}
+    benches["power"] = lambda: checks("power", "xdut.xcore")
     benches |= {name: lambda name=name: checks(name, "xdut") for name in ("energy", "column", "startup")}
     benches["margins"] = lambda: checks("margins", "xdut", stimulus="column")
     if len(argv) != 2 or argv[1] not in benches:

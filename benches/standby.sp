@@ -21,6 +21,9 @@ vbench VBENCH 0 {vdd}
 .ic v(xdut.xcore.t1_2)={vdd/4} v(xdut.xcore.t2_2)={vdd/2} v(xdut.xcore.t3_2)={3*vdd/4}
 .ic v(xdut.xcore.t1_3)={vdd/4} v(xdut.xcore.t2_3)={vdd/2} v(xdut.xcore.t3_3)={3*vdd/4}
 
+* stopped-clock window for the tank currents
+.csparam t_stopped_start={t_stopped_start} t_stopped_stop={t_stopped_stop}
+
 .save i(vdd) i(vddb) i(vddc)
 
 * currents of every macro supply
@@ -33,6 +36,10 @@ vbench VBENCH 0 {vdd}
 .meas tran i_vddc_running avg i(vddc) from={t_running_start} to={t_running_stop}
 .meas tran idd_clock_running_ua param='-(i_vdd_running+i_vddb_running+i_vddc_running)*1e6'
 
+* device bypass is turned off because it keeps the last current of a device whose voltages barely move,
+* which buries the tank currents in noise
+.option bypass=0
+
 * a step longer than a tap can skip an edge of the timing chain or clock an enable flip-flop twice
 .tran 0.5n {t_stop} 0 50p
 
@@ -40,10 +47,27 @@ vbench VBENCH 0 {vdd}
 * and quits, since ngspice -b otherwise runs the .tran again after the block when a deck has .meas lines
 .control
 save v(clk) v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail)
+save @c.xdut.xcore.xgroup0.xrecycler.xtank_t1.c1[i] @c.xdut.xcore.xgroup1.xrecycler.xtank_t1.c1[i] @c.xdut.xcore.xgroup2.xrecycler.xtank_t1.c1[i] @c.xdut.xcore.xgroup3.xrecycler.xtank_t1.c1[i] @c.xdut.xcore.xgroup0.xrecycler.xtank_t2.c1[i] @c.xdut.xcore.xgroup1.xrecycler.xtank_t2.c1[i] @c.xdut.xcore.xgroup2.xrecycler.xtank_t2.c1[i] @c.xdut.xcore.xgroup3.xrecycler.xtank_t2.c1[i] @c.xdut.xcore.xgroup0.xrecycler.xtank_t3.c1[i] @c.xdut.xcore.xgroup1.xrecycler.xtank_t3.c1[i] @c.xdut.xcore.xgroup2.xrecycler.xtank_t3.c1[i] @c.xdut.xcore.xgroup3.xrecycler.xtank_t3.c1[i]
 run
+
+* current through each tank capacitor, positive into the tank
+let stopped_window = time ge t_stopped_start and time le t_stopped_stop
+let tank_t1_0 = @c.xdut.xcore.xgroup0.xrecycler.xtank_t1.c1[i]
+let tank_t1_1 = @c.xdut.xcore.xgroup1.xrecycler.xtank_t1.c1[i]
+let tank_t1_2 = @c.xdut.xcore.xgroup2.xrecycler.xtank_t1.c1[i]
+let tank_t1_3 = @c.xdut.xcore.xgroup3.xrecycler.xtank_t1.c1[i]
+let tank_t2_0 = @c.xdut.xcore.xgroup0.xrecycler.xtank_t2.c1[i]
+let tank_t2_1 = @c.xdut.xcore.xgroup1.xrecycler.xtank_t2.c1[i]
+let tank_t2_2 = @c.xdut.xcore.xgroup2.xrecycler.xtank_t2.c1[i]
+let tank_t2_3 = @c.xdut.xcore.xgroup3.xrecycler.xtank_t2.c1[i]
+let tank_t3_0 = @c.xdut.xcore.xgroup0.xrecycler.xtank_t3.c1[i]
+let tank_t3_1 = @c.xdut.xcore.xgroup1.xrecycler.xtank_t3.c1[i]
+let tank_t3_2 = @c.xdut.xcore.xgroup2.xrecycler.xtank_t3.c1[i]
+let tank_t3_3 = @c.xdut.xcore.xgroup3.xrecycler.xtank_t3.c1[i]
+
 set wr_singlescale
 set wr_vecnames
-wrdata standby.dat v(clk) v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail)
+wrdata standby.dat v(clk) v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail) stopped_window tank_t1_0 tank_t1_1 tank_t1_2 tank_t1_3 tank_t2_0 tank_t2_1 tank_t2_2 tank_t2_3 tank_t3_0 tank_t3_1 tank_t3_2 tank_t3_3
 quit
 .endc
 .end

@@ -12,22 +12,22 @@ xpwm2 WM wm_b VDDBW VDDBW sky130_fd_pr__pfet_01v8 w=10.3 l=0.18 ad=2.99 as=2.99 
 xnwm2 WM wm_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fall about 100 ps into 60 fF
 
 * S1 driver
-xps11 s1_b S1_IN VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=1.1 l=0.18 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ small input, fanout about five, l 0.18 for leakage
-xns11 s1_b S1_IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small input
-xps12 S1 s1_b VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=5.2 l=0.18 ad=1.51 as=1.51 pd=11 ps=11 $ rise about 100 ps into 30 fF, l 0.18 for leakage
-xns12 S1 s1_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fall about 100 ps into 30 fF
+xps11 s1_b S1_IN VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, l 0.18 for leakage
+xns11 s1_b S1_IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xps12 S1 s1_b VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=1.3 l=0.18 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ a quarter of a 100 ps driver, from the energy sweep: the edge is short against a 0.58 ns step, l 0.18 for leakage
+xns12 S1 s1_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, from the energy sweep
 
 * S2 driver
-xps21 s2_b S2_IN VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=1.1 l=0.18 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ small input, fanout about five, l 0.18 for leakage
-xns21 s2_b S2_IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small input
-xps22 S2 s2_b VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=5.2 l=0.18 ad=1.51 as=1.51 pd=11 ps=11 $ rise about 100 ps into 30 fF, l 0.18 for leakage
-xns22 S2 s2_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fall about 100 ps into 30 fF
+xps21 s2_b S2_IN VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, l 0.18 for leakage
+xns21 s2_b S2_IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xps22 S2 s2_b VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=1.3 l=0.18 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ a quarter of a 100 ps driver, from the energy sweep: the edge is short against a 0.58 ns step, l 0.18 for leakage
+xns22 S2 s2_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, from the energy sweep
 
 * S3 driver
-xps31 s3_b S3_IN VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=1.1 l=0.18 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ small input, fanout about five, l 0.18 for leakage
-xns31 s3_b S3_IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small input
-xps32 S3 s3_b VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=5.2 l=0.18 ad=1.51 as=1.51 pd=11 ps=11 $ rise about 100 ps into 30 fF, l 0.18 for leakage
-xns32 S3 s3_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fall about 100 ps into 30 fF
+xps31 s3_b S3_IN VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, l 0.18 for leakage
+xns31 s3_b S3_IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xps32 S3 s3_b VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=1.3 l=0.18 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ a quarter of a 100 ps driver, from the energy sweep: the edge is short against a 0.58 ns step, l 0.18 for leakage
+xns32 S3 s3_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, from the energy sweep
 
 * WD driver
 xpwd1 wd_b WD_IN VDDBW VDDBW sky130_fd_pr__pfet_01v8 w=1.1 l=0.18 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ small input, fanout about five, l 0.18 for leakage

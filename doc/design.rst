@@ -29,7 +29,7 @@ Composition
 
 The macro ties all four to VDDB. ``tayro_slice`` is the critical slice of the column and start-up benches: the controller, timing chain, drivers and decoder with the far group only, and the access devices of the twelve nearer columns on every word line.
 
-The group, macro and slice netlists are typed out by ``scripts/gen_netlists.py``, and the timing chain and row decoder by ``scripts/gen_periphery.py``. Wire loads are estimated at 0.2 fF per um: bit lines 45 um, the bus 40 um, a quarter of each 90 um word line and of each 70 um control line in every group, and 25 um of each step line.
+The group, macro and slice netlists are typed out by ``scripts/gen_netlists.py``, and the timing chain and row decoder by ``scripts/gen_periphery.py``. Wire loads are estimated at 0.2 fF per um: bit lines 45 um, a quarter of each 90 um word line and of each 70 um control line in every group, and 10 um of each step line. The four recyclers sit together beside the line drivers, so every group carries the bus of the far group, 85 um.
 
 Timing
 ------
@@ -187,22 +187,211 @@ Recycler and R5
      - Size (um)
      - Reason
    * - T1 switch, nfet
-     - 2/0.15
-     - settles the bus within 2% of a step at tt
+     - 0.5/0.15
+     - a quarter of the width that settles a step, chosen by the energy sweep
    * - T2 gate
-     - nfet 14/0.15, pfet 6/0.15
-     - 12% short of a step at tt; wider costs more in R than it settles
+     - nfet 7/0.15, pfet 1.5/0.15
+     - half and a quarter of the widths that settle a step; the nfet keeps half for the mid-rail step at ss, 1.62 V, -40 C
    * - T3 switch, pfet
-     - 6/0.15
-     - settles within 6% at tt
+     - 1.5/0.15
+     - a quarter of the width that settles a step, chosen by the energy sweep
+   * - step line drivers
+     - pfet 1.3/0.18, nfet 0.42/0.15
+     - a quarter of a 100 ps driver; the edge is short against a step of 0.58 ns at tt
    * - pull-down, nfet
      - 2/0.15
      - bus at most 52 mV while four cells flip (42 mV at fs, -40 C)
+   * - idle bus clamp, pfet
+     - 1/0.25, gate on T2
+     - holds the idle bus near T2 plus a threshold
    * - mux pass gates
      - nfet 3/0.15, pfet 1.5/0.15
      - the nfet carries the lower steps and the pull-down
 
-The R5 bench (``make r5``) sweeps a mux gate in series with the T2 gate at ss, 1.62 V, -40 C. With the sizes above it prints a largest series resistance of 710 kOhm at 0.915 V, against 82 kOhm at 0.82 V. Both devices of the T2 gate are nearly off from about 0.85 to 1.1 V there, and widening the T2 nfet to 28 um or the mux nfet to 7 um did not move the level at which the bus stops (about 1.09 V with T2 at 0.84 V). The plan's remedy does not close the dead band in the kit's models, so the T2 gate keeps the widths that settle it at tt, and the start-up row at the cold corners carries the cost.
+The R5 bench (``make r5``) sweeps a mux gate in series with the T2 gate at ss, 1.62 V, -40 C. With the first cut's T2 gate (nfet 14/0.15, pfet 6/0.15) it printed a largest series resistance of 710 kOhm at 0.915 V, against 82 kOhm at 0.82 V. Both devices of the T2 gate are nearly off from about 0.85 to 1.1 V there, and widening the T2 nfet to 28 um or the mux nfet to 7 um did not move the level at which the bus stops (about 1.09 V with T2 at 0.84 V). The plan's remedy does not close the dead band in the kit's models, and the start-up row at the cold corners carries the cost.
+
+Idle tanks
+~~~~~~~~~~
+
+With the mux off, the bus floats, and the eight mux pass pfets, whose sources sit on precharged bit lines, lift it to about 1.9 V at ff, 1.98 V, 85 C. The T2 pfet and the T3 switch then see almost no gate drive and leak into their tanks. In a scratch deck of one group at ff, 85 C with the first cut's recycler, T2 charged at 5.9 nA and T3 at 1.3 nA (1.98 V). The pfet clamp from the bus to ground, gated by T2, holds the idle bus at about 1.5 V, a threshold above T2, where every switch is off with a negative or small gate drive. In the same deck the tank currents fell to -0.004 nA (T2) and 0.002 nA (T3), about the junction leakage of the tank nodes, with no slower step and about 9 fJ more per group write at tt. Other fixes tried there cost more: a keeper that grounds the bus after every write (125 fJ a group write), longer T2 and T3 switches (slower steps, up to 77% of the S3 up-step left at ss, -40 C), and stacked switches (2.3 nA still on T2).
+
+The standby bench prints the mean current into each of the twelve tanks over the stopped-clock window. It turns device bypass off, because bypass keeps the last current of a device whose voltages barely move and buried those currents in noise.
+
+Write energy
+------------
+
+The energy bench measures the write energy by part on the four VDDB pins of ``tayro_core``: L (bit lines and buses), P (PRE_N line), W (mux selects, WM and WD lines) and R (step switches, their local drivers and the step lines). The ratio is (L + P + W + R) with recycling over (L + P + W) in the baseline, and it is judged at tt against 45%. The attempts, with their figures from the energy bench, are in doc/failures.rst.
+
+Energy sweep
+~~~~~~~~~~~~
+
+``make energy-sweep`` (``scripts/energy_sweep.py``) runs one group of the macro on its own line drivers, with the input devices and wire of the other three groups on every line, at tt, 1.8 V, 27 C. Ideal sources drive the line drivers with the edges of a tt write of the energy bench, and one source per word line opens the written row. Each configuration runs twelve writes with recycling and twelve in the baseline from tanks at k VDD/4, and the last six count. The group's own parts count four times and the line drivers once. The bench takes about 45 s a configuration and tracks the energy bench within about 7 points of ratio (124.1% against 130.8% for the first cut's sizes), because its data and its ideal enables differ.
+
+The sweep below starts from the first cut's sizes (configuration ``attempt_1``), changes one factor at a time and then combines them. Every configuration carries the idle bus clamp. Figures in fJ a word write, from one ``make energy-sweep`` of this design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - L
+     - P
+     - W
+     - R
+     - Baseline
+     - Ratio
+   * - attempt_1 (first cut's sizes)
+     - 657
+     - 206
+     - 1026
+     - 1852
+     - 3014
+     - 124.1%
+   * - step line drivers at a quarter
+     - 677
+     - 206
+     - 1028
+     - 1660
+     - 3014
+     - 118.5%
+   * - every line driver at a quarter
+     - 673
+     - 123
+     - 907
+     - 1659
+     - 2901
+     - 115.9%
+   * - local step drivers at half
+     - 660
+     - 206
+     - 1027
+     - 1646
+     - 3014
+     - 117.5%
+   * - switches at a quarter
+     - 741
+     - 206
+     - 1027
+     - 1483
+     - 2924
+     - 118.3%
+   * - mux pass gates at half
+     - 585
+     - 206
+     - 935
+     - 1858
+     - 2721
+     - 131.7%
+   * - steps of 0.77 ns
+     - 645
+     - 206
+     - 1023
+     - 1891
+     - 3018
+     - 124.7%
+   * - T2 step of 1.15 ns
+     - 650
+     - 206
+     - 1027
+     - 1853
+     - 3018
+     - 123.8%
+   * - recyclers together (step lines 10 um, bus 62.5 um)
+     - 676
+     - 206
+     - 1025
+     - 1682
+     - 3039
+     - 118.1%
+   * - combined: step lines and switches at a quarter, local drivers at half
+     - 740
+     - 206
+     - 1026
+     - 971
+     - 2924
+     - 100.6%
+   * - combined, steps of 0.77 ns and a T2 step of 1.15 ns
+     - 677
+     - 206
+     - 1027
+     - 978
+     - 2931
+     - 98.5%
+   * - combined, recyclers together
+     - 770
+     - 206
+     - 1027
+     - 775
+     - 2957
+     - 93.9%
+   * - combined, recyclers together, local drivers at a quarter
+     - 776
+     - 206
+     - 1026
+     - 711
+     - 2957
+     - 91.9%
+   * - the same with the far group's bus (85 um)
+     - 804
+     - 206
+     - 1026
+     - 711
+     - 2984
+     - 92.1%
+   * - the same with a 7 um T2 nfet (attempt 2)
+     - 804
+     - 206
+     - 1028
+     - 790
+     - 3000
+     - 94.3%
+
+Narrow switches cost some unrecycled charge (L rises by 84 fJ at a quarter width) but save four times that in gate energy, because a step of 0.58 ns at tt leaves time for a slower settle. The step lines are the largest part of R at any size, so putting the four recyclers together beside the line drivers pays for the longer bus. Longer steps gain only 2 points once the switches are narrow, and they would lengthen the write at ss, so the timing is unchanged. The mux pass gates lower the baseline more than the recycling write (their junctions load the bus and the bit lines in both modes) and stay at their width. Attempt 2 takes the last configuration, keeping the T2 nfet at 7 um against 3.5 um (2.2 points) for the slowest step, at ss. The clamp costs about 0.6 points (94.3% against 93.7% without it in the same bench).
+
+Floor of the architecture
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With free switches (R = 0), the ratio is (L_r + P + W) / (L_b + P + W), where L_r and L_b are the bit-line energies with recycling and in the baseline. Ideal steps would leave the supply only the last quarter of each swing, L_r = L_b / 4. The shared overheads P and W do not depend on recycling and, with the mux selects, hardly on the number of rows, while L_b grows with the rows. The sweep measured the parts with switches twice as wide as the first cut's (T1 4 um, T2 28 and 12 um, T3 12 um) and with the attempt-2 sizes, adding idle rows to every column of the group (configurations ``wide_switches_rows_N`` and ``present_rows_N``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows
+     - L_b
+     - P + W
+     - L_r / L_b, wide switches
+     - Floor, ideal steps, R = 0
+     - Floor, measured steps, R = 0
+     - Attempt 2 sizes
+   * - 16
+     - 1906
+     - 1222
+     - 41%
+     - 54%
+     - 64%
+     - 94.3%
+   * - 32
+     - 2587
+     - 1227
+     - 40%
+     - 49%
+     - 59%
+     - 88.0%
+   * - 64
+     - 3965
+     - 1254
+     - 42%
+     - 43%
+     - 55%
+     - 80.4%
+   * - 128
+     - 7017
+     - 1273
+     - 48%
+     - 37%
+     - 55%
+     - 76.0%
+
+At 16 rows the floor with perfect steps and free switches is 54%, so the 45% row is out of reach for this architecture at 16 rows unless P + W fall below 0.36 L_b (about 690 fJ against 1222). With the steps as measured, where about 40% of the bit-line energy still comes from the supply, P + W would have to fall below 0.09 L_b (about 170 fJ). The 40% comes from the bus and mux junctions, the steps' residue and the undriven bit line of each column. The word line's read current and the flipping cell pull that line from 1.80 to about 1.36 V in every write (tt, a scratch copy of the sweep's attempt-2 deck), and the precharge restores it from VDD in both modes. Above 64 rows the wide switches no longer settle the heavier bit line within a step, and the measured floor stays near 55%. The levers left are the shared overheads (stepping the WM, PRE_N and WD lines through the tanks, as the plan's first lever, and a lighter select path in the mux) and a longer bit line per group.
 
 Simulation settings
 -------------------

@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R11
      - high
      - The first landing's recycling write drew 129% of its baseline at tt. The six step-line pulses and the mid-rail T2 gate dominate part R, and the shared overheads P and W are as large as L at 16 rows, so a one-group study put the floor of the architecture at 60 to 67% even with free switches.
-     - Not fixed yet. The energy bench runs on the new cell and controller (131% at tt), and the energy attempts two and three and the floor analysis are still to be made.
-     - energy bench at tt; the row is pending (tayro:spec:energy_ratio, attempt 1 of 3)
+     - In part. Attempt 2 took its sizes from an energy sweep of one group (step switches, their local drivers and the step-line drivers at a quarter, the T2 nfet at half) and put the four recyclers together beside the line drivers: 98.4% at tt, from 130.8%. The floor analysis (doc/design.rst) puts the architecture at 54% at 16 rows even with ideal steps and free switches, because P and W are 41% of the baseline. Attempt 3 is still to be made.
+     - energy bench at tt; ``make energy-sweep`` outside CI, its results in doc/design.rst; the row is pending (tayro:spec:energy_ratio, attempt 2 of 3)
    * - R12
      - high
      - Every write failed at ff, 1.98 V, 85 C. The long-channel cell drove about 2.5 times less current hot than cold, while the chain's taps hardly changed with temperature, so the falling node reached only 0.37 V before the word line closed.
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - medium
      - Power was 230 uW at tt against 100 uW, from the word lines' long-channel access gates, the timing chain and a read swing of about 430 mV.
      - In part. The cell has a third of the word-line load, but the read swing is about 800 mV at tt (column deck without mismatch), since the shorter cell conducts more in the two-tap read pulse. A chopped read word line halved it but failed a read under mismatch at ff, 85 C and was withdrawn (doc/failures.rst). Lighter taps and a shorter read swing are not made yet.
-     - power bench at tt (220 uW); the row is pending (tayro:spec:power)
+     - power bench at tt (196 uW with the attempt-2 recycler, 220 uW before); the row is pending (tayro:spec:power)
    * - R17
      - medium
      - The critical slice drives the shared lines into a quarter of their load, so SE rises about four times faster than in the macro.
@@ -110,13 +110,13 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R18
      - medium
      - The tanks are not held when idle. T2 charged at 6.4 nA at ff, 85 C through the floating bus and its switch.
-     - Not built yet. The standby bench does not yet print the tank currents.
-     - standby bench at ff; the energy rows it affects are pending (tayro:spec:energy_ratio, tayro:spec:energy_tank_drift)
+     - A pfet clamp from the bus to ground, gated by T2, holds the idle bus about a threshold above T2, so that no switch conducts. The standby bench prints the mean current into each tank over its stopped-clock window, with device bypass off. The droop rate and the cost of re-settling wait for the datasheet.
+     - standby bench at ff: the project row standby_tank_current, at most 0.1 nA (0.0025 nA on T2)
    * - R19
      - low
      - The drift check sums the signed changes of all twelve tanks, so a rise on one tank and a fall on another read as no drift.
-     - Not built yet. The energy bench still prints the summed drift.
-     - energy bench at tt; the row is pending (tayro:spec:energy_tank_drift)
+     - The energy bench starts every tank at the level that the startup bench reached after 128 writes from empty tanks at tt, and prints the largest change of any rail (tank_rail_change_mv) and the change of the energy that the tanks store as a share of the baseline energy (tank_energy_pct) beside the summed drift.
+     - energy bench at tt: energy_tank_drift 0.041%, largest rail change 0.70 mV, stored energy change 0.022%
    * - R20
      - medium
      - No bench read back a baseline write, in which WD starts one tap before the word line while the bus is still falling.

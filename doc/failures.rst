@@ -22,7 +22,10 @@ Recycler
 --------
 
 S2 down-step short at tt
-   With a 7 um T2 nfet and a 2 um pfet, the bus stopped about 25% of a step short of T2 in a 0.6 ns step. A 14 um nfet with a 6 um pfet brings it to 12%. A 20 um nfet gives 9.8% but adds about 190 fJ to part R, so it was not taken.
+   With a 7 um T2 nfet and a 2 um pfet, the bus stopped about 25% of a step short of T2 in a 0.6 ns step. A 14 um nfet with a 6 um pfet brings it to 12%. A 20 um nfet gives 9.8% but adds about 190 fJ to part R, so it was not taken. The energy sweep later showed that a short step costs less than the gate energy that settles it, and attempt 2 took 7 um and 1.5 um.
+
+Tanks leak while idle at ff, 85 C
+   The floating bus rose through the mux pfets to about 1.9 V, and T2 charged at 5.9 nA and T3 at 1.3 nA (scratch deck of one group, ff, 1.98 V, 85 C). A pfet clamp from the bus to ground, gated by T2, holds the idle bus near 1.5 V. The standby bench at ff now gives -0.0025 nA on T2, 0.0011 nA on T3 and -0.0008 nA on T1, and the project row standby_tank_current holds the largest to 0.1 nA.
 
 Mid-rail dead band at ss, 1.62 V, -40 C (open)
    Both the nfet and the pfet of the T2 gate, with body effect, are nearly off from about 0.85 to 1.1 V, and the bus stops near 1.09 V while T2 sits at 0.84 V. Widening the T2 nfet to 28 um or the mux nfet to 7 um did not move this level, so the plan's remedy (a wide nfet's lower threshold) does not close the band in the kit's models. The start-up row at ss and fs shows what it costs.
@@ -90,11 +93,14 @@ Whole macro
 No read at ff
    At ff, 1.98 V, 85 C every read of the first cut's macro bench returned 0, with 272 bit errors, and the read bench gave no clock-to-Q figure there. The reads were not at fault. Every write had failed (the bit cell entry above), and the cells had started at their metastable point and drifted to 0, so the failed writes read as the power-up state. With the new cell, the cell-like window stages and the written start state, the macro bench gives 0 bit errors at every corner and the read bench 2.46 ns at ff, 85 C (whole signoff run of this design, schematic).
 
-Recycling write costs more than the baseline (open)
-   The first cut's energy bench at tt gave 3.83 pJ a recycling word write against 2.97 pJ for the baseline (129%). With the new cell and controller it gives 3.80 pJ against 2.90 pJ (131%). Recycling saves 1.03 pJ of bit-line charge, but the step switches, their local drivers and the step lines draw 1.93 pJ from VDDBR. The switches were sized to settle 92 fF in a 0.6 ns step, which needs tens of femtofarads of gate per group, switched twice per write. The plan's levers (longer steps where ss allows, switches sized from the device, stepping the periphery's own lines) are not yet tried.
+Recycling write costs more than the baseline (attempt 1)
+   The first cut's energy bench at tt gave 3.83 pJ a recycling word write against 2.97 pJ for the baseline (129%). With the new cell and controller it gave 3.80 pJ against 2.90 pJ (130.8%): L 656, P 206, W 1005 and R 1929 fJ with recycling, and L 1698, P 206 and W 997 fJ in the baseline. Recycling saved 1.04 pJ of bit-line charge, but the step switches, their local drivers and the step lines drew 1.93 pJ. The switches were sized to settle 92 fF in a 0.6 ns step, so each group switched tens of femtofarads of gate twice per write, and the six step-line pulses went over 25 um of wire in each group with 100 ps drivers.
+
+Recycling write above the 45% row (attempt 2, open)
+   The sizes came from the energy sweep (doc/design.rst, Energy sweep): step switches at a quarter of their width (T1 0.5 um, T3 1.5 um, T2 pfet 1.5 um) with the T2 nfet at half (7 um), the local step drivers and the step-line drivers at a quarter, and the four recyclers placed together beside the line drivers (step lines 10 um, the far group's bus 85 um in every group). The idle bus clamp of finding R18 came in with it. The energy bench at tt, with tanks started at their settled levels, gives 2.84 pJ against 2.89 pJ (98.4%): L 856, P 207, W 996 and R 785 fJ with recycling, and L 1690, P 206 and W 994 fJ in the baseline. R fell by 1.14 pJ, and L rose by 200 fJ because the narrow switches leave more of each step to the pull-down and the precharge. The row is still missed because the shared overheads P and W (1.2 pJ) are 41% of the baseline: even ideal steps with free switches would give 54% at 16 rows (doc/design.rst, Floor of the architecture).
 
 Tanks lend charge in the energy window
-   Started at exactly k VDD/4, the first cut's tanks changed their net charge by 1.64% of the baseline energy over the eight measured writes, against the 1% that the energy_tank_drift row allows. With the new cell and controller the same start gives 0.63%, so the row is met, but the bench still starts the tanks at k VDD/4 rather than at their settled levels, and the summed drift can hide opposite changes on two tanks (finding R19).
+   Started at exactly k VDD/4, the first cut's tanks changed their net charge by 1.64% of the baseline energy over the eight measured writes, against the 1% that the energy_tank_drift row allows, and the summed drift could hide opposite changes on two tanks (finding R19). The energy bench now starts every tank at the level that the startup bench reached after 128 writes from empty tanks at tt (0.383, 0.814 and 1.347 V), and prints the largest change of any rail and the change of the energy the tanks store. With attempt 2 the net drift is 0.041%, the largest rail change 0.70 mV and the stored energy change 0.022% of the baseline energy (energy bench at tt).
 
 Power above the row (open)
-   Alternating writes and reads at 50 MHz drew 230 uW at tt in the first cut (power bench, after two warm-up pairs), and draw 220 uW with the new cell and controller. The timing chain drew about 0.9 pJ an access in the first cut, the new cell's read swing is about 800 mV at tt (430 mV before), and the recycling write costs more than planned.
+   Alternating writes and reads at 50 MHz drew 230 uW at tt in the first cut (power bench, after two warm-up pairs), drew 220 uW with the new cell and controller, and draw 196 uW with the recycler of energy attempt 2 (write 2.81 pJ on VDDB against 3.77). The timing chain drew about 0.9 pJ an access in the first cut, the new cell's read swing is about 800 mV at tt (430 mV before), and the recycling write costs more than planned.

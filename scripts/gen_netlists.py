@@ -36,13 +36,14 @@ def group():
                   f"xsense{column} BL{column} BLB{column} SE WM Q{column} VDD VSS tayro_sense_amp",
                   wire(f"bl{column}", f"BL{column}", 45, "bit line"),
                   wire(f"blb{column}", f"BLB{column}", 45, "bit line")]
-    lines += ["", "* recycler", "xrecycler BUS T1 T2 T3 S1 S2 S3 WD VDDBW VDDBR VSS tayro_recycler",
-              wire("bus", "BUS", 40, "group bus")]
+    lines += ["", "* recycler, placed with the other three beside the line drivers",
+              "xrecycler BUS T1 T2 T3 S1 S2 S3 WD VDDBW VDDBR VSS tayro_recycler",
+              wire("bus", "BUS", 85, "bus of the far group")]
     lines += ["", "* word lines, a quarter of 90 um in each group"]
     lines += [wire(f"wl{row}", f"WL{row}", 22.5, "word line") for row in range(ROWS)]
-    lines += ["", "* control lines, a quarter of 70 um in each group, step lines 25 um from the spine"]
+    lines += ["", "* control lines, a quarter of 70 um in each group, step lines 10 um to the recyclers"]
     lines += [wire(name.lower(), name, 17.5, "line") for name in ("PRE_N", "WM", "WD", "SE")]
-    lines += [wire(name.lower(), name, 25, "step line") for name in ("S1", "S2", "S3")]
+    lines += [wire(name.lower(), name, 10, "step line") for name in ("S1", "S2", "S3")]
     return "\n".join(lines + [".ends tayro_group", ""])
 
 

@@ -263,3 +263,77 @@ def test_cells_not_at_rail_rejects_a_bad_count(levels, when):
 def test_cells_not_at_rail_needs_its_vector():
     with pytest.raises(measure.MeasureError):
         measure.cells_not_at_rail({"time": numpy.arange(3) * 1e-9}, 1e-9)
+
+
+def tank_table(currents, window=(40.0, 60.0)):
+    """Tank currents, in nA, that hold inside the window and are reversed and ten times larger outside it."""
+    time = numpy.linspace(0, 100e-9, 1001)
+    inside = (time >= window[0] * 1e-9) & (time <= window[1] * 1e-9)
+    table = {"time": time, "stopped_window": inside.astype(float)}
+    for rail in (1, 2, 3):
+        for group in range(4):
+            level = currents.get((rail, group), 0.0) * 1e-9
+            table[f"tank_t{rail}_{group}"] = numpy.where(inside, level, -10 * level - 1e-9)
+    return table
+
+
+def test_tank_currents_inside_the_window():
+    currents = measure.tank_currents(tank_table({(1, 0): -0.02, (2, 1): 6.4, (2, 3): -1.5, (3, 2): 1.5}))
+    assert currents[2, 1] == pytest.approx(6.4, rel=1e-3)
+    assert currents[1, 0] == pytest.approx(-0.02, rel=1e-3)
+    assert currents[3, 0] == pytest.approx(0, abs=1e-6)
+    assert measure.largest_by_rail(currents) == pytest.approx({1: -0.02, 2: 6.4, 3: 1.5}, rel=1e-3)
+
+
+def test_tank_currents_average_over_time():
+    table = tank_table({})
+    inside = table["stopped_window"] == 1
+    table["tank_t2_0"][inside] = numpy.linspace(2e-9, 6e-9, numpy.count_nonzero(inside))
+    assert measure.tank_currents(table)[2, 0] == pytest.approx(4.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan", "empty", "split", "half"])
+def test_tank_currents_reject_a_bad_table(damage):
+    table = tank_table({(2, 1): 6.4})
+    window = table["stopped_window"]
+    if damage == "missing":
+        del table["tank_t3_2"]
+    elif damage == "nan":
+        table["tank_t2_1"][500] = float("nan")
+    elif damage == "empty":
+        window[:] = 0
+    elif damage == "split":
+        window[450] = 0
+    else:
+        window[window == 1] = 0.5
+    with pytest.raises(measure.MeasureError):
+        measure.tank_currents(table)
+
+
+def write_standby_table(folder, currents, drop=None):
+    time = numpy.linspace(0, 700e-9, 7001)
+    columns = {"time": time, "v(clk)": pulses([(500 + 20 * cycle, 510 + 20 * cycle) for cycle in range(10)])(time)}
+    columns |= {f"v(xdut.xcore.{name})": numpy.zeros_like(time) for name in measure.ENABLES}
+    columns["v(cells_off_rail)"] = numpy.zeros_like(time)
+    inside = (time >= 450e-9) & (time <= 500e-9)
+    columns["stopped_window"] = inside.astype(float)
+    for rail in (1, 2, 3):
+        for group in range(4):
+            columns[f"tank_t{rail}_{group}"] = numpy.where(inside, currents.get((rail, group), 0.0) * 1e-9, 1e-6)
+    columns.pop(drop, None)
+    numpy.savetxt(folder / "standby.dat", numpy.column_stack(list(columns.values())), header=" ".join(columns), comments=" ")
+
+
+def test_standby_prints_the_tank_currents(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(Path(__file__).resolve().parent.parent)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.98")
+    write_standby_table(tmp_path, {(2, 0): 6.4, (2, 2): -7.0, (3, 1): 1.5})
+    assert measure.main(["measure.py", "standby"]) == 0
+    printed = capsys.readouterr().out
+    assert "tank_t2_idle_na = -7.00000" in printed
+    assert "tank_t2_0_idle_na = 6.40000" in printed
+    assert "tank_t3_idle_na = 1.50000" in printed
+    assert "tank_idle_max_na = 7.00000" in printed
+    write_standby_table(tmp_path, {(2, 0): 6.4}, drop="tank_t1_3")
+    assert measure.main(["measure.py", "standby"]) == 1

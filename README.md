@@ -39,48 +39,49 @@ All figures come from schematic simulation (ngspice, the kit's models, estimated
 |---|---|---|---|
 | function_typical | 0 bit errors at tt | 0 (met) | macro bench, tt |
 | function | 0 bit errors at every corner | 0 at tt, ss, ff, sf and fs (met) | macro bench |
-| energy_ratio | at most 45% | 131% (recycling 3.80 pJ, baseline 2.90 pJ a word write) | energy bench, tt |
-| energy_tank_drift | at most 1% | 0.63% (met) | energy bench, tt |
+| energy_ratio | at most 45% | 98.4% (recycling 2.84 pJ, baseline 2.89 pJ a word write), attempt 2 of 3 | energy bench, tt |
+| energy_tank_drift | at most 1% | 0.041% (met); largest rail change 0.70 mV, stored energy change 0.022% | energy bench, tt |
 | access_time | at most 8 ns | 5.73 ns worst (ss, -40 C); 3.50 ns at tt, -40 C; 2.46 ns at ff, 85 C (met at all ten points) | read bench, 5 corners at -40 and 85 C |
-| standby | at most 3 uA | 0.094 uA (0.51 uA with the clock running and EN low) | standby bench, ff |
-| power | at most 100 uW | 220 uW (write 1.71 pJ on VDD and 3.77 pJ on VDDB, read 2.26 pJ and 1.06 pJ) | power bench, tt |
+| standby | at most 3 uA | 0.152 uA (0.57 uA with the clock running and EN low) | standby bench, ff |
+| standby_tank_current | at most 0.1 nA | 0.0025 nA (T2; T1 -0.0008 nA, T3 0.0011 nA) (met) | standby bench, ff |
+| power | at most 100 uW | 196 uW (write 1.70 pJ on VDD and 2.81 pJ on VDDB, read 2.26 pJ and 1.07 pJ) | power bench, tt |
 | function_1v5 (stretch) | 0 bit errors | 0 at -40 C and 85 C | macro bench, tt, 1.5 V |
 | start state and sequence | 0 cells off a rail, 0 sequence errors | 0 in every run of every whole-circuit bench (met) | all CI benches |
 | ctrl_reset | 0 unknown outputs | 0 (met) | Icarus reset test |
-| bl_diff at SE | mean at least 60 mV | 1231 mV at -40 C and 630 mV at 85 C, mean of 2 mismatch samples, 0 errors | column bench, ss (outside CI, 2 of the 100 samples) |
+| bl_diff at SE | mean at least 60 mV | 1231 mV at -40 C and 631 mV at 85 C, mean of 2 mismatch samples, 0 errors (the 85 C run before the idle bus clamp) | column bench, ss (outside CI, 2 of the 100 samples) |
 | column_write_ff, column_write_fs | 0 bit errors under mismatch | 0 in 20 samples at ff, 85 C (bl_diff mean 579 mV, sigma 74 mV) and 0 in 20 at fs, -40 C (838 mV, sigma 106 mV) | column bench (outside CI) |
-| wd_after_word_line, s1_after_word_line | at least 0 | 78 ps and 248 ps at ff, the least of the five corners | margins bench (outside CI) |
+| wd_after_word_line, s1_after_word_line | at least 0 | 73 ps and 210 ps at ff, the least of the five corners | margins bench (outside CI) |
 
-The macro bench also prints bus_wd_max_v, the highest bus level while WD and WL_EN are both high. It gives 0.88 V at ff, from the baseline writes, where WL_EN rises while the bus is still falling from VDD and the word line itself opens later. Read from the same runs' tables, the bus is at most 33 mV 0.3 ns after WL_EN rises in a baseline write, and at most 111 mV (ff) in the recycling writes, against a write trip of 0.54 V.
+The macro bench also prints bus_wd_max_v, the highest bus level while WD and WL_EN are both high. It gives 0.80 V at ff, from the baseline writes, where WL_EN rises while the bus is still falling from VDD and the word line itself opens later. Read from the same runs' tables (0.5 ns print step), the bus is at most 35 mV 0.3 ns after WL_EN rises in a baseline write, and at most 26 mV in the recycling writes (both at ff), against a write trip of 0.54 V.
 
 Write energy per word by part at tt (energy bench):
 
 | Part | Baseline | Recycling |
 |---|---|---|
-| L: bit lines and buses (VDDBL) | 1698 fJ | 656 fJ |
-| P: PRE_N line (VDDBP) | 206 fJ | 206 fJ |
-| W: mux selects, WM and WD lines (VDDBW) | 997 fJ | 1005 fJ |
-| R: step switches and lines (VDDBR) | 0 fJ | 1929 fJ |
+| L: bit lines and buses (VDDBL) | 1690 fJ | 856 fJ |
+| P: PRE_N line (VDDBP) | 206 fJ | 207 fJ |
+| W: mux selects, WM and WD lines (VDDBW) | 994 fJ | 996 fJ |
+| R: step switches and lines (VDDBR) | 0 fJ | 785 fJ |
 
-Recycling saves 1.04 pJ of bit-line charge, but the step switches and their drivers cost 1.93 pJ, so the recycling write still draws more than the baseline. The open rows and their reasons are listed in `signoff/pending`.
+Recycling saves 0.83 pJ of bit-line charge, and the step switches, their local drivers and the step lines cost 0.79 pJ, so the recycling write draws 98.4% of the baseline. The first cut's sizes gave 130.8% (R 1929 fJ). The sizes of this attempt came from the energy sweep (`make energy-sweep`), whose results and the floor of the architecture (54% at 16 rows even with ideal steps and free switches, because P and W are shared by both modes) are in `doc/design.rst`. The open rows and their reasons are listed in `signoff/pending`.
 
-Bench run times in the whole run (one ngspice thread each, six runs at once beside a column run, about 2.9 GiB of memory each; CI runs seven at once):
+Bench run times in the whole run (`make test` of this design, one ngspice thread each, seven runs at once, about 2.9 GiB of memory each):
 
 | Bench | Simulated | Wall time | Minutes set |
 |---|---|---|---|
-| macro | 97 cycles | 51 to 57 min a corner | 120 |
-| energy | 33 cycles | 20 min at tt | 40 |
-| power | 37 cycles | 21 min at tt | 45 |
-| read | 5.75 cycles | 5 to 11 min a point | 20 |
-| standby | 35 cycles, mostly idle | 12 min at ff | 40 |
-| column (outside CI) | 4.75 cycles | about 2 min a sample | 10 |
+| macro | 97 cycles | 46 to 51 min a corner | 120 |
+| energy | 33 cycles | 16 min at tt | 40 |
+| power | 37 cycles | 18 min at tt | 45 |
+| read | 5.75 cycles | 4 to 8 min a point | 20 |
+| standby | 35 cycles, mostly idle, device bypass off | 11 min at ff | 40 |
+| column (outside CI) | 4.75 cycles | about 2.5 min a sample | 10 |
 | margins (outside CI) | 4.75 cycles | about 2 min a corner | 10 |
 
-The whole run took 101 minutes with six runs at once, because the seventh whole-macro run started after the first six. `.ci/run` on a clean clone of this design took 86 minutes with seven runs at once: the whole-macro runs took 53 to 59 minutes there, and the power run, which signoff starts after the reads, ended the run at 86 minutes, above the 82 minutes of the first landing's CI.
+The whole run took 76 minutes. The seven whole-macro runs start together and take about 50 minutes, and the power run, which signoff starts after the reads, ends the run. The CI time of this design is in the closing record of its landing; the previous design's `.ci/run` on a clean clone took 86 minutes.
 
 ## Building and testing
 
-`make` builds everything from source: the controller's kit-cell netlist (Yosys, then `scripts/ctrl_netlist.py`), the generated netlists and the bench stimulus. `make demo` runs the macro bench at the typical corner with `signoff sim` and prints its figures. `make test` runs the pytest tests, the controller's Icarus testbench on the RTL and on the synthesised netlist, and then `signoff run` whole on each configuration in `signoff/`. `make r5` runs the on-resistance sweep of the mux and T2 gates at ss, 1.62 V, -40 C, `make column` the column bench under mismatch at ss, ff and fs, and `make margins` the margins bench at every corner, all outside CI.
+`make` builds everything from source: the controller's kit-cell netlist (Yosys, then `scripts/ctrl_netlist.py`), the generated netlists and the bench stimulus. `make demo` runs the macro bench at the typical corner with `signoff sim` and prints its figures. `make test` runs the pytest tests, the controller's Icarus testbench on the RTL and on the synthesised netlist, and then `signoff run` whole on each configuration in `signoff/`. `make r5` runs the on-resistance sweep of the mux and T2 gates at ss, 1.62 V, -40 C, `make energy-sweep` the energy sweep of one group at tt, `make column` the column bench under mismatch at ss, ff and fs, and `make margins` the margins bench at every corner, all outside CI.
 
 The project needs `signoff`, the sign-off command installed on this machine, beside ngspice, Yosys and Icarus Verilog. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items not met yet are listed with their reasons in `signoff/pending`, which CI prints.
 
