@@ -49,7 +49,7 @@ All figures come from schematic simulation (ngspice, the kit's models, estimated
 | start state and sequence | 0 cells off a rail, 0 sequence errors | 0 in every run of every whole-circuit bench (met) | all CI benches |
 | ctrl_reset | 0 unknown outputs | 0 (met) | Icarus reset test |
 | bl_diff at SE | mean at least 60 mV | 1231 mV at -40 C and 631 mV at 85 C, mean of 2 mismatch samples, 0 errors (the 85 C run before the idle bus clamp) | column bench, ss (outside CI, 2 of the 100 samples) |
-| column_write_ff, column_write_fs | 0 bit errors under mismatch | 0 in 20 samples at ff, 85 C (bl_diff mean 579 mV, sigma 74 mV) and 0 in 20 at fs, -40 C (838 mV, sigma 106 mV) | column bench (outside CI) |
+| column_write_ff, column_write_fs | 0 bit errors under mismatch | 0 in 20 samples at ff, 85 C (bl_diff mean 577 mV, sigma 73 mV) and 0 in 20 at fs, -40 C (839 mV, sigma 105 mV); also 0 in 20 at ff, -40 C and at fs, 85 C | column bench (outside CI) |
 | wd_after_word_line, s1_after_word_line | at least 0 | 73 ps and 210 ps at ff, the least of the five corners | margins bench (outside CI) |
 
 The macro bench also prints bus_wd_max_v, the highest bus level while WD and WL_EN are both high. It gives 0.80 V at ff, from the baseline writes, where WL_EN rises while the bus is still falling from VDD and the word line itself opens later. Read from the same runs' tables (0.5 ns print step), the bus is at most 35 mV 0.3 ns after WL_EN rises in a baseline write, and at most 26 mV in the recycling writes (both at ff), against a write trip of 0.54 V.
@@ -77,7 +77,7 @@ Bench run times in the whole run (`make test` of this design, one ngspice thread
 | column (outside CI) | 4.75 cycles | about 2.5 min a sample | 10 |
 | margins (outside CI) | 4.75 cycles | about 2 min a corner | 10 |
 
-The whole run took 76 minutes. The seven whole-macro runs start together and take about 50 minutes, and the power run, which signoff starts after the reads, ends the run. The CI time of this design is in the closing record of its landing; the previous design's `.ci/run` on a clean clone took 86 minutes.
+The whole run took 76 minutes. The seven whole-macro runs start together and take about 50 minutes, and the power run, which signoff starts after the reads, ends the run. `.ci/run` on a clean clone of this design took 75 minutes (4514 s, SIGNOFF OPEN), against 86 minutes for the previous design.
 
 ## Building and testing
 
