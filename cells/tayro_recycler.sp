@@ -9,7 +9,7 @@ xs1_last_down s1_gate s1_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 * step two drivers
 xs2_first_up s2_n S2 VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel for idle leakage at ff 85 C
 xs2_first_down s2_n S2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xs2_last_up s2_gate s2_n VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.75 l=0.25 ad=0.217 as=0.217 pd=2.08 ps=2.08 $ long channel for idle leakage at ff 85 C, about 150 ps into the 7 um nfet gate at tt
+xs2_last_up s2_gate s2_n VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.75 l=0.25 ad=0.217 as=0.217 pd=2.08 ps=2.08 $ long channel for idle leakage at ff 85 C, a quarter of the first cut's width, from the energy sweep
 xs2_last_down s2_gate s2_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ turns the nfet off before the next step
 
 * step three driver

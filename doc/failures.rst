@@ -72,6 +72,9 @@ An enable inverted until reset
 Benches
 -------
 
+Energy sweep read the attempt-2 sizes at 100.5%
+   The sweep's stand-in loads for the other three groups first took their step-line and bus wire from fixed values of the first cut (25 um of step line), while the group itself carried the new 10 um, so the attempt-2 cells read 100.5% instead of 93.7%. The stand-in wire now comes from the group netlist's own wire estimates.
+
 Cells started metastable
    A symmetric cell's operating point is its metastable one, and the first whole-macro run started every cell at 0.66 V. The first fix, .nodeset from a fixed-seed power-up pattern, did not hold, because gmin stepping drops the nodesets, and every cell still started near 0.66 V. Every bench now sets both nodes of every cell with .ic from a written pattern, and counts the cells that are not at a rail where its measured window opens.
 
