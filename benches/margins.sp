@@ -48,8 +48,8 @@ vbench VBENCH 0 {vdd}
 
 .meas tran write_word_line_ns param='(word_line_half_0-word_line_open_0)*1e9'
 .meas tran write_time_ns param='(cell_flipped_1-word_line_open_1)*1e9'
-.meas tran s1_after_word_line_ps param='min(s1_up_0-word_line_closed_0, s1_up_1-word_line_closed_1)*1e12'
-.meas tran wd_after_word_line_ps param='min(wd_off_0-word_line_closed_0, wd_off_1-word_line_closed_1)*1e12'
+.meas tran s1_after_word_line_10pct_ps param='min(s1_up_0-word_line_closed_0, s1_up_1-word_line_closed_1)*1e12'
+.meas tran wd_after_word_line_10pct_ps param='min(wd_off_0-word_line_closed_0, wd_off_1-word_line_closed_1)*1e12'
 .meas tran se_after_read_word_line_ps param='(read_sense-read_word_line_closed)*1e12'
 
 .tran 0.5n {t_stop} 0 50p
@@ -58,10 +58,13 @@ vbench VBENCH 0 {vdd}
 .control
 save v(clk) v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
 + v(xdut.wl9) v(xdut.xgroup3.xcell_r9_c3.q) v(xdut.xgroup3.xcell_r9_c3.qb)
++ v(xdut.xgroup3.xrecycler.s1_gate) v(xdut.xgroup3.xrecycler.s2_gate) v(xdut.xgroup3.xrecycler.s2_n) v(xdut.xgroup3.xrecycler.s3_n) v(xdut.xgroup3.xrecycler.wd_gate) v(xdut.xgroup3.bus)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata margins.dat v(clk) v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
++ v(xdut.xgroup3.xrecycler.s1_gate) v(xdut.xgroup3.xrecycler.s2_gate) v(xdut.xgroup3.xrecycler.s2_n) v(xdut.xgroup3.xrecycler.s3_n) v(xdut.xgroup3.xrecycler.wd_gate)
++ v(xdut.wl9) v(xdut.xgroup3.bus)
 quit
 .endc
 .end

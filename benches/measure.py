@@ -5,6 +5,7 @@ Run after a deck, in the project's root, as `python3 benches/measure.py BENCH`; 
 from SIGNOFF_DIR and the supply from SIGNOFF_VDD, and prints `name = number` lines.
 """
 
+import itertools
 import json
 import os
 import sys
@@ -17,6 +18,11 @@ UNDECIDED = (0.1, 0.9)
 ENABLES = ("pre_n", "wm", "s1", "s2", "s3", "wd", "wl_en", "se")
 # half the supply, plus or minus 5% of it
 HYSTERESIS = 0.05
+WORD_LINE_CLOSED_V = 0.1
+RECYCLER = "xgroup3.xrecycler"
+EVERY_GROUP = (0, 1, 2, 3)
+# the slice decks simulate only the group at the far end of the word line
+FAR_GROUP = (3,)
 
 
 class MeasureError(Exception):
@@ -87,14 +93,6 @@ def bit_errors(table, reads, period_ns, vdd, bits=16):
     return int(errors)
 
 
-def highest_while(table, names, enables, vdd):
-    """The highest level of any named signal while every enable is above half the supply."""
-    on = numpy.all([vector(table, enable) > vdd / 2 for enable in enables], axis=0)
-    if not numpy.any(on):
-        raise MeasureError(f"{' and '.join(enables)} are never all above half the supply")
-    return float(max(numpy.max(vector(table, name)[on]) for name in names))
-
-
 def clock_to_q(table, reads, period_ns, vdd, bits=16):
     """The worst delay from the clock's rise to a Q crossing half the supply, over the given reads and every bit."""
     time, clock, worst = vector(table, "time"), vector(table, "clk"), 0.0
@@ -131,6 +129,10 @@ def rising_edges(time, signal, vdd):
         low, high = signal[below], signal[below + 1]
         edges.append(float(time[below] + (vdd / 2 - low) * (time[below + 1] - time[below]) / (high - low)))
     return edges
+
+
+def falling_edges(time, signal, vdd):
+    return rising_edges(time, vdd - signal, vdd)
 
 
 def expected_changes(access):
@@ -182,6 +184,143 @@ def sequence_errors(table, prefix, accesses, first_edge_ns, period_ns, vdd):
     return len(errors), errors
 
 
+def finite_vector(table, name):
+    signal = vector(table, name)
+    if not numpy.all(numpy.isfinite(signal)):
+        raise MeasureError(f"{name} holds a value that is not a number")
+    return signal
+
+
+def spans_past(time, signal, level, above=True):
+    """(start, stop) of each stretch in which the signal is above level, or below it, with the ends interpolated."""
+    past = signal > level if above else signal < level
+    changes = numpy.nonzero(past[1:] != past[:-1])[0]
+    step = time[changes + 1] - time[changes]
+    crossings = time[changes] + (level - signal[changes]) * step / (signal[changes + 1] - signal[changes])
+    bounds = [float(time[0])] * bool(past[0]) + [float(when) for when in crossings] + [float(time[-1])] * bool(past[-1])
+    return list(zip(bounds[0::2], bounds[1::2]))
+
+
+def merged(spans):
+    union = []
+    for start, stop in sorted(spans):
+        if union and start <= union[-1][1]:
+            union[-1] = (union[-1][0], max(union[-1][1], stop))
+        else:
+            union.append((start, stop))
+    return union
+
+
+def meet(first, second):
+    return first[0] < second[1] and second[0] < first[1]
+
+
+def switch_spans(table, recycler, vdd):
+    """When each step switch and the pull-down of one recycler conduct.
+
+    An nfet conducts while its gate is above half the supply, a pfet while its gate is below it.
+    """
+    time = vector(table, "time")
+
+    def on(node, above=True):
+        return spans_past(time, finite_vector(table, f"{recycler}.{node}"), vdd / 2, above)
+
+    return {"T1": on("s1_gate"), "T2": merged(on("s2_gate") + on("s2_n", above=False)),
+            "T3": on("s3_n", above=False), "pull-down": on("wd_gate")}
+
+
+def overlap_errors(table, recycler, vdd):
+    """A line for each pair of pulses, on two of T1, T2, T3 and the pull-down, that conduct at the same time."""
+    errors = []
+    for (first, first_spans), (second, second_spans) in itertools.combinations(switch_spans(table, recycler, vdd).items(), 2):
+        for one, other in itertools.product(first_spans, second_spans):
+            if meet(one, other):
+                errors.append(f"{first} and {second} conduct together from {max(one[0], other[0]) * 1e9:.3f}"
+                              f" to {min(one[1], other[1]) * 1e9:.3f} ns")
+    return errors
+
+
+def precharge_errors(table, prefix, recycler, vdd):
+    """A line for each T3 switch pulse and each SE pulse that meets the precharge on (PRE_N below half the supply)."""
+    time, half = vector(table, "time"), vdd / 2
+    precharging = spans_past(time, finite_vector(table, f"{prefix}.pre_n"), half, above=False)
+    pulses = {"T3 switch": spans_past(time, finite_vector(table, f"{recycler}.s3_n"), half, above=False),
+              "SE": spans_past(time, finite_vector(table, f"{prefix}.se"), half)}
+    errors = []
+    for name, spans in pulses.items():
+        for span in spans:
+            if any(meet(span, on) for on in precharging):
+                errors.append(f"the precharge is on during the {name} pulse from {span[0] * 1e9:.3f} to {span[1] * 1e9:.3f} ns")
+    return errors
+
+
+def writes(accesses, first_edge_ns, period_ns, words=16):
+    """(access, start, stop) of each write, its window running from its clock edge to the next, in s."""
+    found = []
+    for index, access in enumerate(accesses):
+        if access.get("kind") != "write":
+            continue
+        if access.get("address") not in range(words) or access.get("recycle") not in (0, 1):
+            raise MeasureError(f"access {index} is a write without a valid address and mode")
+        start = (first_edge_ns + index * period_ns) * 1e-9
+        found.append((access, start, start + period_ns * 1e-9))
+    return found
+
+
+def word_line_margins(table, prefix, accesses, first_edge_ns, period_ns, vdd):
+    """How long the written row's word line is below 0.1 V before WD falls, and before the S1 up-step of a recycling write.
+
+    The gap runs from the end of the word line's last stretch above 0.1 V that overlaps the write and starts before the
+    edge, so it is negative when the line is still above 0.1 V at the edge. Returns the error lines and the smallest gap
+    to each edge in s, None where no write has that edge.
+    """
+    time = vector(table, "time")
+    wd_falls = falling_edges(time, finite_vector(table, f"{prefix}.wd"), vdd)
+    s1_rises = rising_edges(time, finite_vector(table, f"{prefix}.s1"), vdd)
+    errors, wd_gaps, s1_gaps = [], [], []
+    for access, start, stop in writes(accesses, first_edge_ns, period_ns):
+        name = f"wl{access['address']}"
+        line = finite_vector(table, f"{prefix}.{name}")
+        where = f"in the write at {start * 1e9:.2f} ns"
+        if not numpy.any(line[(time >= start) & (time < stop)] > vdd / 2):
+            errors.append(f"{name} does not open {where}")
+            continue
+        above = [span for span in spans_past(time, line, WORD_LINE_CLOSED_V) if span[1] > start and span[0] < stop]
+        events = [("WD falls", "WD does not fall", [edge for edge in wd_falls if start < edge < stop][:1], wd_gaps)]
+        if access["recycle"]:
+            s1_up = [edge for edge in s1_rises if start < edge < stop][1:2]
+            events.append(("the S1 up-step starts", "S1 has no up-step", s1_up, s1_gaps))
+        for event, missing, edges, gaps in events:
+            if not edges:
+                errors.append(f"{missing} {where}")
+                continue
+            before = [span[1] for span in above if span[0] < edges[0]]
+            if not before:
+                errors.append(f"{name} opens only after {event} {where}")
+                continue
+            gaps.append(edges[0] - before[-1])
+            if gaps[-1] <= 0:
+                errors.append(f"{name} is above {WORD_LINE_CLOSED_V} V when {event} {where}, {gaps[-1] * 1e12:.0f} ps")
+    return errors, min(wd_gaps, default=None), min(s1_gaps, default=None)
+
+
+def bus_open_word_line(table, prefix, groups, accesses, first_edge_ns, period_ns, vdd):
+    """The highest level of the named groups' buses, over every write, while the written row's word line is open."""
+    time = vector(table, "time")
+    buses = [finite_vector(table, f"{prefix}.xgroup{group}.bus") for group in groups]
+    if not buses:
+        raise MeasureError("no group bus is named")
+    levels = []
+    for access, start, stop in writes(accesses, first_edge_ns, period_ns):
+        line = finite_vector(table, f"{prefix}.wl{access['address']}")
+        open_line = (time >= start) & (time < stop) & (line > vdd / 2)
+        if numpy.any(open_line):
+            levels += [float(numpy.max(bus[open_line])) for bus in buses]
+    if not levels:
+        raise MeasureError("no write opens its word line")
+    return max(levels)
+
+
 def cells_not_at_rail(table, when):
     """The count that the deck's cells_off_rail source gives at the given time.
 
@@ -229,36 +368,56 @@ def run_folder():
     return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
 
 
-def checks(name, prefix, stimulus=None):
-    """Reads the bench's table, prints the start state and the enable sequence, and returns the table.
-    A bench that runs another bench's stimulus names it."""
+def checks(name, prefix, groups, stimulus=None):
+    """Reads the bench's table, prints the start state, the enable sequence, the ordered edges and the bus under the
+    open word line, and returns the table. A bench that runs another bench's stimulus names it."""
     folder, vdd = run_folder()
     table, expect = read_table(folder / f"{name}.dat"), expectations(stimulus or name)
+    accesses, timing = expect["accesses"], (expect["first_edge_ns"], expect["period_ns"])
     print(f"cells_not_at_rail = {cells_not_at_rail(table, expect['start_state_ns'] * 1e-9)}")
-    count, errors = sequence_errors(table, prefix, expect["accesses"], expect["first_edge_ns"], expect["period_ns"], vdd)
+    count, errors = sequence_errors(table, prefix, accesses, *timing, vdd)
     for error in errors[:20]:
         print(f"measure.py: {error}", file=sys.stderr)
     print(f"sequence_errors = {count}")
+
+    # ordered edges
+    recycler = f"{prefix}.{RECYCLER}"
+    errors = overlap_errors(table, recycler, vdd) + precharge_errors(table, prefix, recycler, vdd)
+    word_line_errors, wd_gap, s1_gap = word_line_margins(table, prefix, accesses, *timing, vdd)
+    errors += word_line_errors
+    for error in errors[:20]:
+        print(f"measure.py: {error}", file=sys.stderr)
+    print(f"order_errors = {len(errors)}")
+
+    # margins and bus, over the writes
+    written = writes(accesses, *timing)
+    if written and wd_gap is None:
+        raise MeasureError("no write gives a gap from its word line to WD")
+    if wd_gap is not None:
+        print(f"wd_after_word_line_ps = {wd_gap * 1e12:.1f}")
+    if any(access["recycle"] for access, _, _ in written) and s1_gap is None:
+        raise MeasureError("no recycling write gives a gap from its word line to the S1 up-step")
+    if s1_gap is not None:
+        print(f"s1_after_word_line_ps = {s1_gap * 1e12:.1f}")
+    if written:
+        print(f"bus_open_word_line_v = {bus_open_word_line(table, prefix, groups, accesses, *timing, vdd):.4f}")
     return table, expect, vdd
 
 
 def macro():
-    table, expect, vdd = checks("macro", "xdut.xcore")
+    table, expect, vdd = checks("macro", "xdut.xcore", EVERY_GROUP)
     print(f"bit_errors = {bit_errors(table, expect['reads'], expect['period_ns'], vdd)}")
-    buses = [f"xdut.xcore.xgroup{group}.bus" for group in range(4)]
-    # the write fight: the bus while WD and WL_EN are high (WL_EN, not the word line, which opens later)
-    print(f"bus_wd_max_v = {highest_while(table, buses, ['xdut.xcore.wd', 'xdut.xcore.wl_en'], vdd):.4f}")
 
 
 def read():
-    table, expect, vdd = checks("read", "xdut.xcore")
+    table, expect, vdd = checks("read", "xdut.xcore", EVERY_GROUP)
     # the last two reads toggle every Q
     print(f"clk_to_q_ns = {clock_to_q(table, expect['reads'][-2:], expect['period_ns'], vdd):.4f}")
     print(f"bit_errors = {bit_errors(table, expect['reads'], expect['period_ns'], vdd)}")
 
 
 def standby():
-    table, _, _ = checks("standby", "xdut.xcore")
+    table, _, _ = checks("standby", "xdut.xcore", EVERY_GROUP)
     currents = tank_currents(table)
     for (rail, group), current in currents.items():
         print(f"tank_t{rail}_{group}_idle_na = {current:.5f}")
@@ -269,9 +428,10 @@ def standby():
 
 def main(argv):
     benches = {"macro": macro, "read": read, "standby": standby}
-    benches["power"] = lambda: checks("power", "xdut.xcore")
-    benches |= {name: lambda name=name: checks(name, "xdut") for name in ("energy", "column", "startup")}
-    benches["margins"] = lambda: checks("margins", "xdut", stimulus="column")
+    benches["power"] = lambda: checks("power", "xdut.xcore", EVERY_GROUP)
+    benches["energy"] = lambda: checks("energy", "xdut", EVERY_GROUP)
+    benches |= {name: lambda name=name: checks(name, "xdut", FAR_GROUP) for name in ("column", "startup")}
+    benches["margins"] = lambda: checks("margins", "xdut", FAR_GROUP, stimulus="column")
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: measure.py {{{','.join(benches)}}}", file=sys.stderr)
         return 2

@@ -47,6 +47,7 @@ vbench VBENCH 0 {vdd}
 * and quits, since ngspice -b otherwise runs the .tran again after the block when a deck has .meas lines
 .control
 save v(clk) v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail)
++ v(xdut.xcore.xgroup3.xrecycler.s1_gate) v(xdut.xcore.xgroup3.xrecycler.s2_gate) v(xdut.xcore.xgroup3.xrecycler.s2_n) v(xdut.xcore.xgroup3.xrecycler.s3_n) v(xdut.xcore.xgroup3.xrecycler.wd_gate)
 save @c.xdut.xcore.xgroup0.xrecycler.xtank_t1.c1[i] @c.xdut.xcore.xgroup1.xrecycler.xtank_t1.c1[i] @c.xdut.xcore.xgroup2.xrecycler.xtank_t1.c1[i] @c.xdut.xcore.xgroup3.xrecycler.xtank_t1.c1[i] @c.xdut.xcore.xgroup0.xrecycler.xtank_t2.c1[i] @c.xdut.xcore.xgroup1.xrecycler.xtank_t2.c1[i] @c.xdut.xcore.xgroup2.xrecycler.xtank_t2.c1[i] @c.xdut.xcore.xgroup3.xrecycler.xtank_t2.c1[i] @c.xdut.xcore.xgroup0.xrecycler.xtank_t3.c1[i] @c.xdut.xcore.xgroup1.xrecycler.xtank_t3.c1[i] @c.xdut.xcore.xgroup2.xrecycler.xtank_t3.c1[i] @c.xdut.xcore.xgroup3.xrecycler.xtank_t3.c1[i]
 run
 
@@ -68,6 +69,7 @@ let tank_t3_3 = @c.xdut.xcore.xgroup3.xrecycler.xtank_t3.c1[i]
 set wr_singlescale
 set wr_vecnames
 wrdata standby.dat v(clk) v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail) stopped_window tank_t1_0 tank_t1_1 tank_t1_2 tank_t1_3 tank_t2_0 tank_t2_1 tank_t2_2 tank_t2_3 tank_t3_0 tank_t3_1 tank_t3_2 tank_t3_3
++ v(xdut.xcore.xgroup3.xrecycler.s1_gate) v(xdut.xcore.xgroup3.xrecycler.s2_gate) v(xdut.xcore.xgroup3.xrecycler.s2_n) v(xdut.xcore.xgroup3.xrecycler.s3_n) v(xdut.xcore.xgroup3.xrecycler.wd_gate)
 quit
 .endc
 .end

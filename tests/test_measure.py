@@ -88,26 +88,6 @@ def test_clock_to_q_fails_when_a_bit_holds():
         measure.clock_to_q(table_of(**signals), [{"edge_ns": 10.0}], PERIOD_NS, VDD, bits=1)
 
 
-def test_highest_while_looks_only_inside_the_enable():
-    signals = {"wd": lambda time: numpy.where((time > 20e-9) & (time < 30e-9), VDD, 0.0),
-               "bus": lambda time: numpy.where(time < 10e-9, VDD, numpy.where(time < 25e-9, 0.3, 0.1))}
-    assert measure.highest_while(table_of(**signals), ["bus"], ["wd"], VDD) == pytest.approx(0.3)
-
-
-def test_highest_while_needs_every_enable():
-    signals = {"wd": lambda time: numpy.where((time > 20e-9) & (time < 30e-9), VDD, 0.0),
-               "wl": lambda time: numpy.where((time > 26e-9) & (time < 28e-9), VDD, 0.0),
-               "bus": lambda time: numpy.where(time < 25e-9, 0.5, 0.05)}
-    assert measure.highest_while(table_of(**signals), ["bus"], ["wd", "wl"], VDD) == pytest.approx(0.05)
-    assert measure.highest_while(table_of(**signals), ["bus"], ["wl", "wd"], VDD) == pytest.approx(0.05)
-
-
-def test_highest_while_fails_without_an_enable():
-    signals = {"wd": lambda time: numpy.zeros_like(time), "bus": lambda time: numpy.zeros_like(time)}
-    with pytest.raises(measure.MeasureError):
-        measure.highest_while(table_of(**signals), ["bus"], ["wd"], VDD)
-
-
 def test_cli_fails_without_its_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert measure.main(["measure.py", "macro"]) == 1
@@ -314,6 +294,8 @@ def write_standby_table(folder, currents, drop=None):
     time = numpy.linspace(0, 700e-9, 7001)
     columns = {"time": time, "v(clk)": pulses([(500 + 20 * cycle, 510 + 20 * cycle) for cycle in range(10)])(time)}
     columns |= {f"v(xdut.xcore.{name})": numpy.zeros_like(time) for name in measure.ENABLES}
+    columns |= {f"v(xdut.xcore.xgroup3.xrecycler.{node})": numpy.full_like(time, level)
+                for node, level in (("s1_gate", 0), ("s2_gate", 0), ("s2_n", VDD), ("s3_n", VDD), ("wd_gate", 0))}
     columns["v(cells_off_rail)"] = numpy.zeros_like(time)
     inside = (time >= 450e-9) & (time <= 500e-9)
     columns["stopped_window"] = inside.astype(float)
@@ -335,5 +317,334 @@ def test_standby_prints_the_tank_currents(monkeypatch, tmp_path, capsys):
     assert "tank_t2_0_idle_na = 6.40000" in printed
     assert "tank_t3_idle_na = 1.50000" in printed
     assert "tank_idle_max_na = 7.00000" in printed
+    # no write, so no word-line margin and no bus figure
+    assert "order_errors = 0" in printed
+    assert "wd_after_word_line_ps" not in printed and "bus_open_word_line_v" not in printed
     write_standby_table(tmp_path, {(2, 0): 6.4}, drop="tank_t1_3")
     assert measure.main(["measure.py", "standby"]) == 1
+
+
+RECYCLER = "xdut.xgroup3.xrecycler"
+# a recycling write's switch pulses, in ns from the edge, with at least 0.2 ns between one switch and the next
+CLEAN_GATES = {"s3_n": [(1.5, 2), (8, 8.5)], "s2_gate": [(2.5, 3), (7, 7.5)], "s2_n": [(2.5, 3), (7, 7.5)],
+               "s1_gate": [(3.5, 4), (6.5, 6.8)], "wd_gate": [(4.3, 6.2)]}
+
+
+def gate_signals(time, gates):
+    """An nfet gate is high inside its windows and a pfet gate (s2_n, s3_n) low."""
+    signals = {}
+    for node in ("s1_gate", "s2_gate", "wd_gate"):
+        signals[f"v({RECYCLER}.{node})"] = pulses(gates.get(node, []))(time)
+    for node in ("s2_n", "s3_n"):
+        signals[f"v({RECYCLER}.{node})"] = VDD - pulses(gates.get(node, []))(time)
+    return signals
+
+
+def step_table(gates, lines=None, stop_ns=20.0):
+    time = numpy.linspace(0, stop_ns * 1e-9, round(stop_ns * 100) + 1)
+    table = {"time": time} | gate_signals(time, gates)
+    for name, spans in (lines or {}).items():
+        table[f"v(xdut.{name})"] = pulses(spans)(time)
+    return table
+
+
+def overlaps(gates):
+    return measure.overlap_errors(step_table(gates), RECYCLER, VDD)
+
+
+def test_spans_past_interpolate_their_ends():
+    time = numpy.linspace(0, 30e-9, 3001)
+    signal = pulses([(10, 20)])(time)
+    above = measure.spans_past(time, signal, VDD / 2)
+    assert numpy.ravel(above) == pytest.approx([10.05e-9, 20.05e-9], abs=1e-14)
+    # 0.1 V is 1/18 of the way along each 0.1 ns edge
+    below = measure.spans_past(time, signal, 0.1, above=False)
+    assert numpy.ravel(below) == pytest.approx([0, (10 + 0.1 / 18) * 1e-9, (20.1 - 0.1 / 18) * 1e-9, 30e-9], abs=1e-14)
+    assert measure.merged([(5, 7), (1, 2), (2, 3), (6, 9)]) == [(1, 3), (5, 9)]
+
+
+def test_clean_steps_do_not_overlap():
+    assert overlaps(CLEAN_GATES) == []
+
+
+@pytest.mark.parametrize("start, expected", [(2.03, []), (1.97, ["T2 and T3 conduct together from 2.020 to 2.050 ns"])])
+def test_t2_turning_on_30_ps_either_side_of_t3_turning_off(start, expected):
+    gates = CLEAN_GATES | {"s2_gate": [(start, 3), (7, 7.5)], "s2_n": [(start, 3), (7, 7.5)]}
+    assert overlaps(gates) == expected
+
+
+@pytest.mark.parametrize("node", ["s2_gate", "s2_n"])
+def test_either_t2_device_conducts(node):
+    # one device of the T2 gate turned on early is enough, and the pulse pair counts once
+    assert len(overlaps(CLEAN_GATES | {node: [(1.8, 3), (7, 7.5)]})) == 1
+    assert len(overlaps(CLEAN_GATES | {"s2_gate": [(1.8, 3), (7, 7.5)], "s2_n": [(1.9, 3), (7, 7.5)]})) == 1
+
+
+def test_an_up_step_swapped_with_the_pull_down():
+    errors = overlaps(CLEAN_GATES | {"s1_gate": [(3.5, 4), (6.0, 6.3)]})
+    assert errors == ["T1 and pull-down conduct together from 6.050 to 6.250 ns"]
+
+
+def test_each_pair_of_pulses_is_one_error():
+    # the pull-down held across the whole write meets both pulses of every switch
+    errors = overlaps(CLEAN_GATES | {"wd_gate": [(1.0, 9.0)]})
+    assert len(errors) == 6
+    assert sum("T3 and pull-down" in error for error in errors) == 2
+
+
+def test_overlap_check_fails_without_its_gates():
+    table = step_table(CLEAN_GATES)
+    del table[f"v({RECYCLER}.s2_n)"]
+    with pytest.raises(measure.MeasureError):
+        measure.overlap_errors(table, RECYCLER, VDD)
+    table = step_table(CLEAN_GATES)
+    table[f"v({RECYCLER}.wd_gate)"][700] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.overlap_errors(table, RECYCLER, VDD)
+
+
+def precharge_of(s3_on, se, pre_off=((1, 9), (11, 14))):
+    table = step_table({"s3_n": s3_on}, lines={"pre_n": pre_off, "se": se})
+    return measure.precharge_errors(table, "xdut", RECYCLER, VDD)
+
+
+def test_precharge_off_through_s3_and_se():
+    assert precharge_of([(1.5, 2), (8, 8.5)], [(12.5, 13.5)]) == []
+
+
+def test_precharge_on_during_s3_or_se():
+    late_s3 = precharge_of([(1.5, 2), (8.8, 9.3)], [(12.5, 13.5)])
+    assert late_s3 == ["the precharge is on during the T3 switch pulse from 8.850 to 9.350 ns"]
+    early_s3 = precharge_of([(0.9, 1.4), (8, 8.5)], [(12.5, 13.5)])
+    assert len(early_s3) == 1 and "T3 switch" in early_s3[0]
+    late_se = precharge_of([(1.5, 2), (8, 8.5)], [(12.5, 14.2)])
+    assert late_se == ["the precharge is on during the SE pulse from 12.550 to 14.250 ns"]
+    # one pulse across both precharge windows is one error
+    assert len(precharge_of([(1.5, 13)], [])) == 1
+
+
+@pytest.mark.parametrize("stop, count", [(13.97, 0), (14.03, 1)])
+def test_se_falling_30_ps_either_side_of_the_precharge(stop, count):
+    assert len(precharge_of([(1.5, 2), (8, 8.5)], [(12.5, stop)])) == count
+
+
+def test_precharge_check_fails_without_pre_n():
+    table = step_table({"s3_n": [(1.5, 2)]}, lines={"se": []})
+    with pytest.raises(measure.MeasureError):
+        measure.precharge_errors(table, "xdut", RECYCLER, VDD)
+
+
+RECYCLING_LINES = {"s1": [(3, 3.5), (6.5, 7)], "wd": [(4, 6)], "wl9": [(4.5, 5.5)]}
+# the word line falls from VDD to 0 in 0.1 ns and passes 0.1 V 94.4 ps after its window closes, while WD and S1
+# pass half the supply 50 ps after theirs
+WD_GAP_PS = 455.56
+S1_GAP_PS = 955.56
+
+
+def write_lines(windows):
+    """Lines of consecutive writes from 0 ns, each access given by its own windows in ns from its edge."""
+    spans = {}
+    for index, access in enumerate(windows):
+        for name, pairs in access.items():
+            spans.setdefault(name, []).extend((index * PERIOD_NS + start, index * PERIOD_NS + stop) for start, stop in pairs)
+    time = numpy.linspace(0, len(windows) * PERIOD_NS * 1e-9, len(windows) * 2000 + 1)
+    return {"time": time} | {f"v(xdut.{name})": pulses(pairs)(time) for name, pairs in spans.items()}
+
+
+def margins_of(table, accesses):
+    return measure.word_line_margins(table, "xdut", accesses, 0.0, PERIOD_NS, VDD)
+
+
+WRITE9 = {"kind": "write", "address": 9, "recycle": 1}
+BASELINE9 = {"kind": "write", "address": 9, "recycle": 0}
+
+
+def test_word_line_margins_of_a_clean_write():
+    errors, wd_gap, s1_gap = margins_of(write_lines([RECYCLING_LINES]), [WRITE9])
+    assert errors == []
+    assert wd_gap * 1e12 == pytest.approx(WD_GAP_PS, abs=0.5)
+    assert s1_gap * 1e12 == pytest.approx(S1_GAP_PS, abs=0.5)
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_word_line_margins_take_the_smallest_gap(late_first):
+    late = RECYCLING_LINES | {"wl3": [(4.5, 5.8)]}
+    del late["wl9"]
+    accesses = [{"kind": "write", "address": 3, "recycle": 1}, WRITE9]
+    windows = [late, RECYCLING_LINES | {"wl3": []}]
+    if not late_first:
+        accesses, windows = accesses[::-1], windows[::-1]
+    errors, wd_gap, s1_gap = margins_of(write_lines(windows), accesses)
+    assert errors == []
+    assert wd_gap * 1e12 == pytest.approx(WD_GAP_PS - 300, abs=0.5)
+    assert s1_gap * 1e12 == pytest.approx(S1_GAP_PS - 300, abs=0.5)
+
+
+def test_word_line_open_when_wd_falls():
+    errors, wd_gap, s1_gap = margins_of(write_lines([RECYCLING_LINES | {"wl9": [(4.5, 6.2)]}]), [WRITE9])
+    assert errors == ["wl9 is above 0.1 V when WD falls in the write at 0.00 ns, -244 ps"]
+    assert wd_gap * 1e12 == pytest.approx(-244.44, abs=0.5)
+    assert s1_gap * 1e12 == pytest.approx(255.56, abs=0.5)
+
+
+def test_s1_up_step_before_the_word_line_closes():
+    errors, _, s1_gap = margins_of(write_lines([RECYCLING_LINES | {"s1": [(3, 3.5), (5.0, 5.3)]}]), [WRITE9])
+    assert len(errors) == 1 and "when the S1 up-step starts" in errors[0]
+    assert s1_gap * 1e12 == pytest.approx(-544.44, abs=0.5)
+
+
+def test_word_line_reopening_before_wd_falls():
+    table = write_lines([RECYCLING_LINES])
+    table["v(xdut.wl9)"] = table["v(xdut.wl9)"] + pulses([(5.8, 5.9)], level=0.3)(table["time"])
+    errors, wd_gap, _ = margins_of(table, [WRITE9])
+    assert errors == []
+    assert wd_gap * 1e12 == pytest.approx(83.33, abs=0.5)
+
+
+def test_baseline_write_has_no_s1_gap():
+    errors, wd_gap, s1_gap = margins_of(write_lines([RECYCLING_LINES | {"s1": []}]), [BASELINE9])
+    assert errors == [] and s1_gap is None
+    assert wd_gap * 1e12 == pytest.approx(WD_GAP_PS, abs=0.5)
+
+
+def test_missing_edges_in_a_write_are_errors():
+    no_up_step = margins_of(write_lines([RECYCLING_LINES | {"s1": [(3, 3.5)]}]), [WRITE9])
+    assert no_up_step[0] == ["S1 has no up-step in the write at 0.00 ns"] and no_up_step[2] is None
+    no_wd = margins_of(write_lines([RECYCLING_LINES | {"wd": []}]), [WRITE9])
+    assert no_wd[0] == ["WD does not fall in the write at 0.00 ns"] and no_wd[1] is None
+    closed = margins_of(write_lines([RECYCLING_LINES | {"wl9": []}]), [WRITE9])
+    assert closed == (["wl9 does not open in the write at 0.00 ns"], None, None)
+    late = margins_of(write_lines([RECYCLING_LINES | {"wl9": [(9, 10)]}]), [WRITE9])
+    assert late[0] == ["wl9 opens only after WD falls in the write at 0.00 ns",
+                       "wl9 opens only after the S1 up-step starts in the write at 0.00 ns"]
+
+
+def test_word_line_margins_fail_on_a_bad_input():
+    table = write_lines([RECYCLING_LINES])
+    with pytest.raises(measure.MeasureError):
+        margins_of(table, [{"kind": "write", "address": 4, "recycle": 1}])
+    with pytest.raises(measure.MeasureError):
+        margins_of({key: value for key, value in table.items() if key != "v(xdut.wd)"}, [WRITE9])
+    with pytest.raises(measure.MeasureError):
+        margins_of(table, [{"kind": "write", "recycle": 1}])
+    table["v(xdut.s1)"][100] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        margins_of(table, [WRITE9])
+
+
+def bus_table(levels, groups=(0, 1), reads=0):
+    """Writes of word 9 whose buses take the given levels only while the word line is above half the supply.
+
+    The bus is at 1.2 V everywhere else, before the word line opens as well as on its edges.
+    """
+    windows = [RECYCLING_LINES] * len(levels) + [{"wl9": [(1.5, 2.5)]}] * reads
+    table = write_lines(windows)
+    time = table["time"] * 1e9
+    for group in groups:
+        bus = numpy.full_like(time, 1.2)
+        for index, level in enumerate(levels):
+            near = (time > index * PERIOD_NS + 4.535) & (time < index * PERIOD_NS + 5.565)
+            bus[near] = level[group]
+        table[f"v(xdut.xgroup{group}.bus)"] = bus
+    # a group that the bench does not name
+    table["v(xdut.xgroup2.bus)"] = numpy.full_like(time, 1.5)
+    return table
+
+
+def bus_of(table, accesses, groups=(0, 1)):
+    return measure.bus_open_word_line(table, "xdut", groups, accesses, 0.0, PERIOD_NS, VDD)
+
+
+@pytest.mark.parametrize("levels", [[(0.12, 0.02), (0.05, 0.3)], [(0.3, 0.05), (0.02, 0.12)]])
+def test_bus_takes_the_highest_level_under_the_open_word_line(levels):
+    assert bus_of(bus_table(levels), [WRITE9, WRITE9]) == pytest.approx(0.3, abs=1e-9)
+
+
+def test_bus_ignores_reads_and_the_time_before_the_word_line_opens():
+    # the bus is at 1.2 V while WD is on before the word line opens, and in the read while its word line is open
+    table = bus_table([(0.12, 0.02)], reads=1)
+    assert bus_of(table, [WRITE9, {"kind": "read", "address": 9, "recycle": 1}]) == pytest.approx(0.12, abs=1e-9)
+
+
+def test_bus_fails_without_its_vectors_or_an_open_word_line():
+    table = bus_table([(0.12, 0.02)])
+    with pytest.raises(measure.MeasureError):
+        bus_of(table, [WRITE9], groups=(0, 1, 3))
+    with pytest.raises(measure.MeasureError):
+        bus_of(table, [WRITE9], groups=())
+    with pytest.raises(measure.MeasureError):
+        bus_of(bus_table([(0.12, 0.02)]) | {"v(xdut.wl9)": numpy.zeros_like(table["time"])}, [WRITE9])
+    table["v(xdut.xgroup1.bus)"][900] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        bus_of(table, [WRITE9])
+
+
+def write_column_table(folder, write_lines_by_access, read_se=(2.5, 2.9)):
+    """The column bench's table: writes of word 9 at 15 and 55 ns and reads at 35 and 75 ns, with every enable."""
+    write = {"pre_n": [(1, 9)], "wm": [(1, 9.5)], "s3": [(1.5, 2), (8, 8.5)], "s2": [(2.5, 3), (7, 7.5)],
+             "wl_en": [(4.5, 5.5)], "se": []}
+    read = {"pre_n": [(1, 3.2)], "wl_en": [(1.5, 2.5)], "se": [read_se], "wl9": [(1.5, 2.5)]}
+    accesses = [write | RECYCLING_LINES | write_lines_by_access[0], read, write | RECYCLING_LINES | write_lines_by_access[1], read]
+    time = numpy.linspace(0, 95e-9, 9501)
+    columns = {"time": time, "v(clk)": pulses([(15 + 20 * cycle, 25 + 20 * cycle) for cycle in range(4)])(time),
+               "v(cells_off_rail)": numpy.zeros_like(time)}
+    spans = {name: [] for name in (*measure.ENABLES, "wl9")}
+    gates = {node: [] for node in CLEAN_GATES}
+    for index, access in enumerate(accesses):
+        edge = 15 + 20 * index
+        for name, pairs in access.items():
+            spans[name] += [(edge + start, edge + stop) for start, stop in pairs]
+        if "wd" in access:
+            for node, pairs in CLEAN_GATES.items():
+                gates[node] += [(edge + start, edge + stop) for start, stop in pairs]
+    columns |= {f"v(xdut.{name})": pulses(pairs)(time) for name, pairs in spans.items()}
+    columns |= gate_signals(time, gates)
+    bus = numpy.full_like(time, 1.2)
+    for edge, level in ((15, 0.04), (55, 0.07)):
+        bus[(time > (edge + 4.535) * 1e-9) & (time < (edge + 5.565) * 1e-9)] = level
+    columns["v(xdut.xgroup3.bus)"] = bus
+    numpy.savetxt(folder / "column.dat", numpy.column_stack(list(columns.values())), header=" ".join(columns), comments=" ")
+
+
+@pytest.fixture
+def column_run(monkeypatch, tmp_path):
+    monkeypatch.chdir(Path(__file__).resolve().parent.parent)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    return tmp_path
+
+
+def test_column_prints_the_ordered_edge_figures(column_run, capsys):
+    write_column_table(column_run, [{}, {}])
+    assert measure.main(["measure.py", "column"]) == 0
+    printed = capsys.readouterr().out.split("\n")
+    for line in ("sequence_errors = 0", "order_errors = 0", f"wd_after_word_line_ps = {WD_GAP_PS:.1f}",
+                 f"s1_after_word_line_ps = {S1_GAP_PS:.1f}", "bus_open_word_line_v = 0.0700"):
+        assert line in printed
+
+
+def test_column_counts_a_word_line_open_at_wd_fall(column_run, capsys):
+    write_column_table(column_run, [{}, {"wl9": [(4.5, 6.2)]}])
+    assert measure.main(["measure.py", "column"]) == 0
+    captured = capsys.readouterr()
+    printed = captured.out.split("\n")
+    assert "order_errors = 1" in printed and "wd_after_word_line_ps = -244.4" in printed
+    assert "wl9 is above 0.1 V when WD falls in the write at 55.00 ns" in captured.err
+
+
+def test_column_counts_se_on_after_the_precharge_returns(column_run, capsys):
+    write_column_table(column_run, [{}, {}], read_se=(2.5, 3.4))
+    assert measure.main(["measure.py", "column"]) == 0
+    captured = capsys.readouterr()
+    assert "order_errors = 2" in captured.out.split("\n")
+    assert captured.err.count("the precharge is on during the SE pulse") == 2
+
+
+def test_column_fails_without_the_recycler_gates(column_run):
+    write_column_table(column_run, [{}, {}])
+    path = column_run / "column.dat"
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    keep = [index for index, name in enumerate(names) if "s3_n" not in name]
+    path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines if line.strip()) + "\n")
+    assert measure.main(["measure.py", "column"]) == 1
