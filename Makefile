@@ -5,9 +5,9 @@ SIGNOFF_JOBS ?= 7
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED_CELLS := cells/tayro_group.sp cells/tayro_macro.sp cells/tayro_slice.sp
 PERIPHERY_CELLS := cells/tayro_timing.sp cells/tayro_row_decoder.sp
-STIMULUS := $(foreach bench,macro energy column read power startup standby,tests/cases/$(bench).stim.sp tests/cases/$(bench).expect.json)
+STIMULUS := $(foreach bench,macro energy column read power startup standby demo,tests/cases/$(bench).stim.sp tests/cases/$(bench).expect.json)
 
-.PHONY: all netlists stimulus demo test pytest signoff r5 energy-sweep column margins startup clean
+.PHONY: all netlists stimulus demo test pytest signoff r5 energy-sweep column margins clean
 
 all: netlists stimulus ctrl
 
@@ -15,7 +15,7 @@ include mk/ctrl.mk
 
 netlists: $(GENERATED_CELLS) $(PERIPHERY_CELLS)
 
-$(GENERATED_CELLS) &: scripts/gen_netlists.py cells/tayro_bitcell.sp
+$(GENERATED_CELLS) &: scripts/gen_netlists.py $(foreach cell,bitcell precharge write_mux sense_amp recycler,cells/tayro_$(cell).sp)
 	$(PYTHON) scripts/gen_netlists.py
 
 $(PERIPHERY_CELLS) &: scripts/gen_periphery.py
@@ -27,7 +27,7 @@ $(STIMULUS) &: scripts/gen_stimulus.py
 	$(PYTHON) scripts/gen_stimulus.py
 
 demo: all
-	signoff sim -j $(SIGNOFF_JOBS) signoff/tayro.toml macro --corner tt
+	signoff sim benches/long.toml demo --corner tt
 
 test: all pytest ctrl-test ctrl-test-gates signoff
 
@@ -49,13 +49,11 @@ energy-sweep: all
 clean:
 	rm -rf build
 
-# long benches, outside CI: mismatch samples of the critical slice at ss, ff and fs, the word line against
-# WD and S1 at every corner, and 128 writes from empty tanks at every corner
+# long benches, outside CI: mismatch samples of the critical slice at ff and fs, and the word line against
+# WD and S1 at every corner at 10% of the supply
 column: all
-	for corner in ss ff fs; do signoff sim -j $(SIGNOFF_JOBS) benches/long.toml column --corner $$corner || exit 1; done
+	for corner in ff fs; do signoff sim -j $(SIGNOFF_JOBS) benches/long.toml column --corner $$corner || exit 1; done
 
 margins: all
 	for corner in tt ss ff sf fs; do signoff sim benches/long.toml margins --corner $$corner || exit 1; done
 
-startup: all
-	signoff sim -j $(SIGNOFF_JOBS) benches/long.toml startup

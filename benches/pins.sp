@@ -44,3 +44,27 @@ xload13 Q13 VSS VSS VBENCH VBENCH load13 sky130_fd_sc_hd__inv_1
 xload14 Q14 VSS VSS VBENCH VBENCH load14 sky130_fd_sc_hd__inv_1
 xload15 Q15 VSS VSS VBENCH VBENCH load15 sky130_fd_sc_hd__inv_1
 .ends tayro_bench_loads
+
+* the critical slice takes the far group's data only
+.subckt tayro_slice_inputs CLK_src RST_N_src EN_src WE_src RCY_EN_src A0_src A1_src A2_src A3_src D12_src D13_src D14_src D15_src CLK RST_N EN WE RCY_EN A0 A1 A2 A3 D12 D13 D14 D15 VBENCH VSS
+xbuffer_clk CLK_src VSS VSS VBENCH VBENCH CLK sky130_fd_sc_hd__buf_2
+xbuffer_rst_n RST_N_src VSS VSS VBENCH VBENCH RST_N sky130_fd_sc_hd__buf_2
+xbuffer_en EN_src VSS VSS VBENCH VBENCH EN sky130_fd_sc_hd__buf_2
+xbuffer_we WE_src VSS VSS VBENCH VBENCH WE sky130_fd_sc_hd__buf_2
+xbuffer_rcy_en RCY_EN_src VSS VSS VBENCH VBENCH RCY_EN sky130_fd_sc_hd__buf_2
+xbuffer_a0 A0_src VSS VSS VBENCH VBENCH A0 sky130_fd_sc_hd__buf_2
+xbuffer_a1 A1_src VSS VSS VBENCH VBENCH A1 sky130_fd_sc_hd__buf_2
+xbuffer_a2 A2_src VSS VSS VBENCH VBENCH A2 sky130_fd_sc_hd__buf_2
+xbuffer_a3 A3_src VSS VSS VBENCH VBENCH A3 sky130_fd_sc_hd__buf_2
+xbuffer_d12 D12_src VSS VSS VBENCH VBENCH D12 sky130_fd_sc_hd__buf_2
+xbuffer_d13 D13_src VSS VSS VBENCH VBENCH D13 sky130_fd_sc_hd__buf_2
+xbuffer_d14 D14_src VSS VSS VBENCH VBENCH D14 sky130_fd_sc_hd__buf_2
+xbuffer_d15 D15_src VSS VSS VBENCH VBENCH D15 sky130_fd_sc_hd__buf_2
+.ends tayro_slice_inputs
+
+.subckt tayro_slice_loads Q12 Q13 Q14 Q15 VBENCH VSS
+xload12 Q12 VSS VSS VBENCH VBENCH load12 sky130_fd_sc_hd__inv_1
+xload13 Q13 VSS VSS VBENCH VBENCH load13 sky130_fd_sc_hd__inv_1
+xload14 Q14 VSS VSS VBENCH VBENCH load14 sky130_fd_sc_hd__inv_1
+xload15 Q15 VSS VSS VBENCH VBENCH load15 sky130_fd_sc_hd__inv_1
+.ends tayro_slice_loads

@@ -16,6 +16,10 @@ CTRL_PORTS := CLK RST_N EN WE RCY_EN \
   $(foreach i,0 1 2 3,AQ$(i)) \
   $(foreach i,$(shell seq 0 15),DQ$(i))
 
+# the critical slice keeps the data registers of the far group only
+CTRL_SLICE_DROP := $(foreach i,$(shell seq 0 11),D$(i) DQ$(i))
+CTRL_SLICE_PORTS := $(filter-out $(CTRL_SLICE_DROP),$(CTRL_PORTS))
+
 # icarus runs: tap spacing t_u in ps and clock duty in percent
 CTRL_RUNS := 400:40 400:60 860:40 860:60
 CTRL_TB := tests/ctrl/tb_tayro_ctrl.sv
@@ -23,7 +27,7 @@ CTRL_IVERILOG := iverilog -g2012 -DFUNCTIONAL
 
 .PHONY: ctrl ctrl-test ctrl-test-gates ctrl-reset
 
-ctrl: $(CTRL_BUILD)/tayro_ctrl.sp
+ctrl: $(CTRL_BUILD)/tayro_ctrl.sp $(CTRL_BUILD)/tayro_ctrl_slice.sp
 
 # synthesis is silent on stdout because ctrl-reset must print one line only
 $(CTRL_BUILD)/tayro_ctrl.json $(CTRL_BUILD)/tayro_ctrl_gates.v &: rtl/tayro_ctrl.sv scripts/synth_ctrl.tcl
@@ -35,6 +39,11 @@ $(CTRL_BUILD)/tayro_ctrl.json $(CTRL_BUILD)/tayro_ctrl_gates.v &: rtl/tayro_ctrl
 $(CTRL_BUILD)/tayro_ctrl.sp: $(CTRL_BUILD)/tayro_ctrl.json scripts/ctrl_netlist.py
 	python3 scripts/ctrl_netlist.py $< $(CTRL_KIT_SPICE) $@ \
 	  --ports "$(CTRL_PORTS)" --supply VDDC --ground VSS \
+	  --open sky130_fd_sc_hd__conb_1:HI --open sky130_fd_sc_hd__conb_1:LO
+
+$(CTRL_BUILD)/tayro_ctrl_slice.sp: $(CTRL_BUILD)/tayro_ctrl.json scripts/ctrl_netlist.py
+	python3 scripts/ctrl_netlist.py $< $(CTRL_KIT_SPICE) $@ --name tayro_ctrl_slice \
+	  --ports "$(CTRL_SLICE_PORTS)" --drop "$(CTRL_SLICE_DROP)" --supply VDDC --ground VSS \
 	  --open sky130_fd_sc_hd__conb_1:HI --open sky130_fd_sc_hd__conb_1:LO
 
 # rtl and gate-level benches

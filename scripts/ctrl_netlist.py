@@ -44,12 +44,13 @@ def read_kit_cells(path):
                 raise NetlistError(f"unparsed .subckt line in {path}: {line}")
             name = words[1]
             pins = [word for word in words[2:] if "=" not in word]
-            cells[name] = {"pins": pins, "devices": 0}
+            cells[name] = {"pins": pins, "devices": 0, "fets": []}
         elif keyword == ".ends":
             name = None
         elif name is not None and keyword[0] in "xm" and \
                 any(FET.fullmatch(word) for word in words[1:]):
             cells[name]["devices"] += 1
+            cells[name]["fets"].append(words)
     if not cells:
         raise NetlistError(f"no .subckt lines in {path}")
     return cells
@@ -75,7 +76,87 @@ def net_name(text):
     return re.sub(r"[^A-Za-z0-9_]", "_", text)
 
 
-def build(design, top, kit_cells, ports, supply, ground, open_pins):
+def prune(module, port_nets, drop):
+    """The cells left when the dropped ports go, and the cells removed.
+
+    A cell stays while one of its outputs drives a kept output port or an
+    input of a cell that stays.
+    """
+    kept_outputs = {bit for bit, (name, direction) in port_nets.items()
+                    if direction == "output" and name not in drop}
+    cells = dict(module["cells"])
+
+    for name, cell in cells.items():
+        if not isinstance(cell.get("port_directions"), dict):
+            raise NetlistError(f"cell {name} has no port directions, so "
+                               "its outputs are unknown")
+
+    def pins(cell, direction):
+        return [bits[0] for pin, bits in cell["connections"].items()
+                if cell["port_directions"].get(pin) == direction]
+
+    while True:
+        read = kept_outputs | {bit for cell in cells.values()
+                               for bit in pins(cell, "input")}
+        dead = [name for name, cell in cells.items()
+                if not any(bit in read for bit in pins(cell, "output"))]
+        if not dead:
+            break
+        for name in dead:
+            del cells[name]
+    removed = {name: cell for name, cell in module["cells"].items()
+               if name not in cells}
+    for name, cell in cells.items():
+        for bit in pins(cell, "input"):
+            if bit in port_nets and port_nets[bit][0] in drop:
+                raise NetlistError(
+                    f"cell {name} reads the dropped port {port_nets[bit][0]}")
+    return cells, removed, read
+
+
+def stand_ins(removed, read, kit_cells, bit_name, supply, ground):
+    """The input devices of the removed cells on every net that stays, one
+    merged set of devices for each net, cell type and pin.
+
+    A removed flip-flop still loads the clock that it shared with those that
+    stay, so its input stage stays in the netlist with its output open.
+    """
+    counts = {}
+    for cell in removed.values():
+        for pin, bits in cell["connections"].items():
+            if cell.get("port_directions", {}).get(pin) == "input" and \
+                    bits[0] in read:
+                key = (bits[0], cell["type"], pin)
+                counts[key] = counts.get(key, 0) + 1
+    lines = []
+    devices = 0
+    for index, ((bit, kind, pin), count) in enumerate(sorted(
+            counts.items(), key=lambda item: (str(item[0][0]), item[0][1:]))):
+        kit = kit_cells[kind]
+        for fet in kit["fets"]:
+            if fet[2] != pin:
+                continue
+            nodes = []
+            for node in fet[1:5]:
+                if node == pin:
+                    nodes.append(bit_name(bit))
+                elif node in POWER_PINS:
+                    nodes.append(supply)
+                elif node in GROUND_PINS:
+                    nodes.append(ground)
+                else:
+                    nodes.append(f"load{index}_{net_name(node)}")
+            size = [re.sub(r"^w=([0-9.e+]+)u$",
+                           lambda width: f"w={float(width.group(1)) * count:.10g}u",
+                           word) for word in fet[6:]]
+            lines.append(f"xload{index}_{fet[0]} {' '.join(nodes)} "
+                         f"{fet[5]} {' '.join(size)}")
+            devices += 1
+    return lines, devices
+
+
+def build(design, top, kit_cells, ports, supply, ground, open_pins,
+          drop=frozenset()):
     modules = design.get("modules")
     if not isinstance(modules, dict) or top not in modules:
         raise NetlistError(f"module {top} not found in the JSON")
@@ -87,6 +168,7 @@ def build(design, top, kit_cells, ports, supply, ground, open_pins):
     # port nets
     names = {}
     port_names = []
+    port_nets = {}
     for name, port in module["ports"].items():
         for bit, flat in port_bit_names(name, port):
             if not isinstance(bit, int):
@@ -94,8 +176,14 @@ def build(design, top, kit_cells, ports, supply, ground, open_pins):
             if bit in names:
                 raise NetlistError(
                     f"ports {names[bit]} and {flat} share one net")
+            port_nets[bit] = (flat, port.get("direction"))
+            if flat in drop:
+                continue
             names[bit] = flat
             port_names.append(flat)
+    unknown = sorted(set(drop) - {flat for flat, _ in port_nets.values()})
+    if unknown:
+        raise NetlistError(f"dropped ports {unknown} are not in the JSON")
     if sorted(port_names) != sorted(ports):
         missing = sorted(set(ports) - set(port_names))
         extra = sorted(set(port_names) - set(ports))
@@ -131,9 +219,13 @@ def build(design, top, kit_cells, ports, supply, ground, open_pins):
         return names[bit]
 
     # instances
+    kept, removed, read = prune(module, port_nets, drop) if drop else \
+        (module["cells"], {}, set())
     instances = []
     devices = 0
     for index, (name, cell) in enumerate(module["cells"].items()):
+        if name not in kept:
+            continue
         kind = cell.get("type")
         connections = cell.get("connections")
         if not isinstance(kind, str) or not isinstance(connections, dict):
@@ -171,6 +263,11 @@ def build(design, top, kit_cells, ports, supply, ground, open_pins):
         devices += kit["devices"]
     if not instances:
         raise NetlistError(f"module {top} has no cells")
+    if removed:
+        lines, count = stand_ins(removed, read, kit_cells, bit_name, supply,
+                                 ground)
+        instances += lines
+        devices += count
     return port_names, instances, devices
 
 
@@ -197,6 +294,10 @@ def main(argv=None):
                         help="subcircuit ports in order, buses flattened")
     parser.add_argument("--supply", default="VDDC")
     parser.add_argument("--ground", default="VSS")
+    parser.add_argument("--drop", default="",
+                        help="ports to leave out, with every cell that "
+                             "serves only them")
+    parser.add_argument("--name", help="subcircuit name (default: --top)")
     parser.add_argument("--open", action="append", default=[],
                         metavar="CELL:PIN",
                         help="output pin that may be left unconnected")
@@ -222,16 +323,17 @@ def main(argv=None):
         kit_cells = read_kit_cells(args.kit)
         port_names, instances, devices = build(
             design, args.top, kit_cells, ports, args.supply, args.ground,
-            open_pins)
+            open_pins, frozenset(args.drop.split()))
     except NetlistError as error:
         print(f"ctrl_netlist: error: {error}", file=sys.stderr)
         return 1
 
-    text = [f"* {args.top}: kit cells, written by scripts/ctrl_netlist.py "
+    name = args.name or args.top
+    text = [f"* {name}: kit cells, written by scripts/ctrl_netlist.py "
             "from the Yosys netlist"]
-    text += wrap([".subckt", args.top] + ports + [args.supply, args.ground])
+    text += wrap([".subckt", name] + ports + [args.supply, args.ground])
     text += instances
-    text.append(f".ends {args.top}")
+    text.append(f".ends {name}")
     with open(args.output, "w", encoding="utf-8") as handle:
         handle.write("\n".join(text) + "\n")
     print(f"ctrl_netlist: {args.output}: {len(instances)} cells, "

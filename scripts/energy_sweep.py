@@ -15,6 +15,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from gen_netlists import gate_loads
+
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
 PERIOD = 20.0
@@ -171,23 +173,6 @@ def resized(text, sizes):
             line = re.sub(r"\bps=[0-9.]+", f"ps={2 * width + 0.58:.3g}", line)
         lines.append(line)
     return "\n".join(lines) + "\n"
-
-
-def gate_loads(text, subckt, ports, supply_of):
-    """The devices of one subcircuit whose gates sit on the given ports, as loads with tied channels."""
-    inside = re.search(rf"^\.subckt {subckt} .*?^\.ends", text, re.S | re.M).group(0)
-    loads = []
-    for line in inside.splitlines():
-        fields = line.split()
-        if not fields or not fields[0].startswith("x") or len(fields) < 6:
-            continue
-        gate, model = fields[2], fields[5]
-        if gate not in ports:
-            continue
-        size = " ".join(field for field in fields[6:] if field.split("=")[0] in ("w", "l", "ad", "as", "pd", "ps"))
-        rail = "VSS" if "nfet" in model else supply_of
-        loads.append((gate, model, size, rail))
-    return loads
 
 
 def line_loads(cells):

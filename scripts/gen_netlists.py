@@ -47,12 +47,13 @@ def group():
     return "\n".join(lines + [".ends tayro_group", ""])
 
 
-def controller_and_periphery(groups):
+def controller_and_periphery(groups, controller="tayro_ctrl"):
     taps = " ".join(bus("TAP", TAPS, 1))
     wanted = " ".join(["ctrl_pre_n", "ctrl_wm", "ctrl_s1", "ctrl_s2", "ctrl_s3", "ctrl_wd", "ctrl_wl_en", "ctrl_se", *bus("ctrl_aq", 4)])
+    data = [bit for group in groups for bit in range(COLUMNS * group, COLUMNS * (group + 1))]
     return [
-        "xctrl CLK RST_N EN WE RCY_EN " + " ".join(bus("A", 4) + bus("D", 16)) + f" {taps} START {wanted} "
-        + " ".join(bus("DQ", 16)) + " VDDC VSS tayro_ctrl",
+        "xctrl CLK RST_N EN WE RCY_EN " + " ".join(bus("A", 4) + [f"D{bit}" for bit in data]) + f" {taps} START {wanted} "
+        + " ".join(f"DQ{bit}" for bit in data) + f" VDDC VSS {controller}",
         f"xtiming START {taps} VDD VSS tayro_timing",
         f"xdrivers {wanted} PRE_N WM S1 S2 S3 WD WL_EN SE " + " ".join(bus("AQ", 4)) + " VDD VDDBP VDDBW VDDBR VSS tayro_drivers",
         "xdecoder " + " ".join(bus("AQ", 4)) + " WL_EN " + " ".join(bus("WL", ROWS)) + " VDD VSS tayro_row_decoder",
@@ -75,6 +76,45 @@ def macro():
     return "\n".join(lines)
 
 
+def gate_loads(text, subckt, ports, supply_of=None):
+    """The devices of one subcircuit whose gates sit on the given ports, as loads with tied channels.
+
+    Each load is (gate, model, sizes, rail): VSS for an nfet, and for a pfet supply_of or else its own bulk.
+    """
+    found = re.search(rf"^\.subckt {subckt} .*?^\.ends", text, re.S | re.M)
+    if not found:
+        raise SystemExit(f"gen_netlists: no subcircuit {subckt}")
+    loads = []
+    for line in found.group(0).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("x") or len(fields) < 6 or fields[2] not in ports:
+            continue
+        model = fields[5]
+        size = " ".join(field for field in fields[6:] if field.split("=")[0] in ("w", "l", "ad", "as", "pd", "ps"))
+        loads.append((fields[2], model, size, "VSS" if "nfet" in model else supply_of or fields[4]))
+    return loads
+
+
+def merged(loads, name, terminals=lambda rail: (rail, rail, rail)):
+    """One device for each set of equal loads, with their widths, junction areas and perimeters summed.
+
+    Equal devices in parallel present the gate charge of one device of their summed width, so a stand-in
+    needs one instance where the array has many. terminals gives drain, source and bulk from the rail.
+    """
+    sums = {}
+    for gate, model, size, rail in loads:
+        fields = dict(field.split("=") for field in size.split())
+        total = sums.setdefault((gate, model, rail, fields["l"]), dict.fromkeys(("w", "ad", "as", "pd", "ps"), 0.0))
+        for parameter in total:
+            total[parameter] += float(fields[parameter])
+    lines = []
+    for index, ((gate, model, rail, length), total) in enumerate(sums.items()):
+        drain, source, bulk = terminals(rail)
+        sizes = " ".join(f"{parameter}={total[parameter]:.4g}" for parameter in ("ad", "as", "pd", "ps"))
+        lines.append(f"x{name}{index} {drain} {gate} {source} {bulk} {model} w={total['w']:.4g} l={length} {sizes}")
+    return lines
+
+
 def access_device(bitcell):
     """The cell's access nfet, found as the device whose gate is WL."""
     for line in bitcell.split("\n"):
@@ -84,19 +124,55 @@ def access_device(bitcell):
     raise SystemExit("gen_netlists: no access device (gate on WL) in cells/tayro_bitcell.sp")
 
 
-def slice_(bitcell):
+def word_line_load(bitcell):
+    """The access devices of the twelve nearer columns on one word line, drains on precharged bit lines.
+
+    Each cell holds a 0 on one side and a 1 on the other, so half the devices have their source at VSS.
+    """
+    model, size = access_device(bitcell).split(maxsplit=1)
+    loads = [("WL", model, size, rail) for rail in ("VSS", "VDD") for _ in range(COLUMNS * (GROUPS - 1))]
+    return merged(loads, "access", terminals=lambda rail: ("VDD", rail, "VSS"))
+
+
+def line_loads(cells):
+    """The input devices of the three nearer groups on every line that the groups share."""
+    loads = []
+    for cell, ports in (("tayro_precharge", {"PRE_N"}), ("tayro_write_mux", {"WM"}), ("tayro_sense_amp", {"WM", "SE"})):
+        loads += gate_loads(cells[cell], cell, ports) * (COLUMNS * (GROUPS - 1))
+    loads += gate_loads(cells["tayro_recycler"], "tayro_recycler", {"S1", "S2", "S3", "WD"}) * (GROUPS - 1)
+    return merged(loads, "gate")
+
+
+def group_wire(group_text, lines):
+    """The wire estimate that one group puts on each named line, in fF, read from the group netlist."""
+    wire = {}
+    for name in lines:
+        found = re.search(rf"^c{name.lower()} {name} VSS ([0-9.]+)f", group_text, re.M)
+        if not found:
+            raise SystemExit(f"gen_netlists: the group has no wire estimate on {name}")
+        wire[name] = float(found.group(1))
+    return wire
+
+
+def slice_(cells, group_text):
     far = GROUPS - 1
-    pins = ["CLK", "RST_N", "EN", "WE", "RCY_EN", *bus("A", 4), *bus("D", 16), *bus("Q", COLUMNS, COLUMNS * far)]
-    device = access_device(bitcell)
-    load = [".subckt tayro_wl_load WL VDD VSS"]
-    load += [f"xaccess{index} VDD WL {'VDD' if index % 2 else 'VSS'} VSS {device}" for index in range(2 * COLUMNS * (GROUPS - 1))]
-    lines = [NOTICE, ".include tayro_macro.sp", "",
-             "* access devices of the twelve nearer columns on one word line, bit lines precharged",
-             *load, ".ends tayro_wl_load", "",
+    pins = ["CLK", "RST_N", "EN", "WE", "RCY_EN", *bus("A", 4), *bus("D", COLUMNS, COLUMNS * far),
+            *bus("Q", COLUMNS, COLUMNS * far)]
+    shared = ("PRE_N", "WM", "S1", "S2", "S3", "WD", "SE")
+    wire = group_wire(group_text, [*shared, *bus("WL", ROWS)])
+    lines = [NOTICE, ".include tayro_macro.sp", ".include ../build/ctrl/tayro_ctrl_slice.sp", "",
+             ".subckt tayro_wl_load WL VDD VSS", *word_line_load(cells["tayro_bitcell"]), ".ends tayro_wl_load", "",
+             ".subckt tayro_line_load " + " ".join(shared) + " VDD VDDBL VDDBW VDDBR VSS",
+             *line_loads(cells), ".ends tayro_line_load", "",
              "* the group at the far end of the word line, with everything that drives it",
              ".subckt tayro_slice " + " ".join(pins + ["T1", "T2", "T3", "VDD", "VDDBL", "VDDBP", "VDDBW", "VDDBR", "VDDC", "VSS"]),
-             *[line.replace(f"T1_{far} T2_{far} T3_{far}", "T1 T2 T3") for line in controller_and_periphery([far])],
+             *[line.replace(f"T1_{far} T2_{far} T3_{far}", "T1 T2 T3")
+               for line in controller_and_periphery([far], controller="tayro_ctrl_slice")],
+             "", "* stand-ins for the three nearer groups",
+             "xlines " + " ".join(shared) + " VDD VDDBL VDDBW VDDBR VSS tayro_line_load",
              *(f"xload{row} WL{row} VDD VSS tayro_wl_load" for row in range(ROWS)),
+             *(f"c{name.lower()}_near {name} VSS {(GROUPS - 1) * wire[name]:g}f $ wire estimate, the nearer groups"
+               for name in [*shared, *bus("WL", ROWS)]),
              ".ends tayro_slice", ""]
     return "\n".join(lines)
 
@@ -107,7 +183,9 @@ def main():
     folder = parser.parse_args().cells
     (folder / "tayro_group.sp").write_text(group())
     (folder / "tayro_macro.sp").write_text(macro())
-    (folder / "tayro_slice.sp").write_text(slice_((folder / "tayro_bitcell.sp").read_text()))
+    cells = {name: (folder / f"{name}.sp").read_text()
+             for name in ("tayro_bitcell", "tayro_precharge", "tayro_write_mux", "tayro_sense_amp", "tayro_recycler")}
+    (folder / "tayro_slice.sp").write_text(slice_(cells, group()))
 
 
 if __name__ == "__main__":

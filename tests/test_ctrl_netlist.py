@@ -162,3 +162,66 @@ def test_missing_files_fail(tmp_path):
     assert result.returncode != 0
     assert "cannot read" in result.stderr
     assert not (tmp_path / "out.sp").exists()
+
+
+def register_design():
+    """An inverted clock into two registers, with a port pair for each."""
+    directions = {"cell_inv": {"A": "input", "Y": "output"},
+                  "cell_dff": {"CLK": "input", "D": "input", "Q": "output"}}
+
+    def cell(kind, hidden, **connections):
+        return {"hide_name": hidden, "type": kind, "port_directions": directions[kind],
+                "connections": {pin: [bit] for pin, bit in connections.items()}}
+
+    return {"modules": {"top": {
+        "ports": {"CK": {"direction": "input", "bits": [2]},
+                  "D": {"direction": "input", "bits": [6, 7]},
+                  "Q": {"direction": "output", "bits": [4, 5]}},
+        "cells": {"$abc$1": cell("cell_inv", 1, A=2, Y=3),
+                  "low": cell("cell_dff", 0, CLK=3, D=6, Q=4),
+                  "high": cell("cell_dff", 0, CLK=3, D=7, Q=5)},
+        "netnames": {"clock.inverted": {"hide_name": 0, "bits": [3]}}}}}
+
+
+def test_drop_leaves_out_the_cells_of_dropped_ports(tmp_path, capsys):
+    code, output = run(tmp_path, register_design(), ports="CK D0 Q0",
+                       extra=("--drop", "D1 Q1", "--name", "top_part"))
+    assert code == 0
+    lines = output.read_text().splitlines()
+    assert lines[1] == ".subckt top_part CK D0 Q0 VDDC VSS"
+    assert "xlow clock_inverted D0 VSS VSS VDDC VDDC Q0 cell_dff" in lines
+    assert not any(line.startswith("xhigh") for line in lines)
+    # the removed register's clock stage stays as a load on the inverted clock
+    assert "xload0_X0 load0_a_1_ clock_inverted VSS VSS sky130_fd_pr__special_nfet_01v8 w=420000u l=150000u" in lines
+    assert lines[-1] == ".ends top_part"
+    assert "3 cells, 6 transistors" in capsys.readouterr().out
+
+
+def test_drop_merges_the_loads_of_equal_cells(tmp_path):
+    data = register_design()
+    data["modules"]["top"]["ports"]["Q"] = {"direction": "output", "bits": [4, 5, 8], "offset": 0}
+    data["modules"]["top"]["cells"]["third"] = {
+        "hide_name": 0, "type": "cell_dff", "port_directions": {"CLK": "input", "D": "input", "Q": "output"},
+        "connections": {"CLK": [3], "D": [7], "Q": [8]}}
+    code, output = run(tmp_path, data, ports="CK D0 Q0", extra=("--drop", "D1 Q1 Q2"))
+    assert code == 0
+    loads = [line for line in output.read_text().splitlines() if line.startswith("xload")]
+    assert loads == ["xload0_X0 load0_a_1_ clock_inverted VSS VSS sky130_fd_pr__special_nfet_01v8 w=840000u l=150000u"]
+
+
+@pytest.mark.parametrize("drop, message", [
+    ("D0 Q1", "reads the dropped port D0"),
+    ("Q7", "not in the JSON"),
+])
+def test_bad_drop_fails(tmp_path, capsys, drop, message):
+    kept = [port for port in ("CK", "D0", "D1", "Q0", "Q1") if port not in drop.split()]
+    code, output = run(tmp_path, register_design(), ports=" ".join(kept), extra=("--drop", drop))
+    assert code == 1
+    assert message in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_drop_needs_port_directions(tmp_path, capsys):
+    code, _ = run(tmp_path, design(), ports="CK Q1", extra=("--drop", "Q2"))
+    assert code == 1
+    assert "no port directions" in capsys.readouterr().err

@@ -19,7 +19,8 @@ GENERATED = {
 def test_committed_output_matches_its_generator(tmp_path, script):
     (tmp_path / "cells").mkdir()
     (tmp_path / "tests/cases").mkdir(parents=True)
-    shutil.copy(ROOT / "cells/tayro_bitcell.sp", tmp_path / "cells")
+    for cell in ("tayro_bitcell", "tayro_precharge", "tayro_write_mux", "tayro_sense_amp", "tayro_recycler"):
+        shutil.copy(ROOT / f"cells/{cell}.sp", tmp_path / "cells")
     subprocess.run([sys.executable, str(ROOT / script)], cwd=tmp_path, check=True)
     for name in GENERATED[script]:
         assert (tmp_path / name).read_text() == (ROOT / name).read_text(), f"{name} is stale: run {script}"
