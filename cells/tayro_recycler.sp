@@ -7,10 +7,10 @@ xs1_last_up s1_gate s1_n VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.
 xs1_last_down s1_gate s1_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * step two drivers
-xs2_first_up s2_n S2 VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel for idle leakage at ff 85 C
+xs2_first_up s2_n S2 VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the minimum, so that T2 turns off in the up-step before T3 turns on at ff and sf
 xs2_first_down s2_n S2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xs2_last_up s2_gate s2_n VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.75 l=0.25 ad=0.217 as=0.217 pd=2.08 ps=2.08 $ long channel for idle leakage at ff 85 C, a quarter of the first cut's width, from the energy sweep
-xs2_last_down s2_gate s2_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ turns the nfet off before the next step
+xs2_last_down s2_gate s2_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ discharges the 7 um T2 gate: at 0.42 um, T2 was still on when T3 turned on in the up-step at ff 85 C
 
 * step three driver
 xs3_up s3_n S3 VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel for idle leakage at ff 85 C

@@ -27,7 +27,14 @@ Composition
      - S1 to S3 line drivers and the recycler's local step drivers
      - R
 
-The macro ties all four to VDDB. ``tayro_slice`` is the critical slice of the column and start-up benches: the controller, timing chain, drivers and decoder with the far group only, and the access devices of the twelve nearer columns on every word line.
+The macro ties all four to VDDB. ``tayro_slice`` is the critical slice of the column and start-up benches. It holds the far group with the decoder, timing chain and line drivers, and ``tayro_ctrl_slice``, the controller netlist without the data registers of the three nearer groups. Stand-ins take the place of the nearer groups on every line that the groups share:
+
+* each word line carries the access devices of the twelve nearer columns, drains on precharged bit lines and sources half at VSS and half at VDD, and three groups' word-line wire;
+* PRE_N, WM, SE, WD and S1 to S3 carry the input devices of the nearer groups' precharge, mux, sense amplifiers and recyclers, with their channels tied to their supply, and three groups' wire.
+
+Equal stand-in devices are merged into one of their summed width, so the slice has 64 stand-in transistors where the nearer groups have about 1,900. The controller netlist of the slice is written by ``scripts/ctrl_netlist.py --drop`` from the same Yosys netlist as the macro's. It leaves out every cell that serves only the dropped ports (D0 to D11 and DQ0 to DQ11), and keeps the input stages of the removed registers as a load on the gated clock and RST_N, so the chain starts as it does in the macro. The slice has about 2,000 transistors against 3,900 in the macro.
+
+The slice's edges were compared with the macro's at tt, 1.8 V, 27 C, in two scratch copies of the column deck that run the column bench's accesses (two writes and two reads of word 9) on the slice and on the whole macro and save the shared lines. Over the 48 edges of PRE_N, WM, S1 to S3, WD, SE, WL_EN and the word line, the slice's edge is at most 41 ps from the macro's (a tap is 204 ps at tt), and the bit-line differential at SE is 760 and 763 mV on the slice against 741 and 737 mV in the macro.
 
 The group, macro and slice netlists are typed out by ``scripts/gen_netlists.py``, and the timing chain and row decoder by ``scripts/gen_periphery.py``. Wire loads are estimated at 0.2 fF per um: bit lines 45 um, a quarter of each 90 um word line and of each 70 um control line in every group, and 10 um of each step line. The four recyclers sit together beside the line drivers, so every group carries the bus of the far group, 85 um.
 
@@ -46,7 +53,7 @@ The timing chain has 40 taps at half-slot spacing (h = t_u/2). Slot k of the pla
    * - PRE_N (high: precharge off)
      - TAP4 to TAP38
      - TAP4 to TAP38
-     - TAP4 to TAP13
+     - TAP4 to TAP17
    * - WM
      - TAP4 to TAP40
      - TAP4 to TAP40
@@ -76,7 +83,7 @@ The timing chain has 40 taps at half-slot spacing (h = t_u/2). Slot k of the pla
      - never
      - TAP11 to TAP15
 
-The read word line is two taps long. A one-tap enable (TAP6 to TAP7) does not leave the controller: in a scratch run of the column bench at tt, the TAP7 reset reached the WL_EN flip-flop 112 ps after its set clock, before its clock-to-Q of about 0.3 ns, so WL_EN stayed low and the read failed. SE rises at TAP11, after the read word line has closed, so the sense amplifier sees the whole bit-line swing and the cell is isolated while the latch resolves.
+The read word line is two taps long. A one-tap enable (TAP6 to TAP7) does not leave the controller: in a scratch run of the column bench at tt, the TAP7 reset reached the WL_EN flip-flop 112 ps after its set clock, before its clock-to-Q of about 0.3 ns, so WL_EN stayed low and the read failed. SE rises at TAP11, after the read word line has closed, so the sense amplifier sees the whole bit-line swing and the cell is isolated while the latch resolves. The read precharge returns at TAP17, two taps after SE falls, so the precharge is never on while SE is. With the earlier reset at TAP13 the precharge was on for the last 0.34 ns of SE at tt, which the ordered-edge check counts as an error, although the SE-gated pass devices were off then. After SE falls, the sense node that was low charges from its bit line for those two taps. The output latch holds Q through it, because the node only rises.
 
 Stages 20 to 23 of the chain are made like the cell. Each stage's pull-down is an access-like nfet (0.42/0.5 um, gate on the stage input) in series with a pull-down-like nfet (0.84/0.5 um, gate on VDD), so the write word-line window from TAP19 to TAP22, and the guard stage before the S1 up-step, follow the cell's write current over corners and temperature. The other stages are pfet-limited, which makes the chain 1.74 times slower at ss than at tt.
 

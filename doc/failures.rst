@@ -49,7 +49,7 @@ Read pulse chopper failed under mismatch (withdrawn)
    To bring the read swing at tt from 800 mV towards the plan's 200 mV, a chopper in the WL_EN driver ended a read word line when a cell-like ramp had crossed two inverters. The ramp was discharged through an access-like and a pull-down-like nfet as in a cell and loaded by a 0.5/0.5 um nfet gate. Without mismatch it gave 400 mV at tt and 188 to 436 mV at the other corners and at 1.5 V (scratch column deck, one run each), but in 20 mismatch samples at ff, 1.98 V, 85 C (``signoff sim`` of the column bench) the differential ranged from 106 to 436 mV and one sample read 4 wrong bits with none. The pulse sat close to the shortest one that the decoder passes at full height (a lighter 0.42/0.22 um load left 38 mV at ss, -40 C, with the word line peaking at 1.08 V), and the chopper's own mismatch moved it there. In a whole signoff run it took the power at tt from 220 to 216.6 uW only (0.23 pJ of a read's 3.15 pJ is bit lines), and, since it loaded the controller's WL_EN output 2.6 times more, it cut the WD margin after the write word line at ff from 78 to 48 ps, so it was withdrawn, and the read word line is again the controller's two taps (doc/design.rst, read swing).
 
 Sense enable before the word line opened
-   The word line lags its tap by about 0.92 ns at tt (1.50 ns at ss, -40 C) through the decoder, while SE lags by 0.54 ns, so SE set at TAP8 would sample the bit lines before the read swing had formed. SE now rises at TAP11, after the read word line has closed, and the read precharge stays off until TAP13.
+   The word line lags its tap by about 0.92 ns at tt (1.50 ns at ss, -40 C) through the decoder, while SE lags by 0.54 ns, so SE set at TAP8 would sample the bit lines before the read swing had formed. SE now rises at TAP11, after the read word line has closed, and the read precharge stays off until TAP17 (see the entry on the precharge during SE).
 
 S1 up-step before the word line had fallen
    With the write word line closing at TAP23, S1 rose 80 to 160 ps before the word line fell below 0.1 V in a scratch slice run, which would connect T1 to a bit line while a cell could still be disturbed. The write word line now closes at TAP22. The margins bench gives S1 376 ps after the word line at tt, 248 ps at ff, 85 C and 626 ps at ss, -40 C.

@@ -27,7 +27,7 @@ module tayro_ctrl (
   localparam int LAST_TAP          = 40;
 
   localparam int PRE_N_SET         = 4;
-  localparam int PRE_N_READ_RESET  = 13;
+  localparam int PRE_N_READ_RESET  = 17;
   localparam int PRE_N_WRITE_RESET = 38;
   localparam int WM_SET            = 4;
   localparam int WM_RESET          = 40;

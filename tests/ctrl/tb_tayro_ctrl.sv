@@ -92,7 +92,7 @@ module tb_tayro_ctrl;
     bit write;
     write = kind == BASE || kind == RCY;
     case (index)
-      LINE_PRE_N: expected = kind == READ ? inside_window(k, 4, 13)
+      LINE_PRE_N: expected = kind == READ ? inside_window(k, 4, 17)
                                           : write && inside_window(k, 4, 38);
       LINE_WM:    expected = write && inside_window(k, 4, 40);
       LINE_S3:    expected = kind == RCY && (inside_window(k, 6, 9) || inside_window(k, 34, 37));
@@ -288,7 +288,7 @@ module tb_tayro_ctrl;
   end
 
   // invariants
-  always @(S1 or S2 or S3 or WD or PRE_N or WM or WL_EN) begin
+  always @(S1 or S2 or S3 or WD or PRE_N or WM or WL_EN or SE) begin
     if (checking && RST_N && !faulted) begin
       if (S1 + S2 + S3 + WD > 1)
         fail($sformatf("bus connections overlap (S1 %b S2 %b S3 %b WD %b)", S1, S2, S3, WD));
@@ -296,6 +296,8 @@ module tb_tayro_ctrl;
         fail($sformatf("step or WD without PRE_N and WM (PRE_N %b WM %b)", PRE_N, WM));
       if (WL_EN && (current == BASE || current == RCY) && !WD)
         fail("word line open outside WD in a write");
+      if (SE && !PRE_N)
+        fail("sense enable with the precharge on");
     end
   end
 
