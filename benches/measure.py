@@ -93,6 +93,18 @@ def bit_errors(table, reads, period_ns, vdd, bits=16):
     return int(errors)
 
 
+def word_read(table, read, period_ns, vdd, bits=16):
+    """The word on Q just before the clock edge after the read; an undecided bit fails."""
+    when = (read["edge_ns"] + period_ns - SAMPLE_BEFORE_EDGE_NS) * 1e-9
+    word = 0
+    for bit in range(bits):
+        level = level_at(vector(table, "time"), vector(table, f"q{bit}"), when) / vdd
+        if UNDECIDED[0] < level < UNDECIDED[1]:
+            raise MeasureError(f"q{bit} is undecided ({level * vdd:.3f} V) in the read at {read['edge_ns']} ns")
+        word |= (level >= UNDECIDED[1]) << bit
+    return word
+
+
 def clock_to_q(table, reads, period_ns, vdd, bits=16):
     """The worst delay from the clock's rise to a Q crossing half the supply, over the given reads and every bit."""
     time, clock, worst = vector(table, "time"), vector(table, "clk"), 0.0
@@ -238,6 +250,20 @@ def overlap_errors(table, recycler, vdd):
                 errors.append(f"{first} and {second} conduct together from {max(one[0], other[0]) * 1e9:.3f}"
                               f" to {min(one[1], other[1]) * 1e9:.3f} ns")
     return errors
+
+
+def switch_gap(table, recycler, vdd):
+    """The least time from one switch's pulse ending to another switch's next pulse starting, in seconds.
+
+    Negative where two pulses overlap; None if no switch hands over to another.
+    """
+    pulses = sorted((span, name) for name, spans in switch_spans(table, recycler, vdd).items() for span in spans)
+    gaps = []
+    for index, ((start, stop), name) in enumerate(pulses):
+        following = [other for other, other_name in pulses[index + 1:] if other_name != name and other[0] >= start]
+        if following:
+            gaps.append(min(other[0] for other in following) - stop)
+    return min(gaps) if gaps else None
 
 
 def precharge_errors(table, prefix, recycler, vdd):
@@ -388,6 +414,9 @@ def checks(name, prefix, groups, stimulus=None):
     for error in errors[:20]:
         print(f"measure.py: {error}", file=sys.stderr)
     print(f"order_errors = {len(errors)}")
+    gap = switch_gap(table, recycler, vdd)
+    if gap is not None:
+        print(f"switch_gap_ps = {gap * 1e12:.1f}")
 
     # margins and bus, over the writes
     written = writes(accesses, *timing)
@@ -426,8 +455,16 @@ def standby():
     print(f"tank_idle_max_na = {max(abs(current) for current in currents.values()):.5f}")
 
 
+def demo():
+    folder, vdd = run_folder()
+    table, expect = read_table(folder / "demo.dat"), expectations("demo")
+    for read in expect["reads"]:
+        print(f"word_{read['address']}_written = {read['word']}")
+        print(f"word_{read['address']}_read = {word_read(table, read, expect['period_ns'], vdd)}")
+
+
 def main(argv):
-    benches = {"macro": macro, "read": read, "standby": standby}
+    benches = {"macro": macro, "read": read, "standby": standby, "demo": demo}
     benches["power"] = lambda: checks("power", "xdut.xcore", EVERY_GROUP)
     benches["energy"] = lambda: checks("energy", "xdut", EVERY_GROUP)
     benches |= {name: lambda name=name: checks(name, "xdut", FAR_GROUP) for name in ("column", "startup")}

@@ -3,12 +3,11 @@
 .include pins.sp
 .include ../tests/cases/startup.stim.sp
 
-xinputs CLK_src RST_N_src EN_src WE_src RCY_EN_src A0_src A1_src A2_src A3_src
-+ D0_src D1_src D2_src D3_src D4_src D5_src D6_src D7_src D8_src D9_src D10_src D11_src D12_src D13_src D14_src D15_src
-+ CLK RST_N EN WE RCY_EN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VBENCH 0 tayro_bench_inputs
-xdut CLK RST_N EN WE RCY_EN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
+xinputs CLK_src RST_N_src EN_src WE_src RCY_EN_src A0_src A1_src A2_src A3_src D12_src D13_src D14_src D15_src
++ CLK RST_N EN WE RCY_EN A0 A1 A2 A3 D12 D13 D14 D15 VBENCH 0 tayro_slice_inputs
+xdut CLK RST_N EN WE RCY_EN A0 A1 A2 A3 D12 D13 D14 D15
 + Q12 Q13 Q14 Q15 T1 T2 T3 VDD VDDBL VDDBP VDDBW VDDBR VDDC 0 tayro_slice
-xloads 0 0 0 0 0 0 0 0 0 0 0 0 Q12 Q13 Q14 Q15 VBENCH 0 tayro_bench_loads
+xloads Q12 Q13 Q14 Q15 VBENCH 0 tayro_slice_loads
 
 vdd VDD 0 {vdd}
 vddbl VDDBL 0 {vdd}

@@ -69,6 +69,11 @@ def power(seed=23):
     return accesses
 
 
+def demo():
+    # one word with recycling and one in the baseline, each read back
+    return [Access("write", 3, 0x5A3C, 1), Access("write", 12, 0xC3A5, 0), Access("read", 3), Access("read", 12)]
+
+
 def startup():
     word = 0x5A5A
     accesses = [Access("write", 15, word) for _ in range(64)]
@@ -209,6 +214,7 @@ def main():
     write(folder, "read", read(), macro_cells, edge(2))
     write(folder, "power", power(), macro_cells, edge(4), extra=[window("pairs", 4, 32)])
     write(folder, "startup", startup(), slice_cells, edge(0))
+    write(folder, "demo", demo(), macro_cells, edge(0), extra=[window("recycle", 0, 1), window("baseline", 1, 1)])
     write(folder, "standby", [], macro_cells, 450.0, clock=standby_clock(), stop=700.0,
           extra=[".param t_stopped_start=450n t_stopped_stop=500n t_running_start=600n t_running_stop=700n"])
 

@@ -71,6 +71,19 @@ def test_bit_errors_needs_an_expected_word():
         measure.bit_errors(table_of(**word_signals(0)), [{"cycle": 1, "edge_ns": 10.0, "word": None}], PERIOD_NS, VDD)
 
 
+def test_word_read_decodes_each_bit():
+    table = table_of(**word_signals(0x5A3C))
+    assert measure.word_read(table, {"edge_ns": 10.0}, PERIOD_NS, VDD) == 0x5A3C
+    assert measure.word_read(table_of(**word_signals(0xC3A5)), {"edge_ns": 10.0}, PERIOD_NS, VDD) == 0xC3A5
+
+
+def test_word_read_fails_on_an_undecided_bit():
+    signals = word_signals(0x0001)
+    signals["q7"] = lambda time: numpy.full_like(time, 0.5 * VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.word_read(table_of(**signals), {"edge_ns": 10.0}, PERIOD_NS, VDD)
+
+
 @pytest.mark.parametrize("slow_bit", [0, 1])
 def test_clock_to_q_takes_the_slowest_bit(slow_bit):
     delays = {0: 3.0, 1: 3.0}
@@ -378,6 +391,21 @@ def test_either_t2_device_conducts(node):
     # one device of the T2 gate turned on early is enough, and the pulse pair counts once
     assert len(overlaps(CLEAN_GATES | {node: [(1.8, 3), (7, 7.5)]})) == 1
     assert len(overlaps(CLEAN_GATES | {"s2_gate": [(1.8, 3), (7, 7.5)], "s2_n": [(1.9, 3), (7, 7.5)]})) == 1
+
+
+def test_switch_gap_is_the_shortest_hand_over():
+    # the tightest hand-over of the clean write is T1 off at 6.8 ns to T2 on at 7 ns
+    assert measure.switch_gap(step_table(CLEAN_GATES), RECYCLER, VDD) == pytest.approx(0.2e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("start, gap_ps", [(2.03, 30), (1.97, -30)])
+def test_switch_gap_goes_negative_with_an_overlap(start, gap_ps):
+    gates = CLEAN_GATES | {"s2_gate": [(start, 3), (7, 7.5)], "s2_n": [(start, 3), (7, 7.5)]}
+    assert measure.switch_gap(step_table(gates), RECYCLER, VDD) == pytest.approx(gap_ps * 1e-12, abs=2e-12)
+
+
+def test_switch_gap_without_a_hand_over():
+    assert measure.switch_gap(step_table({"wd_gate": [(4.3, 6.2)]}), RECYCLER, VDD) is None
 
 
 def test_an_up_step_swapped_with_the_pull_down():
