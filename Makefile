@@ -7,7 +7,7 @@ GENERATED_CELLS := cells/tayro_group.sp cells/tayro_macro.sp cells/tayro_slice.s
 PERIPHERY_CELLS := cells/tayro_timing.sp cells/tayro_row_decoder.sp
 STIMULUS := $(foreach bench,macro energy column read power startup standby,tests/cases/$(bench).stim.sp tests/cases/$(bench).expect.json)
 
-.PHONY: all netlists stimulus demo test pytest signoff r5 energy-sweep column margins startup clean
+.PHONY: all netlists stimulus demo test pytest signoff r5 energy-sweep column margins startup crossings clean
 
 all: netlists stimulus ctrl
 
@@ -59,3 +59,35 @@ margins: all
 
 startup: all
 	signoff sim -j $(SIGNOFF_JOBS) benches/long.toml startup
+
+# crossings of the locked corners, outside CI: the column and read benches once each at every crossing,
+# without mismatch, all column runs before the read runs (make -j2 crossings runs two at once)
+CROSSINGS := ss_cold ff_low_hot sf_cold fs_hot ss_passives_low ff_passives_high
+CROSSING_COLUMN_RUNS := $(CROSSINGS:%=crossings-column-%)
+CROSSING_READ_RUNS := $(CROSSINGS:%=crossings-read-%)
+
+# the read rows' own temperatures (-40 and 85 C) replace a corner's, so each read run is given its crossing's
+crossing_temp.ss_cold := -40
+crossing_temp.ff_low_hot := 85
+crossing_temp.sf_cold := -40
+crossing_temp.fs_hot := 85
+crossing_temp.ss_passives_low := -40
+crossing_temp.ff_passives_high := 85
+
+.PHONY: $(CROSSING_COLUMN_RUNS) $(CROSSING_READ_RUNS)
+
+crossings: all
+	@status=0; \
+	$(MAKE) --no-print-directory -k -O $(CROSSING_COLUMN_RUNS) || status=1; \
+	$(MAKE) --no-print-directory -k -O $(CROSSING_READ_RUNS) || status=1; \
+	exit $$status
+
+$(CROSSING_COLUMN_RUNS): crossings-column-%:
+	@mkdir -p build/signoff
+	set -o pipefail; signoff sim -j 1 benches/crossings.toml column --corner $* --samples 0 \
+		--out build/signoff/crossings_column_$* 2>&1 | tee build/signoff/crossings_column_$*.log
+
+$(CROSSING_READ_RUNS): crossings-read-%:
+	@mkdir -p build/signoff
+	set -o pipefail; signoff sim -j 1 benches/crossings.toml read --corner $* --samples 0 --at temp=$(crossing_temp.$*) \
+		--out build/signoff/crossings_read_$* 2>&1 | tee build/signoff/crossings_read_$*.log
