@@ -397,3 +397,84 @@ Simulation settings
 -------------------
 
 The whole-circuit benches run with KLU, device bypass and trtol=2, with a print step of 0.5 ns and a maximum time step of 50 ps. A tap pulse at ff, 85 C is eight taps of 0.133 ns, so it holds at least 20 points, and the shortest enable (a read word line of two taps, 0.27 ns at ff) holds five. The first cut's 0.5 ns maximum step stepped over a tap edge at tt and clocked a flip-flop twice (see doc/failures.rst). Every whole-circuit bench starts its cells with ``.ic`` on both nodes from a written pattern, counts the cells not within 10% of a rail where its measured window opens, and checks the enable sequence at every access (``benches/measure.py``).
+
+Crossings
+---------
+
+The column bench and the read bench ran once each, without mismatch, at six crossings of the locked corners (``benches/crossings.toml``, ``make -j2 crossings``, schematic, commit 81a3e2d). A read row's own temperatures (-40 and 85 C) replace a corner's in ``signoff sim``, so each read run is held to its crossing's temperature with ``--at temp``. A column run took 100 to 134 s and a read run 281 to 448 s, two at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature, passives
+     - Column errors (bits)
+     - bl_diff (mV)
+     - Column cells not at rail
+     - Column sequence errors
+     - Clock to Q (ns)
+     - Read bit errors
+     - Read cells not at rail
+     - Read sequence errors
+   * - ss_cold
+     - ss, 1.62 V, -40 C, high
+     - 0
+     - 1225.7
+     - 0
+     - 0
+     - 5.733
+     - 0
+     - 0
+     - 0
+   * - ff_low_hot
+     - ff, 1.62 V, 85 C, low
+     - 0
+     - 539.9
+     - 0
+     - 0
+     - 3.470
+     - 0
+     - 0
+     - 0
+   * - sf_cold
+     - sf, 1.62 V, -40 C, nominal
+     - 0
+     - 1523.4
+     - 0
+     - 0
+     - 5.344
+     - 0
+     - 0
+     - 0
+   * - fs_hot
+     - fs, 1.62 V, 85 C, nominal
+     - 0
+     - 509.3
+     - 0
+     - 0
+     - 4.189
+     - 0
+     - 0
+     - 0
+   * - ss_passives_low
+     - ss, 1.62 V, -40 C, low
+     - 0
+     - 1225.7
+     - 0
+     - 0
+     - 5.733
+     - 0
+     - 0
+     - 0
+   * - ff_passives_high
+     - ff, 1.98 V, 85 C, high
+     - 0
+     - 626.2
+     - 0
+     - 0
+     - 2.461
+     - 0
+     - 0
+     - 0
+
+No crossing misses a limit. The bl_diff limit of 60 mV is on a mismatch mean, and these nominal runs are compared with it as single values. The smallest differential is 509 mV at fs_hot and the longest access 5.73 ns at ss_cold, which has exactly the conditions of the locked ss corner. The macro's only kit passives are the MIM tank capacitors, so ss_passives_low differs from ss_cold in the tank size alone, and its figures agree with those of ss_cold to the digits shown.
