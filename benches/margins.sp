@@ -24,26 +24,26 @@ vbench VBENCH 0 {vdd}
 .save v(xdut.wl9) v(xdut.s1) v(xdut.wd) v(xdut.se) v(xdut.xgroup3.xcell_r9_c3.q) v(xdut.xgroup3.xcell_r9_c3.qb)
 
 * write word line open (above half the supply) and closed (below 10%)
-.meas tran word_line_open_0 when v(xdut.wl9)={0.5*vdd} rise=1 td=15n
-.meas tran word_line_half_0 when v(xdut.wl9)={0.5*vdd} fall=1 td=15n
-.meas tran word_line_closed_0 when v(xdut.wl9)={0.1*vdd} fall=1 td=15n
-.meas tran word_line_closed_1 when v(xdut.wl9)={0.1*vdd} fall=1 td=55n
+.meas tran word_line_open_0 when v(xdut.wl9)={0.5*vdd} rise=1 td={first_edge}
+.meas tran word_line_half_0 when v(xdut.wl9)={0.5*vdd} fall=1 td={first_edge}
+.meas tran word_line_closed_0 when v(xdut.wl9)={0.1*vdd} fall=1 td={first_edge}
+.meas tran word_line_closed_1 when v(xdut.wl9)={0.1*vdd} fall=1 td={first_edge+2*period}
 
 * the second write flips cell 9 of column 3 from 0 to 1
-.meas tran word_line_open_1 when v(xdut.wl9)={0.5*vdd} rise=1 td=55n
-.meas tran cell_flipped_1 when v(xdut.xgroup3.xcell_r9_c3.q)=v(xdut.xgroup3.xcell_r9_c3.qb) td=55n
+.meas tran word_line_open_1 when v(xdut.wl9)={0.5*vdd} rise=1 td={first_edge+2*period}
+.meas tran cell_flipped_1 when v(xdut.xgroup3.xcell_r9_c3.q)=v(xdut.xgroup3.xcell_r9_c3.qb) td={first_edge+2*period}
 
 * s1 up-step, the second rise of each write
-.meas tran s1_up_0 when v(xdut.s1)={0.5*vdd} rise=2 td=15n
-.meas tran s1_up_1 when v(xdut.s1)={0.5*vdd} rise=2 td=55n
+.meas tran s1_up_0 when v(xdut.s1)={0.5*vdd} rise=2 td={first_edge}
+.meas tran s1_up_1 when v(xdut.s1)={0.5*vdd} rise=2 td={first_edge+2*period}
 
 * write data released
-.meas tran wd_off_0 when v(xdut.wd)={0.5*vdd} fall=1 td=15n
-.meas tran wd_off_1 when v(xdut.wd)={0.5*vdd} fall=1 td=55n
+.meas tran wd_off_0 when v(xdut.wd)={0.5*vdd} fall=1 td={first_edge}
+.meas tran wd_off_1 when v(xdut.wd)={0.5*vdd} fall=1 td={first_edge+2*period}
 
 * read
-.meas tran read_word_line_closed when v(xdut.wl9)={0.1*vdd} fall=1 td=35n
-.meas tran read_sense when v(xdut.se)={0.5*vdd} rise=1 td=35n
+.meas tran read_word_line_closed when v(xdut.wl9)={0.1*vdd} fall=1 td={first_edge+period}
+.meas tran read_sense when v(xdut.se)={0.5*vdd} rise=1 td={first_edge+period}
 
 .meas tran write_word_line_ns param='(word_line_half_0-word_line_open_0)*1e9'
 .meas tran write_time_ns param='(cell_flipped_1-word_line_open_1)*1e9'

@@ -32,7 +32,7 @@ The macro ties all four to VDDB. ``tayro_slice`` is the critical slice of the co
 * each word line carries the access devices of the twelve nearer columns, drains on precharged bit lines and sources half at VSS and half at VDD, and three groups' word-line wire;
 * PRE_N, WM, SE, WD and S1 to S3 carry the input devices of the nearer groups' precharge, mux, sense amplifiers and recyclers, with their channels tied to their supply, and three groups' wire.
 
-Equal stand-in devices are merged into one of their summed width, so the slice has 64 stand-in transistors where the nearer groups have about 1,900. The controller netlist of the slice is written by ``scripts/ctrl_netlist.py --drop`` from the same Yosys netlist as the macro's. It leaves out every cell that serves only the dropped ports (D0 to D11 and DQ0 to DQ11), and keeps the input stages of the removed registers as a load on the gated clock and RST_N, so the chain starts as it does in the macro. The slice has about 2,000 transistors against 3,900 in the macro.
+Equal stand-in devices are merged into one of their summed width, so the slice has 46 stand-in transistors where the nearer groups have 1,680. The controller netlist of the slice is written by ``scripts/ctrl_netlist.py --drop`` from the same Yosys netlist as the macro's. It leaves out every cell that serves only the dropped ports (D0 to D11 and DQ0 to DQ11), and keeps the input stages of the removed registers as a load on the gated clock and RST_N, so the chain starts as it does in the macro. The slice has 1,898 transistors against 3,862 in the macro's core (controller 714 against 1,044, the far group 560, chain 328, decoder 202, drivers 48).
 
 The slice's edges were compared with the macro's at tt, 1.8 V, 27 C, in two scratch copies of the column deck that run the column bench's accesses (two writes and two reads of word 9) on the slice and on the whole macro and save the shared lines. Over the 48 edges of PRE_N, WM, S1 to S3, WD, SE, WL_EN and the word line, the slice's edge is at most 41 ps from the macro's (a tap is 204 ps at tt), and the bit-line differential at SE is 760 and 763 mV on the slice against 741 and 737 mV in the macro.
 

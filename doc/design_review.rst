@@ -21,12 +21,12 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - high
      - A word line open while the bus sat on T1 drained 16 to 35 fC a write from T1, which then settled 13 to 15% of VDD low.
      - The word line opens half a slot after WD and closes a slot and a half before the up-step to T1 (WL_EN TAP19 to TAP22, WD TAP18 to TAP25, S1 from TAP26).
-     - startup bench at every corner (tank_startup), a repeated word and then alternating inverse words, which runs outside CI and has not run to its end yet; the controller testbench checks that WL_EN lies inside WD; the margins bench (benches/long.toml) measures the word line's fall against WD and the S1 up-step
+     - startup bench at every corner (tank_startup), a repeated word and then alternating inverse words, outside CI (``make startup``); the controller testbench checks that WL_EN lies inside WD; the rows wd_after_word_line and s1_after_word_line (macro bench, every corner) and the order rows of every bench in CI hold the written word line below 0.1 V before WD falls and before the S1 up-step
    * - R3
      - high
      - One shared pull-down sized only to settle the bus fought four flipping cells and held the bus near 0.56 V, above the write trip at fs, -40 C.
      - The pull-down (2 um) and the mux nfets (3 um) hold the bus at or below 52 mV while four cells flip at every corner, and at 42 mV at fs, -40 C, against the first cut's write trip of 0.51 V there (group slice with ideal enables). The present cell's trip there is 0.54 V.
-     - macro bench prints bus_wd_max_v, the highest bus voltage during WD in any group, at every corner
+     - the rows bus_open_word_line (macro bench, every corner) and column_bus_open_word_line (column bench, 100 mismatch samples at ss, -40 and 85 C) hold the written group's bus to 0.2 V while the written row's word line is above half the supply
    * - R4
      - high
      - Enables decoded from tap levels were cut short at ss, where the sequence outlasts the clock's high time.
@@ -95,8 +95,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R15
      - high
      - A whole-macro run took 28 to 30 s per cycle and 3.5 GB, CI took 82 minutes, and three binding rows and a goal never ran in CI.
-     - In part. The controller has 1,044 transistors (1,879 before) and the cell puts a third of the gate load on each word line. The critical slice with stand-in loads and the column and start-up rows in CI are not built yet.
-     - run times in the README; the column and start-up rows are pending (tayro:spec:column_mismatch, tayro:spec:bl_diff_cold, tayro:spec:bl_diff_hot, tayro:spec:tank_startup)
+     - In part. The critical slice keeps the far group, the decoder, chain and drivers, and a controller netlist without the nearer groups' data registers (714 transistors against 1,044), with the nearer groups as 46 merged stand-in devices, 1,898 transistors in all against 3,862 in the macro's core. The column bench runs its 200 mismatch samples in CI. A whole-macro run still evaluates the controller and the chain in every cycle and takes about 48 minutes for the macro bench's 97 cycles, so the start-up bench (128 writes, about 30 minutes a corner on the slice) does not fit beside it and stays outside CI. Fewer and lighter taps are the power attempt's first step.
+     - run times and core-minutes in the README; the column rows in CI; tank_startup pending with its figures from ``make startup``
    * - R16
      - medium
      - Power was 230 uW at tt against 100 uW, from the word lines' long-channel access gates, the timing chain and a read swing of about 430 mV.
@@ -105,8 +105,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R17
      - medium
      - The critical slice drives the shared lines into a quarter of their load, so SE rises about four times faster than in the macro.
-     - Not built yet. The slice still carries only the far group's loads on the shared lines.
-     - column bench; the column rows are pending (tayro:spec:column_mismatch, tayro:spec:bl_diff_cold, tayro:spec:bl_diff_hot)
+     - Every shared line of the slice (PRE_N, WM, SE, WD, S1 to S3 and each word line) carries the nearer groups' input devices, merged into one device of their summed width for each kind, and their wire. In two scratch copies of the column deck at tt, every edge of the shared lines in the slice lies within 41 ps of the macro's, and the bit-line differential at SE is within 4%.
+     - column bench in CI (column_mismatch, bl_diff_cold, bl_diff_hot and their rows); the comparison in doc/design.rst (Composition)
    * - R18
      - medium
      - The tanks are not held when idle. T2 charged at 6.4 nA at ff, 85 C through the floating bus and its switch.
@@ -122,3 +122,18 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - No bench read back a baseline write, in which WD starts one tap before the word line while the bus is still falling.
      - The macro bench writes the inverse checkerboard, which flips every cell, with RCY_EN low and reads it back.
      - macro bench at every corner (function)
+   * - R21
+     - high
+     - The start-up row had never run to its end, while the energy bench started its tanks at levels attributed to it, and the idle bus clamp is fully on while the tanks are empty.
+     - The startup bench ran 128 writes from empty tanks at every corner with the clamp and the final recycler (``make startup``); its figure by corner is in the README, and its tt levels are the energy bench's and the demo's start levels. The row stays pending with those figures, because the bench does not fit in CI beside the column bench.
+     - ``make startup`` at tt, ss, ff, sf and fs (outside CI); tank_startup pending with its figures
+   * - R22
+     - high
+     - The sequence check counted edges at clock edges only, so an overlap of two step switches, an up-step while the word line was open, or the precharge on during S3 or SE passed unseen.
+     - benches/measure.py checks, in every run of every bench, that no two of T1, T2, T3 and the pull-down of the far group conduct together (a gate counts as on past half the supply toward its on rail), that the written word line is below 0.1 V before WD falls and before the S1 up-step, and that the precharge is off while S3's switch or SE is on, and prints the smallest switch hand-over. The check found the read precharge back on for the last 0.34 ns of SE at tt, now moved to TAP17, two taps after SE falls, and T2 still on as T3 turned on in the up-step at ff and sf (-7 and -5 ps), now turned off by a wider local driver (32.7 ps of gap at ff on the column bench).
+     - the order rows of every bench in CI (macro_order at every corner, column_order under mismatch at ss, and the others at their corners), wd_after_word_line and s1_after_word_line at 0.1 V on the macro bench at every corner; pytest cases with swapped and overlapping edges
+   * - R23
+     - high
+     - The write fight had no row, was taken while WD and WL_EN were high rather than while the word line was open, and the README's figures were read by eye from tables.
+     - The benches measure the written group's bus while the written row's word line is above half the supply, the highest over every write and every saved group, and bus_wd_max_v is gone. The limit is 0.2 V, well under the cell's 0.54 V write trip at fs, 1.62 V, -40 C.
+     - bus_open_word_line (macro bench, every corner) and column_bus_open_word_line (column bench under mismatch at ss, -40 and 85 C)

@@ -27,6 +27,9 @@ S2 down-step short at tt
 Tanks leak while idle at ff, 85 C
    The floating bus rose through the mux pfets to about 1.9 V, and T2 charged at 5.9 nA and T3 at 1.3 nA (scratch deck of one group, ff, 1.98 V, 85 C). A pfet clamp from the bus to ground, gated by T2, holds the idle bus near 1.5 V. The standby bench at ff now gives -0.0025 nA on T2, 0.0011 nA on T3 and -0.0008 nA on T1, and the project row standby_tank_current holds the largest to 0.1 nA.
 
+T2 still on as T3 turned on in the up-step at ff and sf
+   The ordered-edge check found T2 and T3 conducting together for 6 ps in both writes of the column bench at ff, 1.98 V, 85 C and for 5 ps at sf, 1.62 V, 85 C (a gate counted as on past half the supply). T3 turns on one inverter after S3 rises, but T2 turns off two inverters after S2 falls, and the second one, a 0.42 um nfet, discharged the 7 um T2 gate. The local driver now has a 0.84 um first pfet and a 1.26 um last nfet, and the smallest hand-over between any two switches is 32.7 ps at ff, 57.1 ps at sf and 61.4 ps at tt (column bench, schematic).
+
 Mid-rail dead band at ss, 1.62 V, -40 C (open)
    Both the nfet and the pfet of the T2 gate, with body effect, are nearly off from about 0.85 to 1.1 V, and the bus stops near 1.09 V while T2 sits at 0.84 V. Widening the T2 nfet to 28 um or the mux nfet to 7 um did not move this level, so the plan's remedy (a wide nfet's lower threshold) does not close the band in the kit's models. The start-up row at ss and fs shows what it costs.
 
@@ -66,11 +69,20 @@ Driver edges too slow
 Controller
 ----------
 
+Precharge back on while SE was high
+   The read precharge returned at TAP13, while SE stayed high until TAP15, so the precharge was on for the last 0.34 ns of SE in both reads of the column bench at tt, which the ordered-edge check counts as an error. The SE-gated pass devices of the sense amplifier were off then, so no read failed. The read precharge now returns at TAP17, two taps after SE falls, and the controller testbench fails any time at which SE is high with the precharge on.
+
 An enable inverted until reset
    Each enable was the XOR of toggle flip-flops, so one extra or lost tap edge inverted it for every later access. Each enable is now one flip-flop set by its set tap and held reset by its reset taps, and every enable is cleared while TAP40 is high and at the start of every access.
 
 Benches
 -------
+
+Start-up bench too long for CI (open)
+   The startup bench writes 128 times from empty tanks on the critical slice. Even with the slice cut to about 2,000 transistors, it takes about 30 minutes a corner, and signoff starts it after every other bench, so with the column bench's 200 mismatch samples beside the seven whole-macro runs it would take CI past its time limit. It runs outside CI as ``make startup``, and the row stays pending with its figures.
+
+A larger truncation tolerance moved the read swing at ff
+   ngspice's default trtol of 7 in place of 2 took 14% fewer Newton iterations in a column run at tt, -40 C (10,345 against 12,048), but the bit-line differential at SE fell from 525 to 435 mV at ff, 1.98 V, 85 C (1.7% at tt), because the two-tap read word line is only 0.27 ns there. trtol stays at 2.
 
 Energy sweep read the attempt-2 sizes at 100.5%
    The sweep's stand-in loads for the other three groups first took their step-line and bus wire from fixed values of the first cut (25 um of step line), while the group itself carried the new 10 um, so the attempt-2 cells read 100.5% instead of 93.7%. The stand-in wire now comes from the group netlist's own wire estimates.

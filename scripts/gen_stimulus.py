@@ -92,7 +92,7 @@ class Waveform:
             self.points += [(time_ns, self.points[-1][1]), (time_ns + EDGE_NS, level)]
 
     def card(self, node):
-        values = " ".join(f"{time:.4g}n {'{vdd}' if level else '0'}" for time, level in self.points)
+        values = " ".join(f"{time:.10g}n {'{vdd}' if level else '0'}" for time, level in self.points)
         return f"v{node} {node}_src 0 pwl({values})"
 
 
@@ -148,18 +148,18 @@ def slice_cells(group):
     return "xdut.xgroup3" if group == 3 else None
 
 
-def waveforms(accesses, clock_cycles):
+def waveforms(accesses, clock_cycles, first_edge=FIRST_EDGE_NS):
     """Inputs change half a period before the edge that samples them; the first edge follows reset."""
     pins = {name: Waveform(0) for name in ["CLK", "RST_N", "EN", "WE", "RCY_EN",
                                            *(f"A{bit}" for bit in range(4)), *(f"D{bit}" for bit in range(BITS))]}
     pins["RST_N"].set(2.0, 1)
     for cycle in range(clock_cycles):
-        rise = FIRST_EDGE_NS + cycle * PERIOD_NS
+        rise = first_edge + cycle * PERIOD_NS
         pins["CLK"].set(rise, 1)
         pins["CLK"].set(rise + PERIOD_NS / 2, 0)
     expect, memory = [], dict(enumerate(initial_words()))
     for index, access in enumerate(accesses):
-        rise = FIRST_EDGE_NS + index * PERIOD_NS
+        rise = first_edge + index * PERIOD_NS
         change = rise - PERIOD_NS / 2
         pins["EN"].set(change, int(access.kind != "idle"))
         if access.kind == "idle":
@@ -175,22 +175,22 @@ def waveforms(accesses, clock_cycles):
         else:
             expect.append({"cycle": index, "edge_ns": rise, "address": access.address,
                            "word": memory.get(access.address)})
-    end = FIRST_EDGE_NS + len(accesses) * PERIOD_NS - PERIOD_NS / 2
+    end = first_edge + len(accesses) * PERIOD_NS - PERIOD_NS / 2
     pins["EN"].set(end, 0)
     return pins, expect
 
 
-def write(folder, name, accesses, cells, start_state_ns, extra=(), clock=None, stop=None):
-    pins, expect = waveforms(accesses, len(accesses))
+def write(folder, name, accesses, cells, start_state_ns, extra=(), clock=None, stop=None, first_edge=FIRST_EDGE_NS):
+    pins, expect = waveforms(accesses, len(accesses), first_edge)
     if clock:
         pins["CLK"] = clock
-    stop = stop or FIRST_EDGE_NS + len(accesses) * PERIOD_NS
-    lines = [NOTICE, f".param period={PERIOD_NS}n first_edge={FIRST_EDGE_NS}n t_stop={stop:g}n", *extra]
+    stop = stop or first_edge + len(accesses) * PERIOD_NS
+    lines = [NOTICE, f".param period={PERIOD_NS}n first_edge={first_edge:g}n t_stop={stop:g}n", *extra]
     lines += [waveform.card(pin) for pin, waveform in pins.items()]
     lines += initial_state(initial_words(), cells)
     lines += rail_counter(cells)
     (folder / f"{name}.stim.sp").write_text("\n".join(lines) + "\n")
-    record = {"period_ns": PERIOD_NS, "first_edge_ns": FIRST_EDGE_NS, "stop_ns": stop, "start_state_ns": start_state_ns,
+    record = {"period_ns": PERIOD_NS, "first_edge_ns": first_edge, "stop_ns": stop, "start_state_ns": start_state_ns,
               "accesses": [access.__dict__ for access in accesses], "reads": expect}
     (folder / f"{name}.expect.json").write_text(json.dumps(record, indent=1) + "\n")
 
@@ -210,7 +210,11 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     write(folder, "macro", macro(), macro_cells, edge(0))
     write(folder, "energy", energy(), core_cells, edge(8), extra=[window("recycle", 8, 8), window("baseline", 24, 8)])
-    write(folder, "column", column(), slice_cells, edge(0))
+    # the column bench's 200 mismatch runs in CI start their first access after 12 ns, as the inputs change
+    # half a period before it, and end 12 ns after the last read's clock edge, well after Q is valid at ss
+    column_edge = 12.0
+    write(folder, "column", column(), slice_cells, column_edge, first_edge=column_edge,
+          stop=column_edge + (len(column()) - 1) * PERIOD_NS + 12.0)
     write(folder, "read", read(), macro_cells, edge(2))
     write(folder, "power", power(), macro_cells, edge(4), extra=[window("pairs", 4, 32)])
     write(folder, "startup", startup(), slice_cells, edge(0))

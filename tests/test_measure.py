@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -607,19 +608,22 @@ def test_bus_fails_without_its_vectors_or_an_open_word_line():
         bus_of(table, [WRITE9])
 
 
+COLUMN_EDGE_NS = json.loads((Path(__file__).resolve().parent / "cases" / "column.expect.json").read_text())["first_edge_ns"]
+
+
 def write_column_table(folder, write_lines_by_access, read_se=(2.5, 2.9)):
-    """The column bench's table: writes of word 9 at 15 and 55 ns and reads at 35 and 75 ns, with every enable."""
+    """The column bench's table: two writes of word 9, each followed by a read, from the stimulus's first edge."""
     write = {"pre_n": [(1, 9)], "wm": [(1, 9.5)], "s3": [(1.5, 2), (8, 8.5)], "s2": [(2.5, 3), (7, 7.5)],
              "wl_en": [(4.5, 5.5)], "se": []}
     read = {"pre_n": [(1, 3.2)], "wl_en": [(1.5, 2.5)], "se": [read_se], "wl9": [(1.5, 2.5)]}
     accesses = [write | RECYCLING_LINES | write_lines_by_access[0], read, write | RECYCLING_LINES | write_lines_by_access[1], read]
     time = numpy.linspace(0, 95e-9, 9501)
-    columns = {"time": time, "v(clk)": pulses([(15 + 20 * cycle, 25 + 20 * cycle) for cycle in range(4)])(time),
+    columns = {"time": time, "v(clk)": pulses([(COLUMN_EDGE_NS + 20 * cycle, COLUMN_EDGE_NS + 10 + 20 * cycle) for cycle in range(4)])(time),
                "v(cells_off_rail)": numpy.zeros_like(time)}
     spans = {name: [] for name in (*measure.ENABLES, "wl9")}
     gates = {node: [] for node in CLEAN_GATES}
     for index, access in enumerate(accesses):
-        edge = 15 + 20 * index
+        edge = COLUMN_EDGE_NS + 20 * index
         for name, pairs in access.items():
             spans[name] += [(edge + start, edge + stop) for start, stop in pairs]
         if "wd" in access:
@@ -628,7 +632,7 @@ def write_column_table(folder, write_lines_by_access, read_se=(2.5, 2.9)):
     columns |= {f"v(xdut.{name})": pulses(pairs)(time) for name, pairs in spans.items()}
     columns |= gate_signals(time, gates)
     bus = numpy.full_like(time, 1.2)
-    for edge, level in ((15, 0.04), (55, 0.07)):
+    for edge, level in ((COLUMN_EDGE_NS, 0.04), (COLUMN_EDGE_NS + 40, 0.07)):
         bus[(time > (edge + 4.535) * 1e-9) & (time < (edge + 5.565) * 1e-9)] = level
     columns["v(xdut.xgroup3.bus)"] = bus
     numpy.savetxt(folder / "column.dat", numpy.column_stack(list(columns.values())), header=" ".join(columns), comments=" ")
@@ -657,7 +661,7 @@ def test_column_counts_a_word_line_open_at_wd_fall(column_run, capsys):
     captured = capsys.readouterr()
     printed = captured.out.split("\n")
     assert "order_errors = 1" in printed and "wd_after_word_line_ps = -244.4" in printed
-    assert "wl9 is above 0.1 V when WD falls in the write at 55.00 ns" in captured.err
+    assert f"wl9 is above 0.1 V when WD falls in the write at {COLUMN_EDGE_NS + 40:.2f} ns" in captured.err
 
 
 def test_column_counts_se_on_after_the_precharge_returns(column_run, capsys):
