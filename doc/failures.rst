@@ -81,6 +81,9 @@ Benches
 Start-up bench too long for CI (open)
    The startup bench writes 128 times from empty tanks on the critical slice. Even with the slice cut to about 2,000 transistors, it takes about 30 minutes a corner, and signoff starts it after every other bench, so with the column bench's 200 mismatch samples beside the seven whole-macro runs it would take CI past its time limit. It runs outside CI as ``make startup``, and the row stays pending with its figures.
 
+Input edges of no width past 1 us
+   The stimulus generator wrote PWL times with four significant digits, so from 1000 ns on an edge's two corners fell on one time (1005n and 1005n in place of 1005n and 1005.1n), and the clock and inputs of the macro bench's last 47 cycles and of the startup bench stepped in no time into their kit buffers. The times are now written in full. The macro bench's figures before the fix came from those stimuli.
+
 A larger truncation tolerance moved the read swing at ff
    ngspice's default trtol of 7 in place of 2 took 14% fewer Newton iterations in a column run at tt, -40 C (10,345 against 12,048), but the bit-line differential at SE fell from 525 to 435 mV at ff, 1.98 V, 85 C (1.7% at tt), because the two-tap read word line is only 0.27 ns there. trtol stays at 2.
 
