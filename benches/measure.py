@@ -76,7 +76,7 @@ def crossing(time, signal, level, after, before):
     return float(time[first] + (level - signal[first]) * (time[second] - time[first]) / (signal[second] - signal[first]))
 
 
-def bit_errors(table, reads, period_ns, vdd, bits=16):
+def bit_errors(table, reads, period_ns, vdd, bits=range(16)):
     """Bits of each read that differ from the word written, sampled just before the next clock edge.
 
     A level between 10% and 90% of the supply is undecided and counts as an error.
@@ -86,18 +86,18 @@ def bit_errors(table, reads, period_ns, vdd, bits=16):
         if read.get("word") is None:
             raise MeasureError(f"the read of cycle {read.get('cycle')} has no expected word")
         when = (read["edge_ns"] + period_ns - SAMPLE_BEFORE_EDGE_NS) * 1e-9
-        for bit in range(bits):
+        for bit in bits:
             level = level_at(time, vector(table, f"q{bit}"), when) / vdd
             expected = read["word"] >> bit & 1
             errors += UNDECIDED[0] < level < UNDECIDED[1] or (level >= UNDECIDED[1]) != bool(expected)
     return int(errors)
 
 
-def word_read(table, read, period_ns, vdd, bits=16):
+def word_read(table, read, period_ns, vdd, bits=range(16)):
     """The word on Q just before the clock edge after the read; an undecided bit fails."""
     when = (read["edge_ns"] + period_ns - SAMPLE_BEFORE_EDGE_NS) * 1e-9
     word = 0
-    for bit in range(bits):
+    for bit in bits:
         level = level_at(vector(table, "time"), vector(table, f"q{bit}"), when) / vdd
         if UNDECIDED[0] < level < UNDECIDED[1]:
             raise MeasureError(f"q{bit} is undecided ({level * vdd:.3f} V) in the read at {read['edge_ns']} ns")
@@ -105,7 +105,7 @@ def word_read(table, read, period_ns, vdd, bits=16):
     return word
 
 
-def clock_to_q(table, reads, period_ns, vdd, bits=16):
+def clock_to_q(table, reads, period_ns, vdd, bits=range(16)):
     """The worst delay from the clock's rise to a Q crossing half the supply, over the given reads and every bit."""
     time, clock, worst = vector(table, "time"), vector(table, "clk"), 0.0
     for read in reads:
@@ -113,7 +113,7 @@ def clock_to_q(table, reads, period_ns, vdd, bits=16):
         start = crossing(time, clock, vdd / 2, edge - 1e-9, edge + 2e-9)
         if start is None:
             raise MeasureError(f"the clock does not rise near {read['edge_ns']} ns")
-        for bit in range(bits):
+        for bit in bits:
             end = crossing(time, vector(table, f"q{bit}"), vdd / 2, start, edge + period_ns * 1e-9)
             if end is None:
                 raise MeasureError(f"q{bit} does not toggle in the read at {read['edge_ns']} ns")
@@ -439,10 +439,11 @@ def macro():
 
 
 def read():
-    table, expect, vdd = checks("read", "xdut.xcore", EVERY_GROUP)
-    # the last two reads toggle every Q
-    print(f"clk_to_q_ns = {clock_to_q(table, expect['reads'][-2:], expect['period_ns'], vdd):.4f}")
-    print(f"bit_errors = {bit_errors(table, expect['reads'], expect['period_ns'], vdd)}")
+    table, expect, vdd = checks("read", "xdut", FAR_GROUP)
+    # the last two reads toggle every Q of the far group
+    far = range(12, 16)
+    print(f"clk_to_q_ns = {clock_to_q(table, expect['reads'][-2:], expect['period_ns'], vdd, far):.4f}")
+    print(f"bit_errors = {bit_errors(table, expect['reads'], expect['period_ns'], vdd, far)}")
 
 
 def standby():

@@ -1,41 +1,38 @@
-* tayro read bench: clock to Q over two reads that toggle every Q
-.include ../cells/tayro_macro.sp
+* tayro read bench: clock to Q over two reads that toggle every Q of the far group, on the critical slice
+.include ../cells/tayro_slice.sp
 .include pins.sp
 .include ../tests/cases/read.stim.sp
 
-xinputs CLK_src RST_N_src EN_src WE_src RCY_EN_src A0_src A1_src A2_src A3_src
-+ D0_src D1_src D2_src D3_src D4_src D5_src D6_src D7_src D8_src D9_src D10_src D11_src D12_src D13_src D14_src D15_src
-+ CLK RST_N EN WE RCY_EN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VBENCH 0 tayro_bench_inputs
-xdut CLK RST_N EN WE RCY_EN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VDDB VDDC 0 tayro_macro
-xloads Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VBENCH 0 tayro_bench_loads
+xinputs CLK_src RST_N_src EN_src WE_src RCY_EN_src A0_src A1_src A2_src A3_src D12_src D13_src D14_src D15_src
++ CLK RST_N EN WE RCY_EN A0 A1 A2 A3 D12 D13 D14 D15 VBENCH 0 tayro_slice_inputs
+xdut CLK RST_N EN WE RCY_EN A0 A1 A2 A3 D12 D13 D14 D15
++ Q12 Q13 Q14 Q15 T1 T2 T3 VDD VDDBL VDDBP VDDBW VDDBR VDDC 0 tayro_slice
+xloads Q12 Q13 Q14 Q15 VBENCH 0 tayro_slice_loads
 
 vdd VDD 0 {vdd}
-vddb VDDB 0 {vdd}
+vddbl VDDBL 0 {vdd}
+vddbp VDDBP 0 {vdd}
+vddbw VDDBW 0 {vdd}
+vddbr VDDBR 0 {vdd}
 vddc VDDC 0 {vdd}
 vbench VBENCH 0 {vdd}
 
 * tanks at their settled levels
-.ic v(xdut.xcore.t1_0)={vdd/4} v(xdut.xcore.t2_0)={vdd/2} v(xdut.xcore.t3_0)={3*vdd/4}
-.ic v(xdut.xcore.t1_1)={vdd/4} v(xdut.xcore.t2_1)={vdd/2} v(xdut.xcore.t3_1)={3*vdd/4}
-.ic v(xdut.xcore.t1_2)={vdd/4} v(xdut.xcore.t2_2)={vdd/2} v(xdut.xcore.t3_2)={3*vdd/4}
-.ic v(xdut.xcore.t1_3)={vdd/4} v(xdut.xcore.t2_3)={vdd/2} v(xdut.xcore.t3_3)={3*vdd/4}
+.ic v(t1)={vdd/4} v(t2)={vdd/2} v(t3)={3*vdd/4}
 
 * a step longer than a tap skips an edge of the timing chain or clocks an enable flip-flop twice
 .tran 0.5n {t_stop} 0 50p
 .control
-save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail)
-+ v(xdut.xcore.xgroup3.xrecycler.s1_gate) v(xdut.xcore.xgroup3.xrecycler.s2_gate) v(xdut.xcore.xgroup3.xrecycler.s2_n) v(xdut.xcore.xgroup3.xrecycler.s3_n) v(xdut.xcore.xgroup3.xrecycler.wd_gate)
-+ v(xdut.xcore.wl0) v(xdut.xcore.wl15)
-+ v(xdut.xcore.xgroup0.bus) v(xdut.xcore.xgroup1.bus) v(xdut.xcore.xgroup2.bus) v(xdut.xcore.xgroup3.bus)
+save v(clk) v(q12) v(q13) v(q14) v(q15)
++ v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
++ v(xdut.xgroup3.xrecycler.s1_gate) v(xdut.xgroup3.xrecycler.s2_gate) v(xdut.xgroup3.xrecycler.s2_n) v(xdut.xgroup3.xrecycler.s3_n) v(xdut.xgroup3.xrecycler.wd_gate)
++ v(xdut.wl0) v(xdut.wl15) v(xdut.xgroup3.bus)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata read.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail)
-+ v(xdut.xcore.xgroup3.xrecycler.s1_gate) v(xdut.xcore.xgroup3.xrecycler.s2_gate) v(xdut.xcore.xgroup3.xrecycler.s2_n) v(xdut.xcore.xgroup3.xrecycler.s3_n) v(xdut.xcore.xgroup3.xrecycler.wd_gate)
-+ v(xdut.xcore.wl0) v(xdut.xcore.wl15)
-+ v(xdut.xcore.xgroup0.bus) v(xdut.xcore.xgroup1.bus) v(xdut.xcore.xgroup2.bus) v(xdut.xcore.xgroup3.bus)
+wrdata read.dat v(clk) v(q12) v(q13) v(q14) v(q15)
++ v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
++ v(xdut.xgroup3.xrecycler.s1_gate) v(xdut.xgroup3.xrecycler.s2_gate) v(xdut.xgroup3.xrecycler.s2_n) v(xdut.xgroup3.xrecycler.s3_n) v(xdut.xgroup3.xrecycler.wd_gate)
++ v(xdut.wl0) v(xdut.wl15) v(xdut.xgroup3.bus)
 .endc
 .end

@@ -215,7 +215,7 @@ def main():
     column_edge = 12.0
     write(folder, "column", column(), slice_cells, column_edge, first_edge=column_edge,
           stop=column_edge + (len(column()) - 1) * PERIOD_NS + 12.0)
-    write(folder, "read", read(), macro_cells, edge(2))
+    write(folder, "read", read(), slice_cells, edge(2))
     write(folder, "power", power(), macro_cells, edge(4), extra=[window("pairs", 4, 32)])
     write(folder, "startup", startup(), slice_cells, edge(0))
     write(folder, "demo", demo(), macro_cells, edge(0), extra=[window("recycle", 0, 1), window("baseline", 1, 1)])

@@ -72,6 +72,16 @@ def test_bit_errors_needs_an_expected_word():
         measure.bit_errors(table_of(**word_signals(0)), [{"cycle": 1, "edge_ns": 10.0, "word": None}], PERIOD_NS, VDD)
 
 
+def test_clock_to_q_over_the_far_group_only():
+    signals = {"clk": lambda time: ramp(time, 10e-9 - 0.05e-9, 0, VDD)}
+    for bit, delay in ((12, 3.0), (13, 3.2), (14, 4.1), (15, 3.9)):
+        signals[f"q{bit}"] = lambda time, delay=delay: ramp(time, (10 + delay) * 1e-9 - 0.05e-9, VDD, 0)
+    table = table_of(**signals)
+    assert measure.clock_to_q(table, [{"edge_ns": 10.0}], PERIOD_NS, VDD, bits=range(12, 16)) == pytest.approx(4.1, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_to_q(table, [{"edge_ns": 10.0}], PERIOD_NS, VDD, bits=range(11, 16))
+
+
 def test_word_read_decodes_each_bit():
     table = table_of(**word_signals(0x5A3C))
     assert measure.word_read(table, {"edge_ns": 10.0}, PERIOD_NS, VDD) == 0x5A3C
@@ -92,14 +102,14 @@ def test_clock_to_q_takes_the_slowest_bit(slow_bit):
     signals = {"clk": lambda time: ramp(time, 10e-9 - 0.05e-9, 0, VDD)}
     for bit, delay in delays.items():
         signals[f"q{bit}"] = lambda time, delay=delay: ramp(time, (10 + delay) * 1e-9 - 0.05e-9, VDD, 0)
-    found = measure.clock_to_q(table_of(**signals), [{"edge_ns": 10.0}], PERIOD_NS, VDD, bits=2)
+    found = measure.clock_to_q(table_of(**signals), [{"edge_ns": 10.0}], PERIOD_NS, VDD, bits=range(2))
     assert found == pytest.approx(4.5, abs=0.01)
 
 
 def test_clock_to_q_fails_when_a_bit_holds():
     signals = {"clk": lambda time: ramp(time, 10e-9, 0, VDD), "q0": lambda time: numpy.zeros_like(time)}
     with pytest.raises(measure.MeasureError):
-        measure.clock_to_q(table_of(**signals), [{"edge_ns": 10.0}], PERIOD_NS, VDD, bits=1)
+        measure.clock_to_q(table_of(**signals), [{"edge_ns": 10.0}], PERIOD_NS, VDD, bits=range(1))
 
 
 def test_cli_fails_without_its_run_folder(monkeypatch):
