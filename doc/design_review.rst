@@ -95,7 +95,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R15
      - high
      - A whole-macro run took 28 to 30 s per cycle and 3.5 GB, CI took 82 minutes, and three binding rows and a goal never ran in CI.
-     - In part. The critical slice keeps the far group, the decoder, chain and drivers, and a controller netlist without the nearer groups' data registers (714 transistors against 1,044), with the nearer groups as 46 merged stand-in devices, 1,898 transistors in all against 3,862 in the macro's core. The column bench runs its 200 mismatch samples in CI. A whole-macro run still evaluates the controller and the chain in every cycle and takes about 48 minutes for the macro bench's 97 cycles, so the start-up bench (128 writes, about 30 minutes a corner on the slice) does not fit beside it and stays outside CI. Fewer and lighter taps are the power attempt's first step.
+     - In part. The critical slice keeps the far group, the decoder, chain and drivers, and a controller netlist without the nearer groups' data registers (714 transistors against 1,044), with the nearer groups as 46 merged stand-in devices, 1,898 transistors in all against 3,862 in the macro's core. The column bench runs its 200 mismatch samples in CI, and the read bench runs on the slice (20 ps slower than the whole macro at tt, in 100 s a run against about 7 minutes). A whole-macro run still evaluates the controller and the chain in every cycle and takes about 48 minutes for the macro bench's 97 cycles, so the start-up bench (128 writes, about 30 minutes a corner on the slice) does not fit beside it and stays outside CI. Fewer and lighter taps are the power attempt's first step.
      - run times and core-minutes in the README; the column rows in CI; tank_startup pending with its figures from ``make startup``
    * - R16
      - medium

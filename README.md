@@ -81,7 +81,9 @@ The whole run took 76 minutes. The seven whole-macro runs start together and tak
 
 ## Building and testing
 
-`make` builds everything from source: the controller's kit-cell netlist (Yosys, then `scripts/ctrl_netlist.py`), the generated netlists and the bench stimulus. `make demo` runs the macro bench at the typical corner with `signoff sim` and prints its figures. `make test` runs the pytest tests, the controller's Icarus testbench on the RTL and on the synthesised netlist, and then `signoff run` whole on each configuration in `signoff/`. `make r5` runs the on-resistance sweep of the mux and T2 gates at ss, 1.62 V, -40 C, `make energy-sweep` the energy sweep of one group at tt, `make column` the column bench under mismatch at ss, ff and fs, and `make margins` the margins bench at every corner, all outside CI.
+`make` builds everything from source: the controller's kit-cell netlists (Yosys, then `scripts/ctrl_netlist.py`, once whole and once for the critical slice), the generated netlists and the bench stimulus. `make demo` runs a short bench on the whole macro at tt in about 4 minutes: a recycling write and a baseline write, each read back, printing the words written and read and the energy that VDDB gives each write. `make test` runs the pytest tests, the controller's Icarus testbench on the RTL and on the synthesised netlist, and then `signoff run` whole on each configuration in `signoff/`.
+
+Outside CI, `make startup` runs the startup bench at every corner, `make crossings` the column and read benches at the six crossings of the corners (`benches/crossings.toml`), `make column` the column bench under mismatch at ff and fs, `make margins` the margins bench at every corner, `make r5` the on-resistance sweep of the mux and T2 gates at ss, 1.62 V, -40 C, and `make energy-sweep` the energy sweep of one group at tt.
 
 The project needs `signoff`, the sign-off command installed on this machine, beside ngspice, Yosys and Icarus Verilog. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items not met yet are listed with their reasons in `signoff/pending`, which CI prints.
 
