@@ -410,7 +410,7 @@ The whole-circuit benches run with KLU, device bypass and trtol=2, with a print 
 Crossings
 ---------
 
-The column bench and the read bench ran once each, without mismatch, at six crossings of the locked corners (``benches/crossings.toml``, ``make -j2 crossings``, schematic, commit 81a3e2d). A read row's own temperatures (-40 and 85 C) replace a corner's in ``signoff sim``, so each read run is held to its crossing's temperature with ``--at temp``. A column run took 100 to 134 s and a read run 281 to 448 s, two at a time.
+The column bench and the read bench ran once each, without mismatch, at six crossings of the locked corners (``make -j2 crossings``, ``benches/crossings.toml``, schematic, commit b3b95bf, which has the circuits of this design; the read bench then still ran on the whole macro and the column bench on its 95 ns stimulus). A read row's own temperatures (-40 and 85 C) replace a corner's in ``signoff sim``, so each read run is held to its crossing's temperature with ``--at temp``. The whole target took 1245 s, two runs at a time.
 
 .. list-table::
    :header-rows: 1
@@ -419,71 +419,64 @@ The column bench and the read bench ran once each, without mismatch, at six cros
      - Process, supply, temperature, passives
      - Column errors (bits)
      - bl_diff (mV)
-     - Column cells not at rail
-     - Column sequence errors
+     - Switch gap (ps)
+     - WD after word line (ps)
+     - Bus, word line open (V)
      - Clock to Q (ns)
      - Read bit errors
-     - Read cells not at rail
-     - Read sequence errors
    * - ss_cold
      - ss, 1.62 V, -40 C, high
      - 0
-     - 1225.7
-     - 0
-     - 0
+     - 1135
+     - 120
+     - 164
+     - 0.068
      - 5.733
-     - 0
-     - 0
      - 0
    * - ff_low_hot
      - ff, 1.62 V, 85 C, low
      - 0
-     - 539.9
-     - 0
-     - 0
-     - 3.470
-     - 0
-     - 0
+     - 493
+     - 61
+     - 108
+     - 0.084
+     - 3.446
      - 0
    * - sf_cold
      - sf, 1.62 V, -40 C, nominal
      - 0
-     - 1523.4
-     - 0
-     - 0
-     - 5.344
-     - 0
-     - 0
+     - 1477
+     - 116
+     - 249
+     - 0.069
+     - 5.343
      - 0
    * - fs_hot
      - fs, 1.62 V, 85 C, nominal
      - 0
-     - 509.3
-     - 0
-     - 0
-     - 4.189
-     - 0
-     - 0
+     - 493
+     - 86
+     - 82
+     - 0.081
+     - 4.190
      - 0
    * - ss_passives_low
      - ss, 1.62 V, -40 C, low
      - 0
-     - 1225.7
-     - 0
-     - 0
+     - 1135
+     - 120
+     - 166
+     - 0.068
      - 5.733
-     - 0
-     - 0
      - 0
    * - ff_passives_high
      - ff, 1.98 V, 85 C, high
      - 0
-     - 626.2
-     - 0
-     - 0
-     - 2.461
-     - 0
-     - 0
+     - 525
+     - 31
+     - 38
+     - 0.114
+     - 2.463
      - 0
 
-No crossing misses a limit. The bl_diff limit of 60 mV is on a mismatch mean, and these nominal runs are compared with it as single values. The smallest differential is 509 mV at fs_hot and the longest access 5.73 ns at ss_cold, which has exactly the conditions of the locked ss corner. The macro's only kit passives are the MIM tank capacitors, so ss_passives_low differs from ss_cold in the tank size alone, and its figures agree with those of ss_cold to the digits shown.
+Every run had 0 cells off a rail, 0 sequence errors and 0 order errors, and no crossing misses a limit. The bl_diff limit of 60 mV is on a mismatch mean, and these nominal runs are compared with it as single values. The smallest differential is 493 mV at ff_low_hot, the longest access 5.73 ns at ss_cold, which has exactly the conditions of the locked ss corner, and the tightest switch hand-over 30.7 ps at ff_passives_high, the locked ff corner with high passives. The macro's only kit passives are the MIM tank capacitors, so ss_passives_low differs from ss_cold in the tank size alone.
