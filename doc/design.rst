@@ -479,4 +479,4 @@ The column bench and the read bench ran once each, without mismatch, at six cros
      - 2.463
      - 0
 
-Every run had 0 cells off a rail, 0 sequence errors and 0 order errors, and no crossing misses a limit. The bl_diff limit of 60 mV is on a mismatch mean, and these nominal runs are compared with it as single values. The smallest differential is 493 mV at ff_low_hot, the longest access 5.73 ns at ss_cold, which has exactly the conditions of the locked ss corner, and the tightest switch hand-over 30.7 ps at ff_passives_high, the locked ff corner with high passives. The macro's only kit passives are the MIM tank capacitors, so ss_passives_low differs from ss_cold in the tank size alone.
+Every run had 0 cells off a rail, 0 sequence errors and 0 order errors, and no crossing misses a limit. The bl_diff limit of 60 mV is on a mismatch mean, and these nominal runs are compared with it as single values. The smallest differential is 493 mV, at ff_low_hot and at fs_hot, the longest access 5.73 ns at ss_cold, which has exactly the conditions of the locked ss corner, and the tightest switch hand-over 30.7 ps at ff_passives_high, the locked ff corner with high passives. The macro's only kit passives are the MIM tank capacitors, so ss_passives_low differs from ss_cold in the tank size alone.
