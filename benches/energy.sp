@@ -18,11 +18,11 @@ vddbr VDDBR 0 {vdd}
 vddc VDDC 0 {vdd}
 vbench VBENCH 0 {vdd}
 
-* tanks at their settled levels, the rails after 128 writes from empty tanks in the startup bench at tt
-.ic v(xdut.t1_0)=0.383 v(xdut.t2_0)=0.814 v(xdut.t3_0)=1.347
-.ic v(xdut.t1_1)=0.383 v(xdut.t2_1)=0.814 v(xdut.t3_1)=1.347
-.ic v(xdut.t1_2)=0.383 v(xdut.t2_2)=0.814 v(xdut.t3_2)=1.347
-.ic v(xdut.t1_3)=0.383 v(xdut.t2_3)=0.814 v(xdut.t3_3)=1.347
+* tanks at the rails that the startup bench reaches after 128 writes from empty tanks at tt
+.ic v(xdut.t1_0)=0.398 v(xdut.t2_0)=0.801 v(xdut.t3_0)=1.332
+.ic v(xdut.t1_1)=0.398 v(xdut.t2_1)=0.801 v(xdut.t3_1)=1.332
+.ic v(xdut.t1_2)=0.398 v(xdut.t2_2)=0.801 v(xdut.t3_2)=1.332
+.ic v(xdut.t1_3)=0.398 v(xdut.t2_3)=0.801 v(xdut.t3_3)=1.332
 
 * the kit's cap_mim_m3_1 of 22 x 22 um, for the tanks' charge balance
 .param c_tank=1p
