@@ -226,6 +226,47 @@ With the mux off, the bus floats, and the eight mux pass pfets, whose sources si
 
 The standby bench prints the mean current into each of the twelve tanks over the stopped-clock window. It turns device bypass off, because bypass keeps the last current of a device whose voltages barely move and buried those currents in noise.
 
+Start-up of the tanks
+~~~~~~~~~~~~~~~~~~~~~
+
+The startup bench writes word 15 of the critical slice 128 times from empty tanks, 64 times with the same word and then with the word and its inverse in turn, and takes the largest distance of a rail from k VDD/4 at the end as a share of VDD. It ran at every corner with the idle bus clamp and the recycler of this design (``make startup``, schematic, commit e798740, 27 to 31 minutes a corner with five runs at once).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T1 (V)
+     - T2 (V)
+     - T3 (V)
+     - Worst error (share of VDD)
+   * - tt, 1.8 V, 27 C
+     - 0.398
+     - 0.801
+     - 1.332
+     - 5.51%
+   * - ss, 1.62 V, -40 C
+     - 0.342
+     - 0.661
+     - 1.276
+     - 9.21%
+   * - ff, 1.98 V, 85 C
+     - 0.424
+     - 0.887
+     - 1.388
+     - 5.22%
+   * - sf, 1.62 V, 85 C
+     - 0.388
+     - 0.748
+     - 1.219
+     - 3.83%
+   * - fs, 1.62 V, -40 C
+     - 0.303
+     - 0.638
+     - 1.220
+     - 10.62%
+
+T2 is the farthest rail at every corner, and it settles low, while T1 and T3 lie within about 2% of their levels at tt and ff. The T2 level is set by the charge that the bus brings down from T3 and up from T1. Two causes are likely and neither is measured yet: the idle bus clamp, whose gate is T2, conducts whenever the bus is a threshold above T2, so it can drain the bus during the S3 steps before the bus reaches T2, and at ss and fs the mid-rail dead band of the T2 gate (Recycler and R5) cuts the steps short. The row is missed at four corners, and the recycler is not mended yet. The energy bench and the demo start their tanks at the tt rails of this table.
+
 Write energy
 ------------
 
