@@ -125,7 +125,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R21
      - high
      - The start-up row had never run to its end, while the energy bench started its tanks at levels attributed to it, and the idle bus clamp is fully on while the tanks are empty.
-     - The startup bench ran 128 writes from empty tanks at every corner with the clamp and the final recycler (``make startup``); its figure by corner is in the README, and its tt levels are the energy bench's and the demo's start levels. The row stays pending with those figures, because the bench does not fit in CI beside the column bench.
+     - Not mended. The startup bench ran 128 writes from empty tanks at every corner with the clamp and this design's recycler (``make startup``): 5.51% at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs, with T2 the farthest rail every time (doc/design.rst, Start-up of the tanks). Its tt rails (0.398, 0.801 and 1.332 V) are the energy bench's and the demo's start levels. The row stays pending with those figures, and the bench runs outside CI, where it does not fit beside the column bench.
      - ``make startup`` at tt, ss, ff, sf and fs (outside CI); tank_startup pending with its figures
    * - R22
      - high
