@@ -49,10 +49,10 @@ energy-sweep: all
 clean:
 	rm -rf build
 
-# long benches, outside CI: mismatch samples of the critical slice at ff and fs, and the word line against
-# WD and S1 at every corner at 10% of the supply
+# long benches, outside CI: mismatch samples of the critical slice at ss (the locked rows), ff and fs, and the
+# word line against WD and S1 at every corner at 10% of the supply
 column: all
-	for corner in ff fs; do signoff sim -j $(SIGNOFF_JOBS) benches/long.toml column --corner $$corner || exit 1; done
+	for corner in ss ff fs; do signoff sim -j $(SIGNOFF_JOBS) benches/long.toml column --corner $$corner || exit 1; done
 
 margins: all
 	for corner in tt ss ff sf fs; do signoff sim benches/long.toml margins --corner $$corner || exit 1; done

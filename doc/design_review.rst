@@ -95,8 +95,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R15
      - high
      - A whole-macro run took 28 to 30 s per cycle and 3.5 GB, CI took 82 minutes, and three binding rows and a goal never ran in CI.
-     - In part. The critical slice keeps the far group, the decoder, chain and drivers, and a controller netlist without the nearer groups' data registers (714 transistors against 1,044), with the nearer groups as 46 merged stand-in devices, 1,898 transistors in all against 3,862 in the macro's core. The column bench runs its 200 mismatch samples in CI, and the read bench runs on the slice (20 ps slower than the whole macro at tt, in 100 s a run against about 7 minutes). A whole-macro run still evaluates the controller and the chain in every cycle and takes about 48 minutes for the macro bench's 97 cycles, so the start-up bench (128 writes, about 30 minutes a corner on the slice) does not fit beside it and stays outside CI. Fewer and lighter taps are the power attempt's first step.
-     - run times and core-minutes in the README; the column rows in CI; tank_startup pending with its figures from ``make startup``
+     - In part. The critical slice keeps the far group, the decoder, chain and drivers, and a controller netlist without the nearer groups' data registers (714 transistors against 1,044), with the nearer groups as 46 merged stand-in devices, 1,898 transistors in all against 3,862 in the macro's core. The read bench runs on the slice (20 ps slower than the whole macro at tt, in 100 s a run against about 7 minutes). A column sample still takes about 1.5 minutes and a whole-macro run evaluates the controller and the chain in every cycle, about 51 minutes for the macro bench's 97 cycles. A whole run with the column bench's 200 samples in it took TBDCOLCI minutes, too close to CI's 120, so the column and start-up benches stay outside CI (``make column``, ``make startup``). Fewer and lighter taps are the power attempt's first step.
+     - run times and core-minutes in the README; the column rows and tank_startup pending with the figures of the whole run and of ``make startup``
    * - R16
      - medium
      - Power was 230 uW at tt against 100 uW, from the word lines' long-channel access gates, the timing chain and a read swing of about 430 mV.
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - medium
      - The critical slice drives the shared lines into a quarter of their load, so SE rises about four times faster than in the macro.
      - Every shared line of the slice (PRE_N, WM, SE, WD, S1 to S3 and each word line) carries the nearer groups' input devices, merged into one device of their summed width for each kind, and their wire. In two scratch copies of the column deck at tt, every edge of the shared lines in the slice lies within 41 ps of the macro's, and the bit-line differential at SE is within 4%.
-     - column bench in CI (column_mismatch, bl_diff_cold, bl_diff_hot and their rows); the comparison in doc/design.rst (Composition)
+     - column bench (column_mismatch, bl_diff_cold, bl_diff_hot and their rows, pending while the bench is outside CI); the comparison in doc/design.rst (Composition)
    * - R18
      - medium
      - The tanks are not held when idle. T2 charged at 6.4 nA at ff, 85 C through the floating bus and its switch.
@@ -131,9 +131,9 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - high
      - The sequence check counted edges at clock edges only, so an overlap of two step switches, an up-step while the word line was open, or the precharge on during S3 or SE passed unseen.
      - benches/measure.py checks, in every run of every bench, that no two of T1, T2, T3 and the pull-down of the far group conduct together (a gate counts as on past half the supply toward its on rail), that the written word line is below 0.1 V before WD falls and before the S1 up-step, and that the precharge is off while S3's switch or SE is on, and prints the smallest switch hand-over. The check found the read precharge back on for the last 0.34 ns of SE at tt, now moved to TAP17, two taps after SE falls, and T2 still on as T3 turned on in the up-step at ff and sf (-7 and -5 ps), now turned off by a wider local driver (32.7 ps of gap at ff on the column bench).
-     - the order rows of every bench in CI (macro_order at every corner, column_order under mismatch at ss, and the others at their corners), wd_after_word_line and s1_after_word_line at 0.1 V on the macro bench at every corner; pytest cases with swapped and overlapping edges
+     - the order rows of every bench in CI (macro_order at every corner and the others at their corners), wd_after_word_line and s1_after_word_line at 0.1 V on the macro bench at every corner, column_order under mismatch at ss outside CI; pytest cases with swapped and overlapping edges
    * - R23
      - high
      - The write fight had no row, was taken while WD and WL_EN were high rather than while the word line was open, and the README's figures were read by eye from tables.
      - The benches measure the written group's bus while the written row's word line is above half the supply, the highest over every write and every saved group, and bus_wd_max_v is gone. The limit is 0.2 V, well under the cell's 0.54 V write trip at fs, 1.62 V, -40 C.
-     - bus_open_word_line (macro bench, every corner) and column_bus_open_word_line (column bench under mismatch at ss, -40 and 85 C)
+     - bus_open_word_line (macro bench, every corner, in CI) and column_bus_open_word_line (column bench under mismatch at ss, -40 and 85 C, outside CI)

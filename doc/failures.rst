@@ -30,6 +30,9 @@ Tanks leak while idle at ff, 85 C
 T2 still on as T3 turned on in the up-step at ff and sf
    The ordered-edge check found T2 and T3 conducting together for 6 ps in both writes of the column bench at ff, 1.98 V, 85 C and for 5 ps at sf, 1.62 V, 85 C (a gate counted as on past half the supply). T3 turns on one inverter after S3 rises, but T2 turns off two inverters after S2 falls, and the second one, a 0.42 um nfet, discharged the 7 um T2 gate. The local driver now has a 0.84 um first pfet and a 1.26 um last nfet, and the smallest hand-over between any two switches is 32.7 ps at ff, 57.1 ps at sf and 61.4 ps at tt (column bench, schematic).
 
+T1 and the pull-down overlapping under mismatch at ss (open)
+   In the whole run of commit cbb7b57, 5 of the column bench's 200 mismatch samples at ss, 1.62 V gave order errors: T1 and the pull-down conducted together for 12 to 29 ps at the end of the down-steps (samples 17 and 29 at -40 and 85 C, sample 73 at 85 C), against a nominal hand-over of 119 ps. T1 turns off two inverters after S1 falls and the pull-down turns on two inverters after WD rises, one tap (0.35 ns at ss) later, and the minimum devices of those local drivers move their edges by tens of picoseconds under mismatch. The check counts the T1 nfet as on from half the supply, where its gate is about 0.47 V above its source (T1 settles near 0.34 V at ss), below its threshold there; the charge that T1 loses was not measured. The row column_order is missed and the drivers are not mended yet.
+
 Mid-rail dead band at ss, 1.62 V, -40 C (open)
    Both the nfet and the pfet of the T2 gate, with body effect, are nearly off from about 0.85 to 1.1 V, and the bus stops near 1.09 V while T2 sits at 0.84 V. Widening the T2 nfet to 28 um or the mux nfet to 7 um did not move this level, so the plan's remedy (a wide nfet's lower threshold) does not close the band in the kit's models. The start-up row at ss and fs shows what it costs.
 
