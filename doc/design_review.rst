@@ -95,7 +95,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R15
      - high
      - A whole-macro run took 28 to 30 s per cycle and 3.5 GB, CI took 82 minutes, and three binding rows and a goal never ran in CI.
-     - In part. The critical slice keeps the far group, the decoder, chain and drivers, and a controller netlist without the nearer groups' data registers (714 transistors against 1,044), with the nearer groups as 46 merged stand-in devices, 1,898 transistors in all against 3,862 in the macro's core. The read bench runs on the slice (20 ps slower than the whole macro at tt, in 100 s a run against about 7 minutes). A column sample still takes about 1.5 minutes and a whole-macro run evaluates the controller and the chain in every cycle, about 51 minutes for the macro bench's 97 cycles. A whole run with the column bench's 200 samples in it took TBDCOLCI minutes, too close to CI's 120, so the column and start-up benches stay outside CI (``make column``, ``make startup``). Fewer and lighter taps are the power attempt's first step.
+     - In part. The critical slice keeps the far group, the decoder, chain and drivers, and a controller netlist without the nearer groups' data registers (714 transistors against 1,044), with the nearer groups as 46 merged stand-in devices, 1,898 transistors in all against 3,862 in the macro's core. The read bench runs on the slice (20 ps slower than the whole macro at tt, in 100 s a run against about 7 minutes). A column sample still takes about 1.5 minutes and a whole-macro run evaluates the controller and the chain in every cycle, about 51 minutes for the macro bench's 97 cycles. A whole run with the column bench's 200 samples in it took 112 minutes, too close to CI's 120, so the column and start-up benches stay outside CI (``make column``, ``make startup``). Fewer and lighter taps are the power attempt's first step.
      - run times and core-minutes in the README; the column rows and tank_startup pending with the figures of the whole run and of ``make startup``
    * - R16
      - medium

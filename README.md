@@ -33,51 +33,60 @@ Tayro is a 16-word by 16-bit single-port SRAM macro on SKY130 (nfet_01v8 and pfe
 
 ## Results
 
-All figures come from schematic simulation (ngspice, the kit's models, estimated wire loads). Those of the CI benches come from one whole `signoff run signoff/tayro.toml` of this design on this machine, before the commit that CI ran. The column and margins figures come from `signoff sim` of benches/long.toml. Nothing is drawn or extracted yet, and the model is not built.
+All figures come from schematic simulation (ngspice, the kit's models, estimated wire loads). Nothing is drawn or extracted yet, and the model is not built. The figures come from one `.ci/run` of commit cbb7b57 on a clean clone on this machine (8 cores), which ran `signoff run signoff/tayro.toml` whole with the column bench's 200 mismatch samples in it (SIGNOFF FAIL, on column_order alone). That run took 112 minutes, so the column bench was moved outside CI; the later commits change no circuit, bench or stimulus. The start-up figures come from `make startup` and the crossings from `make crossings` (doc/design.rst), both outside CI.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | function_typical | 0 bit errors at tt | 0 (met) | macro bench, tt |
 | function | 0 bit errors at every corner | 0 at tt, ss, ff, sf and fs (met) | macro bench |
-| energy_ratio | at most 45% | 98.4% (recycling 2.84 pJ, baseline 2.89 pJ a word write), attempt 2 of 3 | energy bench, tt |
-| energy_tank_drift | at most 1% | 0.041% (met); largest rail change 0.70 mV, stored energy change 0.022% | energy bench, tt |
-| access_time | at most 8 ns | 5.73 ns worst (ss, -40 C); 3.50 ns at tt, -40 C; 2.46 ns at ff, 85 C (met at all ten points) | read bench, 5 corners at -40 and 85 C |
-| standby | at most 3 uA | 0.152 uA (0.57 uA with the clock running and EN low) | standby bench, ff |
+| function_1v5 (stretch) | 0 bit errors | 0 at -40 and 85 C | macro bench, tt, 1.5 V |
+| energy_ratio | at most 45% | 101.5% (recycling 2.93 pJ, baseline 2.89 pJ a word write), attempt 2 of 3 | energy bench, tt |
+| energy_tank_drift | at most 1% | 0.086% (met); largest rail change 2.4 mV, stored energy change 0.059% | energy bench, tt |
+| access_time | at most 8 ns | 5.79 ns worst (ss, -40 C); tt 3.53 and 3.38 ns, ss 5.79 and 5.21, ff 2.48 and 2.49, sf 5.37 and 4.27, fs 4.42 and 4.21 ns at -40 and 85 C (met at all ten points) | read bench on the slice |
+| standby | at most 3 uA | 0.152 uA (met); 0.57 uA with the clock running and EN low | standby bench, ff |
 | standby_tank_current | at most 0.1 nA | 0.0025 nA (T2; T1 -0.0008 nA, T3 0.0011 nA) (met) | standby bench, ff |
-| power | at most 100 uW | 196 uW (write 1.70 pJ on VDD and 2.81 pJ on VDDB, read 2.26 pJ and 1.07 pJ) | power bench, tt |
-| function_1v5 (stretch) | 0 bit errors | 0 at -40 C and 85 C | macro bench, tt, 1.5 V |
-| start state and sequence | 0 cells off a rail, 0 sequence errors | 0 in every run of every whole-circuit bench (met) | all CI benches |
+| power | at most 100 uW | 198.3 uW | power bench, tt |
+| column_mismatch | 0 bit errors in 100 samples at ss, -40 and 85 C | 0 in all 200 (met; outside CI since) | column bench, ss, in the whole run only |
+| bl_diff_cold, bl_diff_hot | mean at least 60 mV | 1116.5 mV (sigma 115.9) at -40 C, 599.1 mV (sigma 66.2) at 85 C (met; outside CI since) | column bench, ss, in the whole run only |
+| bl_diff_margin_mv (goal) | mean minus 4 sigma at least 60 mV | 334.4 mV (met; outside CI since) | column bench, ss, in the whole run only |
+| tank_startup | at most 5% of VDD | 5.51% at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf, 10.62% at fs (missed at four corners) | startup bench, `make startup` (commit e798740, outside CI) |
+| start state and sequence | 0 cells off a rail, 0 sequence errors | 0 in every run of every bench (met) | every bench |
+| order rows (macro_order and the others) | 0 order errors | 0 in every run in CI (met); column_order 2 in 5 of 200 samples (missed, outside CI) | every bench |
+| wd_after_word_line | at least 0 | 67.4 ps at tt, 150.4 at ss, 19.4 at ff, 154.3 at sf, 64.3 at fs (met) | macro bench |
+| s1_after_word_line | at least 0 | 304.8 ps at tt, 557.8 at ss, 175.9 at ff, 412.4 at sf, 402.4 at fs (met) | macro bench |
+| bus_open_word_line | at most 0.2 V | 0.091 V at tt, 0.069 at ss, 0.114 at ff, 0.080 at sf, 0.072 at fs (met); under mismatch at ss at most 0.071 V at -40 C and 0.079 V at 85 C | macro bench; column bench in the whole run only |
 | ctrl_reset | 0 unknown outputs | 0 (met) | Icarus reset test |
-| bl_diff at SE | mean at least 60 mV | 1231 mV at -40 C and 631 mV at 85 C, mean of 2 mismatch samples, 0 errors (the 85 C run before the idle bus clamp) | column bench, ss (outside CI, 2 of the 100 samples) |
-| column_write_ff, column_write_fs | 0 bit errors under mismatch | 0 in 20 samples at ff, 85 C (bl_diff mean 577 mV, sigma 73 mV) and 0 in 20 at fs, -40 C (839 mV, sigma 105 mV); also 0 in 20 at ff, -40 C and at fs, 85 C | column bench (outside CI) |
-| wd_after_word_line, s1_after_word_line | at least 0 | 73 ps and 210 ps at ff, the least of the five corners | margins bench (outside CI) |
+| column_write_ff, column_write_fs | 0 bit errors under mismatch | 0 in 20 samples at ff, 85 C and in 20 at fs, -40 C on the previous design (not run on this one) | column bench (outside CI) |
 
-The macro bench also prints bus_wd_max_v, the highest bus level while WD and WL_EN are both high. It gives 0.80 V at ff, from the baseline writes, where WL_EN rises while the bus is still falling from VDD and the word line itself opens later. Read from the same runs' tables (0.5 ns print step), the bus is at most 35 mV 0.3 ns after WL_EN rises in a baseline write, and at most 26 mV in the recycling writes (both at ff), against a write trip of 0.54 V.
+The column, read and start-up benches run on the critical slice: the far group with the decoder, timing chain, line drivers and a controller netlist that keeps the far group's data registers only, and merged stand-ins for the nearer groups on every shared line and word line (doc/design.rst, Composition). Its edges lie within 41 ps of the whole macro's at tt, and its clock to Q is 20 ps slower.
 
-Write energy per word by part at tt (energy bench):
+Write energy per word by part at tt (energy bench, the same run):
 
 | Part | Baseline | Recycling |
 |---|---|---|
-| L: bit lines and buses (VDDBL) | 1690 fJ | 856 fJ |
+| L: bit lines and buses (VDDBL) | 1692 fJ | 876 fJ |
 | P: PRE_N line (VDDBP) | 206 fJ | 207 fJ |
-| W: mux selects, WM and WD lines (VDDBW) | 994 fJ | 996 fJ |
-| R: step switches and lines (VDDBR) | 0 fJ | 785 fJ |
+| W: mux selects, WM and WD lines (VDDBW) | 992 fJ | 994 fJ |
+| R: step switches and lines (VDDBR) | 0 fJ | 856 fJ |
 
-Recycling saves 0.83 pJ of bit-line charge, and the step switches, their local drivers and the step lines cost 0.79 pJ, so the recycling write draws 98.4% of the baseline. The first cut's sizes gave 130.8% (R 1929 fJ). The sizes of this attempt came from the energy sweep (`make energy-sweep`), whose results and the floor of the architecture (54% at 16 rows even with ideal steps and free switches, because P and W are shared by both modes) are in `doc/design.rst`. The open rows and their reasons are listed in `signoff/pending`.
+Recycling saves 0.82 pJ of bit-line charge, and the step switches, their local drivers and the step lines cost 0.86 pJ, so the recycling write draws 101.5% of the baseline. Attempt 2 gave 98.4% with R at 785 fJ. The T2 local driver was widened since, so that T2 turns off before T3 turns on in the up-step at ff and sf (doc/failures.rst), and that added 71 fJ to R. The floor of the architecture (54% at 16 rows even with ideal steps and free switches, because P and W are shared by both modes) is in `doc/design.rst`. The open rows and their reasons are listed in `signoff/pending`.
 
-Bench run times in the whole run (`make test` of this design, one ngspice thread each, seven runs at once, about 2.9 GiB of memory each):
+## Run time
 
-| Bench | Simulated | Wall time | Minutes set |
-|---|---|---|---|
-| macro | 97 cycles | 46 to 51 min a corner | 120 |
-| energy | 33 cycles | 16 min at tt | 40 |
-| power | 37 cycles | 18 min at tt | 45 |
-| read | 5.75 cycles | 4 to 8 min a point | 20 |
-| standby | 35 cycles, mostly idle, device bypass off | 11 min at ff | 40 |
-| column (outside CI) | 4.75 cycles | about 2.5 min a sample | 10 |
-| margins (outside CI) | 4.75 cycles | about 2 min a corner | 10 |
+Bench run times in the CI run (one ngspice thread a run, seven runs at once; a whole-macro run holds about 2.9 GiB and a slice run about 1.4 GiB):
 
-The whole run took 76 minutes. The seven whole-macro runs start together and take about 50 minutes, and the power run, which signoff starts after the reads, ends the run. `.ci/run` on a clean clone of this design took 75 minutes (4514 s, SIGNOFF OPEN), against 86 minutes for the previous design.
+| Bench | Circuit | Simulated | Wall time a run | Core-minutes | Minutes set |
+|---|---|---|---|---|---|
+| macro | whole macro | 97 cycles | 48.0 to 53.8 min | 361 (7 runs) | 120 |
+| energy | whole macro | 33 cycles | 18.7 min | 19 | 40 |
+| power | whole macro | 37 cycles | 19.8 min | 20 | 45 |
+| standby | whole macro | 35 cycles, mostly idle, device bypass off | 10.6 min | 11 | 40 |
+| read | slice | 5.75 cycles | 1.3 to 2.0 min | 15 (10 runs) | 15 |
+| column (outside CI since) | slice | 3.6 cycles | 0.9 to 2.5 min, median 1.2 | 251 (200 runs) | 10 |
+| startup (outside CI) | slice | 128 cycles | 27.2 to 30.9 min, five at once | 142 (5 runs) | 100 |
+| demo (outside CI) | whole macro | 4 cycles | 4.2 min | | 20 |
+
+The whole run with the column bench took 112 minutes (6722 s) and 675 core-minutes: the seven whole-macro runs of the macro bench start together and take about 52 minutes, and signoff starts the power run after every column sample and read, so it ends the run. Without the column bench, CI runs about 424 core-minutes. A whole-macro run spends about 3.5 minutes setting up the kit's models for every device and about 30 s a cycle after that, and a slice run about 20 s and 13 to 18 s. The targets of this work (the macro bench at most 25 minutes at ss, a column sample at most 30 s, the startup bench at most 20 minutes a corner, CI at most 60 minutes and about 220 core-minutes for a 2-core machine) are not met, because every run carries the controller (1,044 transistors, 714 on the slice) and the 40-tap chain (328), which switch in every cycle.
 
 ## Building and testing
 
