@@ -118,7 +118,7 @@ Recycling write costs more than the baseline (attempt 1)
    The first cut's energy bench at tt gave 3.83 pJ a recycling word write against 2.97 pJ for the baseline (129%). With the new cell and controller it gave 3.80 pJ against 2.90 pJ (130.8%): L 656, P 206, W 1005 and R 1929 fJ with recycling, and L 1698, P 206 and W 997 fJ in the baseline. Recycling saved 1.04 pJ of bit-line charge, but the step switches, their local drivers and the step lines drew 1.93 pJ. The switches were sized to settle 92 fF in a 0.6 ns step, so each group switched tens of femtofarads of gate twice per write, and the six step-line pulses went over 25 um of wire in each group with 100 ps drivers.
 
 Recycling write above the 45% row (attempt 2, open)
-   The sizes came from the energy sweep (doc/design.rst, Energy sweep): step switches at a quarter of their width (T1 0.5 um, T3 1.5 um, T2 pfet 1.5 um) with the T2 nfet at half (7 um), the local step drivers and the step-line drivers at a quarter, and the four recyclers placed together beside the line drivers (step lines 10 um, the far group's bus 85 um in every group). The idle bus clamp of finding R18 came in with it. The energy bench at tt, with tanks started at their settled levels, gives 2.84 pJ against 2.89 pJ (98.4%): L 856, P 207, W 996 and R 785 fJ with recycling, and L 1690, P 206 and W 994 fJ in the baseline. R fell by 1.14 pJ, and L rose by 200 fJ because the narrow switches leave more of each step to the pull-down and the precharge. The row is still missed because the shared overheads P and W (1.2 pJ) are 41% of the baseline: even ideal steps with free switches would give 54% at 16 rows (doc/design.rst, Floor of the architecture).
+   The sizes came from the energy sweep (doc/design.rst, Energy sweep): step switches at a quarter of their width (T1 0.5 um, T3 1.5 um, T2 pfet 1.5 um) with the T2 nfet at half (7 um), the local step drivers and the step-line drivers at a quarter, and the four recyclers placed together beside the line drivers (step lines 10 um, the far group's bus 85 um in every group). The idle bus clamp of finding R18 came in with it. The energy bench at tt, with tanks started at their settled levels, gives 2.84 pJ against 2.89 pJ (98.4%): L 856, P 207, W 996 and R 785 fJ with recycling, and L 1690, P 206 and W 994 fJ in the baseline. R fell by 1.14 pJ, and L rose by 200 fJ because the narrow switches leave more of each step to the pull-down and the precharge. The row is still missed because the shared overheads P and W (1.2 pJ) are 41% of the baseline: even ideal steps with free switches would give 54% at 16 rows (doc/design.rst, Floor of the architecture). The wider T2 local driver that ends the T2-T3 overlap (above) later added 71 fJ to R, and the energy bench now gives 101.5% on the same sizes otherwise: L 876, P 207, W 994 and R 856 fJ against L 1692, P 206 and W 992 fJ (whole run of commit cbb7b57).
 
 Tanks lend charge in the energy window
    Started at exactly k VDD/4, the first cut's tanks changed their net charge by 1.64% of the baseline energy over the eight measured writes, against the 1% that the energy_tank_drift row allows, and the summed drift could hide opposite changes on two tanks (finding R19). The energy bench now starts every tank at the level that the startup bench reached after 128 writes from empty tanks at tt (0.383, 0.814 and 1.347 V), and prints the largest change of any rail and the change of the energy the tanks store. With attempt 2 the net drift is 0.041%, the largest rail change 0.70 mV and the stored energy change 0.022% of the baseline energy (energy bench at tt).
