@@ -20,7 +20,7 @@ vbench VBENCH 0 {vdd}
 * tanks at their settled levels
 .ic v(t1)={vdd/4} v(t2)={vdd/2} v(t3)={3*vdd/4}
 
-* word line 9 is written at 15 ns and 55 ns and read at 35 ns
+* word line 9 is written in the first and third accesses and read in the second
 .save v(xdut.wl9) v(xdut.s1) v(xdut.wd) v(xdut.se) v(xdut.xgroup3.xcell_r9_c3.q) v(xdut.xgroup3.xcell_r9_c3.qb)
 
 * write word line open (above half the supply) and closed (below 10%)

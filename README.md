@@ -33,7 +33,7 @@ Tayro is a 16-word by 16-bit single-port SRAM macro on SKY130 (nfet_01v8 and pfe
 
 ## Results
 
-All figures come from schematic simulation (ngspice, the kit's models, estimated wire loads). Nothing is drawn or extracted yet, and the model is not built. The figures come from one `.ci/run` of commit cbb7b57 on a clean clone on this machine (8 cores), which ran `signoff run signoff/tayro.toml` whole with the column bench's 200 mismatch samples in it (SIGNOFF FAIL, on column_order alone). That run took 112 minutes, so the column bench was moved outside CI; the later commits change no circuit, bench or stimulus. The start-up figures come from `make startup` and the crossings from `make crossings` (doc/design.rst), both outside CI.
+All figures come from schematic simulation (ngspice, the kit's models, estimated wire loads). Nothing is drawn or extracted yet, and the model is not built. The figures come from one `.ci/run` of commit cbb7b57 on a clean clone on this machine (8 cores), which ran `signoff run signoff/tayro.toml` whole with the column bench's 200 mismatch samples in it (SIGNOFF FAIL, on column_order alone). That run took 112 minutes, so the column bench was moved outside CI; the later commits change no circuit or stimulus, and no deck but for a comment in the margins bench. The start-up figures come from `make startup` and the crossings from `make crossings` (doc/design.rst), both outside CI.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
