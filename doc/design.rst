@@ -27,16 +27,16 @@ Composition
      - S1 to S3 line drivers and the recycler's local step drivers
      - R
 
-The macro ties all four to VDDB. ``tayro_slice`` is the critical slice of the column and start-up benches. It holds the far group with the decoder, timing chain and line drivers, and ``tayro_ctrl_slice``, the controller netlist without the data registers of the three nearer groups. Stand-ins take the place of the nearer groups on every line that the groups share:
+The macro ties all four to VDDB. ``tayro_slice`` is the critical slice of the column, read and start-up benches. It holds the far group with the decoder, timing chain and line drivers, and ``tayro_ctrl_slice``, the controller netlist without the data registers of the three nearer groups. Stand-ins take the place of the nearer groups on every line that the groups share:
 
 * each word line carries the access devices of the twelve nearer columns, drains on precharged bit lines and sources half at VSS and half at VDD, and three groups' word-line wire;
 * PRE_N, WM, SE, WD and S1 to S3 carry the input devices of the nearer groups' precharge, mux, sense amplifiers and recyclers, with their channels tied to their supply, and three groups' wire.
 
 Equal stand-in devices are merged into one of their summed width, so the slice has 46 stand-in transistors where the nearer groups have 1,680. The controller netlist of the slice is written by ``scripts/ctrl_netlist.py --drop`` from the same Yosys netlist as the macro's. It leaves out every cell that serves only the dropped ports (D0 to D11 and DQ0 to DQ11), and keeps the input stages of the removed registers as a load on the gated clock and RST_N, so the chain starts as it does in the macro. The slice has 1,898 transistors against 3,862 in the macro's core (controller 714 against 1,044, the far group 560, chain 328, decoder 202, drivers 48).
 
-The column, read and start-up benches run on the slice. The read bench ran on the whole macro before, and each of its ten runs spent about 3.5 minutes of its 6 to 8 setting up the kit's models for every device. In the schematic every group sees the same lines and loads, so the far group's Q12 to Q15 give the macro's access time. At tt the slice gave a clock to Q of 3.530 ns at -40 C and 3.375 ns at 85 C against 3.510 and 3.359 ns for the whole macro (``signoff sim`` of both read decks at tt, schematic), 20 ps slower, in 100 s a run against about 7 minutes. Once the group is extracted, the slice holds it at the far end of the word line.
+The read bench ran on the whole macro before, and each of its ten runs spent about 3.5 minutes of its 6 to 8 setting up the kit's models for every device. In the schematic every group sees the same lines and loads, so the far group's Q12 to Q15 give the macro's access time. At tt the slice gave a clock to Q of 3.530 ns at -40 C and 3.375 ns at 85 C against 3.510 and 3.359 ns for the whole macro (``signoff sim`` of both read decks at tt, schematic), 20 ps slower, in 100 s a run against about 7 minutes. Once the group is extracted, the slice holds it at the far end of the word line.
 
-The slice's edges were compared with the macro's at tt, 1.8 V, 27 C, in two scratch copies of the column deck that run the column bench's accesses (two writes and two reads of word 9) on the slice and on the whole macro and save the shared lines. Over the 48 edges of PRE_N, WM, S1 to S3, WD, SE, WL_EN and the word line, the slice's edge is at most 41 ps from the macro's (a tap is 204 ps at tt), and the bit-line differential at SE is 760 and 763 mV on the slice against 741 and 737 mV in the macro.
+The slice's edges were compared with the macro's at tt, 1.8 V, 27 C, before the read precharge and the T2 local driver took their present form, in two scratch copies of the column deck that run the column bench's accesses (two writes and two reads of word 9) on the slice and on the whole macro and save the shared lines. Over the 48 edges of PRE_N, WM, S1 to S3, WD, SE, WL_EN and the word line, the slice's edge is at most 41 ps from the macro's (a tap is 204 ps at tt), and the bit-line differential at SE is 760 and 763 mV on the slice against 741 and 737 mV in the macro.
 
 The group, macro and slice netlists are typed out by ``scripts/gen_netlists.py``, and the timing chain and row decoder by ``scripts/gen_periphery.py``. Wire loads are estimated at 0.2 fF per um: bit lines 45 um, a quarter of each 90 um word line and of each 70 um control line in every group, and 10 um of each step line. The four recyclers sit together beside the line drivers, so every group carries the bus of the far group, 85 um.
 
