@@ -73,7 +73,7 @@ Recycling saves 0.82 pJ of bit-line charge, and the step switches, their local d
 
 ## Run time
 
-Bench run times in the CI run (one ngspice thread a run, seven runs at once; a whole-macro run holds about 2.9 GiB and a slice run about 1.4 GiB):
+Bench run times in that run, the startup bench's in `make startup` and the demo's in one `make demo` (one ngspice thread a run, seven runs at once; a whole-macro run holds about 2.9 GiB and a slice run about 1.4 GiB):
 
 | Bench | Circuit | Simulated | Wall time a run | Core-minutes | Minutes set |
 |---|---|---|---|---|---|
