@@ -19,10 +19,10 @@ vddc VDDC 0 {vdd}
 vbench VBENCH 0 {vdd}
 
 * tanks at the rails that the startup bench reaches after 128 writes from empty tanks at tt
-.ic v(xdut.t1_0)=0.398 v(xdut.t2_0)=0.801 v(xdut.t3_0)=1.332
-.ic v(xdut.t1_1)=0.398 v(xdut.t2_1)=0.801 v(xdut.t3_1)=1.332
-.ic v(xdut.t1_2)=0.398 v(xdut.t2_2)=0.801 v(xdut.t3_2)=1.332
-.ic v(xdut.t1_3)=0.398 v(xdut.t2_3)=0.801 v(xdut.t3_3)=1.332
+.ic v(xdut.t1_0)=0.463 v(xdut.t2_0)=0.832 v(xdut.t3_0)=1.280
+.ic v(xdut.t1_1)=0.463 v(xdut.t2_1)=0.832 v(xdut.t3_1)=1.280
+.ic v(xdut.t1_2)=0.463 v(xdut.t2_2)=0.832 v(xdut.t3_2)=1.280
+.ic v(xdut.t1_3)=0.463 v(xdut.t2_3)=0.832 v(xdut.t3_3)=1.280
 
 * the kit's cap_mim_m3_1 of 22 x 22 um, for the tanks' charge balance
 .param c_tank=1p

@@ -27,7 +27,7 @@ xns22 S2 s2_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xps31 s3_b S3_IN VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, l 0.18 for leakage
 xns31 s3_b S3_IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xps32 S3 s3_b VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=1.3 l=0.18 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ a quarter of a 100 ps driver, from the energy sweep: the edge is short against a 0.58 ns step, l 0.18 for leakage
-xns32 S3 s3_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, from the energy sweep
+xns32 S3 s3_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the minimum for the doubled local T3 drivers: at 0.42 um the precharge came on before T3 was off at ss -40 C under mismatch
 
 * WD driver
 xpwd1 wd_b WD_IN VDDBW VDDBW sky130_fd_pr__pfet_01v8 w=1.1 l=0.18 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ small input, fanout about five, l 0.18 for leakage

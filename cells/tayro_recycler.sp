@@ -3,8 +3,8 @@
 * step one drivers
 xs1_first_up s1_n S1 VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel for idle leakage at ff 85 C
 xs1_first_down s1_n S1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xs1_last_up s1_gate s1_n VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel for idle leakage at ff 85 C, minimum width for the 0.5 um switch
-xs1_last_down s1_gate s1_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xs1_last_up s1_gate s1_n VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ long channel for idle leakage at ff 85 C, scaled with the 1 um switch
+xs1_last_down s1_gate s1_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ scaled with the 1 um switch
 
 * step two drivers
 xs2_first_up s2_n S2 VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the minimum, so that T2 turns off in the up-step before T3 turns on at ff and sf
@@ -13,8 +13,8 @@ xs2_last_up s2_gate s2_n VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.75 l=0.25 ad=0.
 xs2_last_down s2_gate s2_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ discharges the 7 um T2 gate: at 0.42 um, T2 was still on when T3 turned on in the up-step at ff 85 C
 
 * step three driver
-xs3_up s3_n S3 VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel for idle leakage at ff 85 C
-xs3_down s3_n S3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the switch gate is 1.5 um
+xs3_up s3_n S3 VDDBR VDDBR sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ long channel for idle leakage at ff 85 C, scaled with the 3 um switch
+xs3_down s3_n S3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ scaled with the 3 um switch
 
 * pull-down drivers
 xwd_first_up wd_n WD VDDBW VDDBW sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel for idle leakage at ff 85 C
@@ -23,10 +23,10 @@ xwd_last_up wd_gate wd_n VDDBW VDDBW sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 
 xwd_last_down wd_gate wd_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * switches
-xswitch_t1 BUS s1_gate T1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of the width that settles fully, the energy sweep's choice: the step is cheaper in gate energy than in unrecycled charge
+xswitch_t1 BUS s1_gate T1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ at 0.5 um the down-step into T1 ended 0.29 V above it at ss -40 C and T1 settled 6% of VDD low at fs
 xswitch_t2_n BUS s2_gate T2 VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ kept at half of the 14 um for the mid-rail step at ss 1.62 V -40 C, the weakest step; 3.5 um saves about 70 fJ a word at tt
 xswitch_t2_p BUS s2_n T2 VDDBR sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ carries the top of the down step, a quarter width from the energy sweep
-xswitch_t3 BUS s3_n T3 VDDBR sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a quarter of the width that settles fully, the energy sweep's choice
+xswitch_t3 BUS s3_n T3 VDDBR sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ at 1.5 um the up-step ended 0.33 V under T3 at ss -40 C and T3 settled high
 xpull_down BUS wd_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bus under 50 mV while four cells flip at fs -40 C
 
 * idle bus clamp

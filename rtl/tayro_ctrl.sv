@@ -32,15 +32,15 @@ module tayro_ctrl (
   localparam int WM_SET            = 4;
   localparam int WM_RESET          = 40;
   localparam int S3_DOWN_SET       = 6;
-  localparam int S3_DOWN_RESET     = 9;
+  localparam int S3_DOWN_RESET     = 8;
   localparam int S3_UP_SET         = 34;
   localparam int S3_UP_RESET       = 37;
-  localparam int S2_DOWN_SET       = 10;
-  localparam int S2_DOWN_RESET     = 13;
+  localparam int S2_DOWN_SET       = 9;
+  localparam int S2_DOWN_RESET     = 12;
   localparam int S2_UP_SET         = 30;
   localparam int S2_UP_RESET       = 33;
-  localparam int S1_DOWN_SET       = 14;
-  localparam int S1_DOWN_RESET     = 17;
+  localparam int S1_DOWN_SET       = 13;
+  localparam int S1_DOWN_RESET     = 16;
   localparam int S1_DOWN_RESET_END = 23;
   localparam int S1_UP_SET         = 26;
   localparam int S1_UP_RESET       = 29;
@@ -176,7 +176,7 @@ module tayro_ctrl (
   );
 
   // a tap stays high for eight half slots plus the START reset delay, so
-  // TAP17 alone would still hold S1 in reset at TAP26; its window is cut
+  // TAP16 alone would still hold S1 in reset at TAP26; its window is cut
   // at TAP23 to release the reset three half slots before the up-step
   tayro_ctrl_phase s1_phase (
     .SET     (TAP[S1_DOWN_SET] | TAP[S1_UP_SET]),

@@ -95,9 +95,9 @@ module tb_tayro_ctrl;
       LINE_PRE_N: expected = kind == READ ? inside_window(k, 4, 17)
                                           : write && inside_window(k, 4, 38);
       LINE_WM:    expected = write && inside_window(k, 4, 40);
-      LINE_S3:    expected = kind == RCY && (inside_window(k, 6, 9) || inside_window(k, 34, 37));
-      LINE_S2:    expected = kind == RCY && (inside_window(k, 10, 13) || inside_window(k, 30, 33));
-      LINE_S1:    expected = kind == RCY && (inside_window(k, 14, 17) || inside_window(k, 26, 29));
+      LINE_S3:    expected = kind == RCY && (inside_window(k, 6, 8) || inside_window(k, 34, 37));
+      LINE_S2:    expected = kind == RCY && (inside_window(k, 9, 12) || inside_window(k, 30, 33));
+      LINE_S1:    expected = kind == RCY && (inside_window(k, 13, 16) || inside_window(k, 26, 29));
       LINE_WD:    expected = write && inside_window(k, 18, 25);
       LINE_WL_EN: expected = kind == READ ? inside_window(k, 6, 8)
                                           : write && inside_window(k, 19, 22);
