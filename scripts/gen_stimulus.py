@@ -41,12 +41,27 @@ def macro():
 
 
 def energy(seed=11):
+    """Eight warm-up and eight measured writes with recycling, then the same measured writes in the baseline.
+
+    Before the baseline's measured writes, its eight warm-up writes put back the words that the recycling
+    window found, and end with the recycling window's last warm-up write, so that both measured windows start
+    from the same array, address and data, and flip the same cells and toggle the same inputs (finding R24).
+    """
     # seed 11: the energy stimulus's own draw of random words and addresses
     draw = random.Random(seed)
-    accesses = []
-    for recycle in (1, 0):
-        accesses += [Access("write", draw.randrange(WORDS), draw.randrange(1 << BITS), recycle) for _ in range(16)]
-    return accesses
+    warm_up = [Access("write", draw.randrange(WORDS), draw.randrange(1 << BITS)) for _ in range(8)]
+    measured = [Access("write", draw.randrange(WORDS), draw.randrange(1 << BITS)) for _ in range(8)]
+    found = dict(enumerate(initial_words()))
+    for access in warm_up:
+        found[access.address] = access.data
+    last = warm_up[-1]
+    restore = [Access("write", address, found[address], 0)
+               for address in sorted({access.address for access in measured} - {last.address})]
+    assert len(restore) < 8, "the measured writes touch too many words to put back in eight writes"
+    # the rewrites of the last warm-up word flip no cell; they fill the baseline's warm-up to eight writes
+    baseline_warm_up = [Access("write", last.address, last.data, 0)] * (7 - len(restore)) + restore
+    baseline_warm_up.append(Access("write", last.address, last.data, 0))
+    return warm_up + measured + baseline_warm_up + [Access("write", access.address, access.data, 0) for access in measured]
 
 
 def column():

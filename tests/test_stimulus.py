@@ -88,3 +88,26 @@ def test_every_bench_judges_its_start_state_at_a_clock_edge():
         assert start < record["stop_ns"], path.name
         if record["accesses"]:
             assert (start - record["first_edge_ns"]) % record["period_ns"] == 0, path.name
+
+
+def window_activity(accesses, first, count):
+    """Cell flips and data and address input toggles of the writes first to first + count - 1, replayed from power-up."""
+    memory = dict(enumerate(gen_stimulus.initial_words()))
+    previous = None
+    flips = toggles = 0
+    for index, access in enumerate(accesses[:first + count]):
+        if index >= first:
+            flips += bin(memory[access.address] ^ access.data).count("1")
+            toggles += bin(previous.data ^ access.data).count("1") + bin(previous.address ^ access.address).count("1")
+        memory[access.address] = access.data
+        previous = access
+    return flips, toggles
+
+
+def test_energy_windows_flip_the_same_cells_and_toggle_the_same_inputs():
+    accesses = gen_stimulus.energy()
+    assert [access.recycle for access in accesses] == [1] * 16 + [0] * 16
+    assert all(access.kind == "write" for access in accesses)
+    recycle, baseline = window_activity(accesses, 8, 8), window_activity(accesses, 24, 8)
+    assert recycle == baseline and recycle[0] > 0
+    assert [(a.address, a.data) for a in accesses[8:16]] == [(a.address, a.data) for a in accesses[24:32]]
