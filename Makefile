@@ -3,7 +3,7 @@ PYTHON ?= python3
 # each whole-macro ngspice run holds about 2.9 GiB, so the seven whole-macro runs of the macro bench fit at once in 23 GiB
 SIGNOFF_JOBS ?= 7
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GENERATED_CELLS := cells/tayro_group.sp cells/tayro_macro.sp cells/tayro_slice.sp
+GENERATED_CELLS := cells/tayro_group.sp cells/tayro_macro.sp cells/tayro_slice.sp cells/tayro_probed.sp
 PERIPHERY_CELLS := cells/tayro_timing.sp cells/tayro_row_decoder.sp
 STIMULUS := $(foreach bench,macro energy column read power startup standby demo,tests/cases/$(bench).stim.sp tests/cases/$(bench).expect.json)
 
@@ -15,7 +15,7 @@ include mk/ctrl.mk
 
 netlists: $(GENERATED_CELLS) $(PERIPHERY_CELLS)
 
-$(GENERATED_CELLS) &: scripts/gen_netlists.py $(foreach cell,bitcell precharge write_mux sense_amp recycler,cells/tayro_$(cell).sp)
+$(GENERATED_CELLS) &: scripts/gen_netlists.py $(foreach cell,bitcell precharge write_mux sense_amp recycler drivers,cells/tayro_$(cell).sp)
 	$(PYTHON) scripts/gen_netlists.py
 
 $(PERIPHERY_CELLS) &: scripts/gen_periphery.py

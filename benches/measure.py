@@ -2,12 +2,14 @@
 """Figures that the Tayro decks can't compute themselves, from the tables that they write.
 
 Run after a deck, in the project's root, as `python3 benches/measure.py BENCH`; it reads the run folder
-from SIGNOFF_DIR and the supply from SIGNOFF_VDD, and prints `name = number` lines.
+from SIGNOFF_DIR and the supply from SIGNOFF_VDD, and prints `name = number` lines. For the power bench it
+also reads the figures that the deck printed in its log, run.log, to check the block probes against the supplies.
 """
 
 import itertools
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -23,6 +25,12 @@ RECYCLER = "xgroup3.xrecycler"
 EVERY_GROUP = (0, 1, 2, 3)
 # the slice decks simulate only the group at the far end of the word line
 FAR_GROUP = (3,)
+# the power bench's block probes must add up to their supply's own figure within this share of it
+PROBE_TOLERANCE = 0.005
+# the power bench's energy figures: e_write_SUPPLY_fj for a supply, e_write_SUPPLY_BLOCK_fj for a block on its probe
+ENERGY_FIGURE = re.compile(r"e_(write|read)_(vdd|vddb|vddc)(?:_(\w+))?_fj")
+# the supplies that the power row adds up; VDDC, the controller's, stays outside it
+POWER_SUPPLIES = ("vdd", "vddb")
 
 
 class MeasureError(Exception):
@@ -384,6 +392,71 @@ def largest_by_rail(currents):
     return {rail: max((value for (key, _), value in currents.items() if key == rail), key=abs) for rail in rails}
 
 
+def deck_values(path):
+    """{name: number} of the lines 'name = number' in a deck's log, as its measures print them; the last of each name.
+
+    A name that holds no number (a failed measure) fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    values = {}
+    for name, word in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", path.read_text(errors="replace")):
+        try:
+            values[name.lower()] = float(word)
+        except ValueError:
+            values[name.lower()] = None
+    failed = sorted(name for name, value in values.items() if ENERGY_FIGURE.fullmatch(name) and value is None)
+    if failed:
+        raise MeasureError(f"{path}: {', '.join(failed)} holds no number")
+    return values
+
+
+def energies(values):
+    """The energy figures of the power bench, in fJ an access, by supply and by block.
+
+    Returns ({supply: {"write": fJ, "read": fJ}}, {(supply, block): {"write": fJ, "read": fJ}}); each figure needs
+    its write and its read, and both supplies of the row and at least one block on each must be there.
+    """
+    figures = {}
+    for name, value in values.items():
+        found = ENERGY_FIGURE.fullmatch(name)
+        if found:
+            kind, supply, block = found.groups()
+            if value is None or not numpy.isfinite(value):
+                raise MeasureError(f"{name} is not a number")
+            figures.setdefault((supply, block), {})[kind] = value
+    for (supply, block), figure in figures.items():
+        missing = sorted({"write", "read"} - set(figure))
+        if missing:
+            raise MeasureError(f"the deck prints no e_{missing[0]}_{supply}{'_' + block if block else ''}_fj")
+    supplies = {supply: figure for (supply, block), figure in figures.items() if block is None}
+    blocks = {key: figure for key, figure in figures.items() if key[1] is not None}
+    for supply in POWER_SUPPLIES:
+        if supply not in supplies:
+            raise MeasureError(f"the deck prints no e_write_{supply}_fj and e_read_{supply}_fj")
+        if not any(where == supply for where, _ in blocks):
+            raise MeasureError(f"the deck prints no block on {supply}")
+    return supplies, blocks
+
+
+def probe_mismatches(supplies, blocks, tolerance=PROBE_TOLERANCE):
+    """A line for each supply and access whose blocks do not add up to the supply's own figure within the tolerance.
+
+    Every supply with a probe is checked, and so is the sum of the supplies of the power row.
+    """
+    lines = []
+    for kind in ("write", "read"):
+        pairs = [(supply.upper(), figure[kind], sum(parts[kind] for (where, _), parts in blocks.items() if where == supply))
+                 for supply, figure in supplies.items() if any(where == supply for where, _ in blocks)]
+        pairs.append((" and ".join(POWER_SUPPLIES).upper(), sum(supplies[supply][kind] for supply in POWER_SUPPLIES),
+                      sum(parts[kind] for (where, _), parts in blocks.items() if where in POWER_SUPPLIES)))
+        for supply, total, probed in pairs:
+            if not abs(probed - total) <= tolerance * abs(total):
+                lines.append(f"the probes on {supply} add up to {probed:.1f} fJ a {kind}, against {total:.1f} fJ on the supply")
+    return lines
+
+
 def expectations(name):
     return json.loads(Path("tests/cases", f"{name}.expect.json").read_text())
 
@@ -456,6 +529,42 @@ def standby():
     print(f"tank_idle_max_na = {max(abs(current) for current in currents.values()):.5f}")
 
 
+def block_energies(values, period_ns):
+    """Prints the energy of each block on its probe, per write and per read and as power over the alternating pairs,
+    and the sums of the probes against the supplies; fails when a sum is off its supply or avg_uw by more than
+    PROBE_TOLERANCE. values are the deck's printed figures."""
+    supplies, blocks = energies(values)
+    # fJ over ns is uW: a pair of one write and one read takes two periods
+    pair_ns = 2 * period_ns
+    for (supply, block), figure in blocks.items():
+        print(f"{block}_write_fj = {figure['write']:.1f}")
+        print(f"{block}_read_fj = {figure['read']:.1f}")
+        print(f"{block}_uw = {(figure['write'] + figure['read']) / pair_ns:.2f}")
+    if "vddc" in supplies:
+        print(f"controller_uw = {(supplies['vddc']['write'] + supplies['vddc']['read']) / pair_ns:.2f}")
+    row = [key for key in blocks if key[0] in POWER_SUPPLIES]
+    for kind in ("write", "read"):
+        print(f"probe_sum_{kind}_fj = {sum(blocks[key][kind] for key in row):.1f}")
+        print(f"supply_{kind}_fj = {sum(supplies[supply][kind] for supply in POWER_SUPPLIES):.1f}")
+    probed_uw = sum(blocks[key]["write"] + blocks[key]["read"] for key in row) / pair_ns
+    print(f"probe_sum_uw = {probed_uw:.2f}")
+    if values.get("avg_uw") is None:
+        raise MeasureError("the deck prints no avg_uw")
+    mismatches = probe_mismatches(supplies, blocks)
+    if not abs(probed_uw - values["avg_uw"]) <= PROBE_TOLERANCE * abs(values["avg_uw"]):
+        mismatches.append(f"the probes add up to {probed_uw:.2f} uW, against avg_uw = {values['avg_uw']:.2f}")
+    for line in mismatches:
+        print(f"measure.py: {line}", file=sys.stderr)
+    if mismatches:
+        raise MeasureError(f"the probes do not add up to the supplies within {PROBE_TOLERANCE:.1%}")
+
+
+def power():
+    checks("power", "xdut.xcore", EVERY_GROUP)
+    folder, _ = run_folder()
+    block_energies(deck_values(folder / "run.log"), expectations("power")["period_ns"])
+
+
 def demo():
     folder, vdd = run_folder()
     table, expect = read_table(folder / "demo.dat"), expectations("demo")
@@ -466,7 +575,7 @@ def demo():
 
 def main(argv):
     benches = {"macro": macro, "read": read, "standby": standby, "demo": demo}
-    benches["power"] = lambda: checks("power", "xdut.xcore", EVERY_GROUP)
+    benches["power"] = power
     benches["energy"] = lambda: checks("energy", "xdut", EVERY_GROUP)
     benches |= {name: lambda name=name: checks(name, "xdut", FAR_GROUP) for name in ("column", "startup")}
     benches["margins"] = lambda: checks("margins", "xdut", FAR_GROUP, stimulus="column")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the regular netlists of Tayro: the group, the macro and the critical slice."""
+"""Types out the regular netlists of Tayro: the group, the macro and the critical slice, and the power bench's probed macro."""
 
 import argparse
 import re
@@ -73,6 +73,115 @@ def macro():
              *controller_and_periphery(range(GROUPS)), ".ends tayro_core", "",
              ".subckt tayro_macro " + " ".join(pins + ["VDD", "VDDB", "VDDC", "VSS"]),
              "xcore " + " ".join(pins) + " VDD VDDB VDDB VDDB VDDB VDDC VSS tayro_core", ".ends tayro_macro", ""]
+    return "\n".join(lines)
+
+
+# the power bench's copy of the macro carries a zero-volt probe on each block's supply pin: the names of the
+# probes on the groups' pins, which the four groups share, after what each pin feeds
+GROUP_PROBES = {"VDD": "cells_sense", "VDDBL": "precharge", "VDDBW": "mux_pull_down", "VDDBR": "recyclers"}
+GROUP_FEEDS = {"VDD": "the bit cells and the sense amplifiers of the four groups",
+               "VDDBL": "the precharge of the four groups",
+               "VDDBW": "the write muxes, and the recyclers' pull-down drivers and bus clamp wells, of the four groups",
+               "VDDBR": "the recyclers' step drivers and switch wells of the four groups"}
+DRIVER_SUPPLIES = ("VDD", "VDDBP", "VDDBW", "VDDBR")
+
+
+def subckt_of(text, name):
+    """The port list and the body lines of one subcircuit."""
+    found = re.search(rf"^\.subckt {name} (.*?)\n(.*?)^\.ends", text, re.S | re.M)
+    if not found:
+        raise SystemExit(f"gen_netlists: no subcircuit {name}")
+    return found.group(1).split(), found.group(2).rstrip("\n").split("\n")
+
+
+def driver_blocks(drivers):
+    """The line drivers of tayro_drivers in the netlist's order, each as [line, supply, device lines].
+
+    A driver starts at its '* NAME driver' comment, and its pfets draw from one supply pin.
+    """
+    blocks = []
+    for line in subckt_of(drivers, "tayro_drivers")[1]:
+        heading = re.fullmatch(r"\* (\w+) driver", line)
+        if heading:
+            blocks.append([heading.group(1), None, []])
+        elif line.strip():
+            if not blocks or not line.startswith("x"):
+                raise SystemExit(f"gen_netlists: a line of tayro_drivers outside a driver: {line[:60]}")
+            supplies = {node for node in line.split()[1:5] if node in DRIVER_SUPPLIES} | ({blocks[-1][1]} - {None})
+            if len(supplies) > 1:
+                raise SystemExit(f"gen_netlists: the {blocks[-1][0]} driver draws from more than one supply pin")
+            blocks[-1][1] = next(iter(supplies), None)
+            blocks[-1][2].append(line)
+    if not blocks or any(supply is None for _, supply, _ in blocks):
+        raise SystemExit("gen_netlists: every driver of tayro_drivers must draw from a supply pin")
+    return blocks
+
+
+def probed_drivers(drivers):
+    """tayro_drivers with each line driver's supply on a pin of its own, SUPPLY_LINE, and those pins in the driver's order."""
+    ports, _ = subckt_of(drivers, "tayro_drivers")
+    blocks = driver_blocks(drivers)
+    signals = [port for port in ports if port not in (*DRIVER_SUPPLIES, "VSS")]
+    lines = [".subckt tayro_drivers_probed " + " ".join(signals + [f"{supply}_{name}" for name, supply, _ in blocks] + ["VSS"])]
+    for name, supply, devices in blocks:
+        lines += [f"* {name} driver"]
+        for device in devices:
+            fields = device.split(" ")
+            lines.append(" ".join([fields[0], *(f"{supply}_{name}" if node == supply else node for node in fields[1:5]), *fields[5:]]))
+        lines += [""]
+    return lines[:-1] + [".ends tayro_drivers_probed"], ports, blocks
+
+
+def probed_core(drivers):
+    """The core of tayro_macro with a zero-volt source between each block's supply pin and the core's supply.
+
+    Each source, vprobe_NAME, feeds a node of its own; the controller stays on VDDC. Returns the lines of the
+    probed drivers and of the probed core.
+    """
+    driver_lines, driver_ports, blocks = probed_drivers(drivers)
+    probes, body = [], []
+    for line in controller_and_periphery(range(GROUPS)):
+        fields = line.split(" ")
+        cell = fields[-1]
+        if cell == "tayro_drivers":
+            nodes = dict(zip(driver_ports, fields[1:-1], strict=True))
+            fed = []
+            for name, supply, _ in blocks:
+                probes.append((f"{name.lower()}_driver", nodes[supply], f"{supply}_{name}", f"the {name} line driver"))
+                fed.append(f"{supply}_{name}")
+            fields = [fields[0], *(nodes[port] for port in driver_ports if port not in (*DRIVER_SUPPLIES, "VSS")), *fed,
+                      nodes["VSS"], "tayro_drivers_probed"]
+        elif cell in ("tayro_timing", "tayro_row_decoder"):
+            name, what = {"tayro_timing": ("timing", "the timing chain"),
+                          "tayro_row_decoder": ("decoder", "the row decoder and its word-line drivers")}[cell]
+            if fields.count("VDD") != 1:
+                raise SystemExit(f"gen_netlists: {fields[0]} must have VDD once")
+            probes.append((name, "VDD", f"VDD_{name.upper()}", what))
+            fields = [f"VDD_{name.upper()}" if node == "VDD" else node for node in fields]
+        elif cell == "tayro_group":
+            for pin, name in GROUP_PROBES.items():
+                if fields.count(pin) != 1:
+                    raise SystemExit(f"gen_netlists: {fields[0]} must have {pin} once")
+                if fields[0] == "xgroup0":
+                    probes.append((name, pin, f"{pin}_GROUPS", GROUP_FEEDS[pin]))
+            fields = [f"{node}_GROUPS" if node in GROUP_PROBES else node for node in fields]
+        body.append(" ".join(fields))
+    sources = [f"vprobe_{name} {supply} {node} 0 $ {what}" for name, supply, node, what in probes]
+    ports = subckt_of(macro(), "tayro_core")[0]
+    lines = [*driver_lines, "", ".subckt tayro_core_probed " + " ".join(ports),
+             "* the probes, each from the core's supply pin to the node of one block's supply pin", *sources, "",
+             *body, ".ends tayro_core_probed"]
+    return lines
+
+
+def probed(drivers):
+    """The power bench's copy of the macro: tayro_macro_probed, on tayro_core_probed with a probe on every block."""
+    core = probed_core(drivers)
+    found = re.search(r"^\.subckt tayro_macro .*?^\.ends tayro_macro$", macro(), re.S | re.M)
+    wrapper = re.sub(r"\b(tayro_macro|tayro_core)\b", r"\1_probed", found.group(0))
+    lines = [NOTICE, "* the macro of tayro_macro.sp with a zero-volt probe on each block's supply pin, for the power bench only;",
+             "* the product netlists are tayro_macro.sp and tayro_slice.sp", ".include tayro_macro.sp", "",
+             *core, "", wrapper, ""]
     return "\n".join(lines)
 
 
@@ -186,6 +295,7 @@ def main():
     cells = {name: (folder / f"{name}.sp").read_text()
              for name in ("tayro_bitcell", "tayro_precharge", "tayro_write_mux", "tayro_sense_amp", "tayro_recycler")}
     (folder / "tayro_slice.sp").write_text(slice_(cells, group()))
+    (folder / "tayro_probed.sp").write_text(probed((folder / "tayro_drivers.sp").read_text()))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -690,3 +691,122 @@ def test_column_fails_without_the_recycler_gates(column_run):
     keep = [index for index, name in enumerate(names) if "s3_n" not in name]
     path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines if line.strip()) + "\n")
     assert measure.main(["measure.py", "column"]) == 1
+
+
+# the power bench's energy figures in fJ an access (write, read), near those of finding R26
+POWER_BLOCKS = {("vdd", "timing"): (1096.0, 1092.0), ("vdd", "decoder"): (363.0, 348.0), ("vdd", "se_driver"): (2.0, 405.0),
+                ("vdd", "cells_sense"): (41.0, 291.0), ("vddb", "precharge"): (833.0, 860.0),
+                ("vddb", "pre_n_driver"): (206.0, 206.0), ("vddb", "wm_driver"): (361.0, 1.0),
+                ("vddb", "mux_pull_down"): (427.0, 2.0), ("vddb", "recyclers"): (785.0, 1.0)}
+
+
+def power_values(blocks=POWER_BLOCKS, controller=(2050.0, 1740.0)):
+    """The figures that the power deck prints, with each supply's own figure the sum of its blocks."""
+    values = {}
+    for (supply, block), (write, read) in blocks.items():
+        values[f"e_write_{supply}_{block}_fj"], values[f"e_read_{supply}_{block}_fj"] = write, read
+    for supply in ("vdd", "vddb"):
+        for index, kind in enumerate(("write", "read")):
+            values[f"e_{kind}_{supply}_fj"] = sum(pair[index] for (where, _), pair in blocks.items() if where == supply)
+    values["e_write_vddc_fj"], values["e_read_vddc_fj"] = controller
+    values["avg_uw"] = (sum(values[f"e_{kind}_{supply}_fj"] for kind in ("write", "read") for supply in ("vdd", "vddb"))
+                        / (2 * PERIOD_NS))
+    return values
+
+
+def test_block_energies_print_the_table(capsys):
+    measure.block_energies(power_values(), PERIOD_NS)
+    printed = capsys.readouterr().out.split("\n")
+    for line in ("timing_write_fj = 1096.0", "timing_read_fj = 1092.0", "timing_uw = 54.70", "recyclers_uw = 19.65",
+                 "controller_uw = 94.75", "probe_sum_write_fj = 4114.0", "supply_write_fj = 4114.0",
+                 "probe_sum_read_fj = 3206.0", "supply_read_fj = 3206.0", "probe_sum_uw = 183.00"):
+        assert line in printed
+
+
+@pytest.mark.parametrize("supply, block", [("vdd", "timing"), ("vddb", "precharge")])
+@pytest.mark.parametrize("share, fails", [(0.004, False), (0.006, True), (-0.006, True)])
+def test_a_probe_sum_off_its_supply_fails(supply, block, share, fails):
+    values = power_values()
+    total = values[f"e_read_{supply}_fj"]
+    values[f"e_read_{supply}_{block}_fj"] += share * total
+    # avg_uw follows the supplies, not the probes
+    if fails:
+        with pytest.raises(measure.MeasureError):
+            measure.block_energies(values, PERIOD_NS)
+    else:
+        measure.block_energies(values, PERIOD_NS)
+
+
+def test_a_probe_moved_to_the_other_supply_fails():
+    # the sum over both supplies still matches, but each supply's own does not
+    blocks = dict(POWER_BLOCKS)
+    blocks["vdd", "precharge"] = blocks.pop(("vddb", "precharge"))
+    values = power_values(blocks)
+    values |= {key: value for key, value in power_values().items() if re.fullmatch(r"e_\w+_vddb?_fj", key)}
+    supplies, found = measure.energies(values)
+    assert len(measure.probe_mismatches(supplies, found)) == 4
+    with pytest.raises(measure.MeasureError):
+        measure.block_energies(values, PERIOD_NS)
+
+
+def test_a_missing_probe_fails():
+    values = power_values()
+    del values["e_write_vdd_decoder_fj"], values["e_read_vdd_decoder_fj"]
+    with pytest.raises(measure.MeasureError):
+        measure.block_energies(values, PERIOD_NS)
+
+
+@pytest.mark.parametrize("name", ["e_read_vddb_wm_driver_fj", "e_write_vddb_fj", "avg_uw"])
+def test_a_missing_figure_fails(name):
+    values = power_values()
+    del values[name]
+    with pytest.raises(measure.MeasureError):
+        measure.block_energies(values, PERIOD_NS)
+
+
+def test_a_supply_without_probes_fails():
+    values = {key: value for key, value in power_values().items() if not re.fullmatch(r"e_\w+_vddb_\w+_fj", key)}
+    with pytest.raises(measure.MeasureError):
+        measure.energies(values)
+
+
+def test_probes_off_avg_uw_fail():
+    values = power_values()
+    values["avg_uw"] *= 1.01
+    with pytest.raises(measure.MeasureError):
+        measure.block_energies(values, PERIOD_NS)
+
+
+def write_power_log(folder, values, failed=()):
+    lines = ["Measurements for Transient Analysis", "", "q_timing_write4     =  6.08000e-13 from=  9.50000e-08 to=  1.15000e-07"]
+    lines += [f"{name:<20}=  {value:.5e}" for name, value in values.items()]
+    lines += [f"{name:<20}=  failed" for name in failed]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_deck_values_reads_the_log(tmp_path):
+    write_power_log(tmp_path, power_values())
+    values = measure.deck_values(tmp_path / "run.log")
+    assert values["e_write_vdd_timing_fj"] == pytest.approx(1096.0)
+    assert values["q_timing_write4"] == pytest.approx(6.08e-13)
+    write_power_log(tmp_path, power_values(), failed=["e_read_vddb_recyclers_fj"])
+    with pytest.raises(measure.MeasureError):
+        measure.deck_values(tmp_path / "run.log")
+    with pytest.raises(measure.MeasureError):
+        measure.deck_values(tmp_path / "absent.log")
+
+
+@pytest.mark.parametrize("share, status", [(0, 0), (0.01, 1)])
+def test_power_fails_the_run_when_the_probes_do_not_add_up(monkeypatch, tmp_path, capsys, share, status):
+    monkeypatch.chdir(Path(__file__).resolve().parent.parent)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    # the table's own checks are tested above
+    monkeypatch.setattr(measure, "checks", lambda *arguments: None)
+    values = power_values()
+    values["e_write_vdd_timing_fj"] *= 1 + share
+    write_power_log(tmp_path, values)
+    assert measure.main(["measure.py", "power"]) == status
+    captured = capsys.readouterr()
+    assert "timing_uw = " in captured.out
+    assert ("the probes on VDD add up to" in captured.err) == bool(status)
