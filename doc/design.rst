@@ -38,12 +38,14 @@ The read bench ran on the whole macro before, and each of its ten runs spent abo
 
 The slice's edges were compared with the macro's at tt, 1.8 V, 27 C, before the read precharge and the T2 local driver took their present form, in two scratch copies of the column deck that run the column bench's accesses (two writes and two reads of word 9) on the slice and on the whole macro and save the shared lines. Over the 48 edges of PRE_N, WM, S1 to S3, WD, SE, WL_EN and the word line, the slice's edge is at most 41 ps from the macro's (a tap is 204 ps at tt), and the bit-line differential at SE is 760 and 763 mV on the slice against 741 and 737 mV in the macro.
 
-The group, macro and slice netlists are typed out by ``scripts/gen_netlists.py``, and the timing chain and row decoder by ``scripts/gen_periphery.py``. Wire loads are estimated at 0.2 fF per um: bit lines 45 um, a quarter of each 90 um word line and of each 70 um control line in every group, and 10 um of each step line. The four recyclers sit together beside the line drivers, so every group carries the bus of the far group, 85 um.
+The power bench runs ``tayro_macro_probed`` (``cells/tayro_probed.sp``, included by that bench alone), the macro with a zero-volt source between the core's supply and each block's supply pin: the timing chain, the row decoder with its word-line drivers, each line driver of ``tayro_drivers`` (PRE_N, WM, S1 to S3 and WD on VDDB, WL_EN, SE and AQ0 to AQ3 on VDD, each on a pin of its own in ``tayro_drivers_probed``) and the groups' four pins, which the four groups share. The group's pins separate its parts only in part, so those probes are named after all that each pin feeds: VDD the cells and sense amplifiers, VDDBL the precharge, VDDBW the muxes with the recyclers' pull-down drivers and bus clamp wells, and VDDBR the recyclers' step drivers and switch wells. The controller stays on VDDC. The deck prints each probe's energy per write and per read over the same cycles as the supplies', and ``benches/measure.py`` prints the table with each block's power and fails the run when the probes on VDD or on VDDB add up to more than 0.5% off that supply's own figure, or their power to more than 0.5% off avg_uw. ``tests/test_generated.py`` checks that the probed core is the core with the probes taken out.
+
+The group, macro, slice and probed netlists are typed out by ``scripts/gen_netlists.py``, and the timing chain and row decoder by ``scripts/gen_periphery.py``. Wire loads are estimated at 0.2 fF per um: bit lines 45 um, a quarter of each 90 um word line and of each 70 um control line in every group, and 10 um of each step line. The four recyclers sit together beside the line drivers, so every group carries the bus of the far group, 85 um.
 
 Timing
 ------
 
-The timing chain has 40 taps at half-slot spacing (h = t_u/2). Slot k of the plan runs from TAP(2k+2) to TAP(2k+4), so slot 1 starts one whole slot after START. That spare slot gives the controller's registers about 0.8 ns at tt to settle before the first tap-timed decision, which closes the race between the WE register and the first tap. Every step enable ends half a slot before the next one begins, so no two bus connections can overlap even with the skew of the enable paths.
+The timing chain has 40 taps at half-slot spacing (h = t_u/2). Slot k of the plan runs from TAP(2k+2) to TAP(2k+4), so slot 1 starts one whole slot after START. That spare slot gives the controller's registers about 0.8 ns at tt to settle before the first tap-timed decision, which closes the race between the WE register and the first tap. Every step enable ends half a slot before the next one begins, so no two bus connections can overlap even with the skew of the enable paths. The down-steps end one tap earlier than the plan's slots, so S1 falls two taps before WD rises: with one tap between them, T1 and the pull-down conducted together in 5 of 200 mismatch samples at ss (doc/failures.rst). The S3 down-step, the shortest, is two taps long, because the bus moves least in it (from VDD to T3).
 
 .. list-table::
    :header-rows: 1
@@ -61,15 +63,15 @@ The timing chain has 40 taps at half-slot spacing (h = t_u/2). Slot k of the pla
      - TAP4 to TAP40
      - never
    * - S3
-     - TAP6 to TAP9, TAP34 to TAP37
+     - TAP6 to TAP8, TAP34 to TAP37
      - never
      - never
    * - S2
-     - TAP10 to TAP13, TAP30 to TAP33
+     - TAP9 to TAP12, TAP30 to TAP33
      - never
      - never
    * - S1
-     - TAP14 to TAP17, TAP26 to TAP29
+     - TAP13 to TAP16, TAP26 to TAP29
      - never
      - never
    * - WD
@@ -229,7 +231,7 @@ The standby bench prints the mean current into each of the twelve tanks over the
 Start-up of the tanks
 ~~~~~~~~~~~~~~~~~~~~~
 
-The startup bench writes word 15 of the critical slice 128 times from empty tanks, 64 times with the same word and then with the word and its inverse in turn, and takes the largest distance of a rail from k VDD/4 at the end as a share of VDD. It ran at every corner with the idle bus clamp and the recycler of this design (``make startup``, schematic, commit e798740, 27 to 31 minutes a corner with five runs at once).
+The startup bench writes word 15 of the critical slice 128 times from empty tanks, 64 times with the same word and then with the word and its inverse in turn, and takes the largest distance of a rail from k VDD/4 at the end as a share of VDD. The table gives the rails of this design (T1 switch 1 um, T3 switch 3 um, the down-steps ending at TAP8, TAP12 and TAP16), from one ``make startup`` run of the uncommitted tree that became this commit (schematic, 45 to 60 minutes a corner with ten runs sharing the eight cores).
 
 .. list-table::
    :header-rows: 1
@@ -240,32 +242,32 @@ The startup bench writes word 15 of the critical slice 128 times from empty tank
      - T3 (V)
      - Worst error (share of VDD)
    * - tt, 1.8 V, 27 C
-     - 0.398
-     - 0.801
-     - 1.332
-     - 5.51%
+     - 0.463
+     - 0.832
+     - 1.280
+     - 3.91%
    * - ss, 1.62 V, -40 C
-     - 0.342
-     - 0.661
-     - 1.276
-     - 9.21%
+     - 0.422
+     - 0.686
+     - 1.236
+     - 7.63%
    * - ff, 1.98 V, 85 C
-     - 0.424
-     - 0.887
-     - 1.388
-     - 5.22%
+     - 0.483
+     - 0.925
+     - 1.338
+     - 7.40%
    * - sf, 1.62 V, 85 C
-     - 0.388
-     - 0.748
-     - 1.219
-     - 3.83%
+     - 0.429
+     - 0.764
+     - 1.170
+     - 2.82%
    * - fs, 1.62 V, -40 C
-     - 0.303
-     - 0.638
-     - 1.220
-     - 10.62%
+     - 0.391
+     - 0.676
+     - 1.181
+     - 8.27%
 
-T2 is the farthest rail at every corner, and it settles low, while T1 and T3 lie within about 2% of their levels at tt and ff. The T2 level is set by the charge that the bus brings down from T3 and up from T1. Two causes are likely and neither is measured yet: the idle bus clamp, whose gate is T2, conducts whenever the bus is a threshold above T2, so it can drain the bus during the S3 steps before the bus reaches T2, and at ss and fs the mid-rail dead band of the T2 gate (Recycler and R5) cuts the steps short. The row is missed at four corners, and the recycler is not mended yet. The energy bench and the demo start their tanks at the tt rails of this table.
+The first design (T1 0.5 um, T3 1.5 um, the down-steps ending at TAP9, TAP13 and TAP17) gave 5.51% at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs (``make startup``, commit e798740). At ss the down-step into T1 ended 0.29 V above T1 and the up-step to T3 0.33 V under T3, and the wider T1 and T3 switches with their doubled local drivers close most of that. T2 is still the farthest rail at ss and fs, where the mid-rail dead band of the T2 gate (Recycler and R5) leaves the down-step from T3 about 0.2 V above T2, so the up-step from T1 takes more charge from T2 than the down-step brings. Tripling the T2 pfet moved the rail by about 1% in a 16-write scratch deck with the tanks started at k VDD/4. At ff, T3 is the farthest rail (1.338 V, against 1.388 V with the 1.5 um switch). A scratch run at ff and fs with S3 and S2 back at TAP6 to TAP9 and TAP10 to TAP13 and S1 at TAP14 to TAP16 gave 6.67% at ff (T3 1.353 V) and 9.14% at fs (T1 0.345 V, T2 0.662 V), so the shorter S3 down-step is not the main cause at ff, and that cause is not measured yet. The row is met at tt and sf and missed at ss, ff and fs. The energy bench and the demo start their tanks at the tt rails of this table.
 
 Write energy
 ------------

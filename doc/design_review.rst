@@ -125,7 +125,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R21
      - high
      - The start-up row had never run to its end, while the energy bench started its tanks at levels attributed to it, and the idle bus clamp is fully on while the tanks are empty.
-     - Not mended. The startup bench ran 128 writes from empty tanks at every corner with the clamp and this design's recycler (``make startup``): 5.51% at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs, with T2 the farthest rail every time (doc/design.rst, Start-up of the tanks). Its tt rails (0.398, 0.801 and 1.332 V) are the energy bench's and the demo's start levels. The row stays pending with those figures, and the bench runs outside CI, where it does not fit beside the column bench.
+     - In part. The startup bench runs 128 writes from empty tanks at every corner with the clamp (``make startup``). The first full runs gave 5.51% at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs. With the T1 switch at 1 um, T3 at 3 um and the down-steps one tap earlier, they give 3.91%, 7.63%, 7.40%, 2.82% and 8.27%, with T2 the farthest rail at ss and fs and T3 at ff (doc/design.rst, Start-up of the tanks). Its tt rails (0.463, 0.832 and 1.280 V) are the energy bench's and the demo's start levels. The row stays pending with those figures, and the bench runs outside CI, where it does not fit beside the column bench.
      - ``make startup`` at tt, ss, ff, sf and fs (outside CI); tank_startup pending with its figures
    * - R22
      - high
@@ -137,3 +137,13 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - The write fight had no row, was taken while WD and WL_EN were high rather than while the word line was open, and the README's figures were read by eye from tables.
      - The benches measure the written group's bus while the written row's word line is above half the supply, the highest over every write and every saved group, and bus_wd_max_v is gone. The limit is 0.2 V, well under the cell's 0.54 V write trip at fs, 1.62 V, -40 C.
      - bus_open_word_line (macro bench, every corner, in CI) and column_bus_open_word_line (column bench under mismatch at ss, -40 and 85 C, outside CI)
+   * - R24
+     - medium
+     - The energy bench compared different writes, because its two windows drew their own addresses and data, and the recycling window flipped 70 cells against 61 in the baseline.
+     - The baseline's eight warm-up writes put back the words that the recycling window found and end with the recycling window's last warm-up write, and its eight measured writes repeat the recycling window's. Both windows flip the same 70 cells and toggle the same 74 data and address inputs. On this bench attempt 2's sizes give 100.8% (recycling 2933 fJ, baseline 2910 fJ a word write), against 101.5% on the old one.
+     - energy bench at tt (energy_ratio); tests/test_stimulus.py checks equal flips and toggles
+   * - R26
+     - medium
+     - Power at tt was 196 uW against 100, and its parts had been measured once with a probe on every block's supply in a scratch copy of the power bench.
+     - In part. The power bench runs the macro with a zero-volt probe on each block's supply pin and prints each block's energy per write and per read, and measure.py fails the run when the probes miss their supply's total by more than 0.5%. The power attempt itself is not made yet.
+     - power bench at tt (power row pending, with the table in the README); tests/test_measure.py and tests/test_generated.py

@@ -30,8 +30,17 @@ Tanks leak while idle at ff, 85 C
 T2 still on as T3 turned on in the up-step at ff and sf
    The ordered-edge check found T2 and T3 conducting together for 6 ps in both writes of the column bench at ff, 1.98 V, 85 C and for 5 ps at sf, 1.62 V, 85 C (a gate counted as on past half the supply). T3 turns on one inverter after S3 rises, but T2 turns off two inverters after S2 falls, and the second one, a 0.42 um nfet, discharged the 7 um T2 gate. The local driver now has a 0.84 um first pfet and a 1.26 um last nfet, and the smallest hand-over between any two switches is 32.7 ps at ff, 57.1 ps at sf and 61.4 ps at tt (column bench, schematic).
 
-T1 and the pull-down overlapping under mismatch at ss (open)
-   In the whole run of commit cbb7b57, 5 of the column bench's 200 mismatch samples at ss, 1.62 V gave order errors: T1 and the pull-down conducted together for 12 to 29 ps at the end of the down-steps (samples 17 and 29 at -40 and 85 C, sample 73 at 85 C), against a nominal hand-over of 119 ps. T1 turns off two inverters after S1 falls and the pull-down turns on two inverters after WD rises, one tap (0.35 ns at ss) later, and the minimum devices of those local drivers move their edges by tens of picoseconds under mismatch. The check counts the T1 nfet as on from half the supply, where its gate is about 0.47 V above its source (T1 settles near 0.34 V at ss), below its threshold there; the charge that T1 loses was not measured. The row column_order is missed and the drivers are not mended yet.
+T1 and the pull-down overlapping under mismatch at ss
+   In the whole run of commit cbb7b57, 5 of the column bench's 200 mismatch samples at ss, 1.62 V gave order errors: T1 and the pull-down conducted together for 12 to 29 ps at the end of the down-steps (samples 17 and 29 at -40 and 85 C, sample 73 at 85 C), against a nominal hand-over of 119 ps. T1 turns off two inverters after S1 falls and the pull-down turns on two inverters after WD rises, one tap (0.35 ns at ss) later, and the minimum devices of those local drivers move their edges by tens of picoseconds under mismatch. In those runs the gap from S1's fall to WD's rise at half the supply was only about 200 ps at -40 C and 163 ps at 85 C, with a sigma of 38 ps from the controller and line drivers. The three down-steps now end one tap earlier (S3 at TAP8, S2 at TAP12 and S1 at TAP16), so S1 falls two taps before WD rises, and the S3 down-step, in which the bus moves least, is two taps long. WD, the word line and the up-steps keep their taps.
+
+Precharge on before T3 was off under mismatch at ss, -40 C
+   With the T3 switch at 3 um its local driver doubled, and so did the load on the S3 line, whose falling edge came from a 0.42 um nfet. In 2 of the first 45 mismatch samples at ss, -40 C of the column bench (a scratch run of this design), the precharge came on at TAP38 while T3 was still on at the end of the up-step, for about 10 ps. The S3 line driver's nfet is now 0.84 um.
+
+Tanks short of their levels after start-up (open)
+   The startup bench's first full runs (``make startup``, commit e798740) left the worst rail 5.51% of VDD off its level at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs, against the 5% row. In 16-write scratch decks with the tanks started at k VDD/4, which follow the 128-write runs, the steps settled unevenly at ss: the T2 down-step ended 0.21 V above T2, the T1 down-step 0.29 V above T1 with the 0.5 um T1 switch, and the T3 up-step 0.33 V under T3 with the 1.5 um T3 switch. T1 is now 1 um and T3 3 um, with their last local drivers doubled, and the down-steps end one tap earlier (see the overlap entry above). The full runs now give 3.91% at tt, 7.63% at ss, 7.40% at ff, 2.82% at sf and 8.27% at fs, with T2 the farthest rail at ss and fs and T3 at ff (doc/design.rst, Start-up of the tanks). The row stays missed at ss, ff and fs.
+
+Read word line lengthened by the S3 reset tap
+   With S3's down-step ending at TAP8, the S3 enable's reset hangs on the tap that also ends the read word line, and in the column bench at ss, 1.62 V, -40 C without mismatch the read word line grew from 0.684 to 0.766 ns and the bit-line differential at SE from 1135 to 1345 mV. The added load on TAP8 is the likely cause, as no read enable changed, and that was not run apart. Reads have more margin, but each read swings the bit lines further, which the precharge pays for. It is left as it is, and the power attempt takes the read swing.
 
 Mid-rail dead band at ss, 1.62 V, -40 C (open)
    Both the nfet and the pfet of the T2 gate, with body effect, are nearly off from about 0.85 to 1.1 V, and the bus stops near 1.09 V while T2 sits at 0.84 V. Widening the T2 nfet to 28 um or the mux nfet to 7 um did not move this level, so the plan's remedy (a wide nfet's lower threshold) does not close the band in the kit's models. The start-up row at ss and fs shows what it costs.
@@ -118,7 +127,7 @@ Recycling write costs more than the baseline (attempt 1)
    The first cut's energy bench at tt gave 3.83 pJ a recycling word write against 2.97 pJ for the baseline (129%). With the new cell and controller it gave 3.80 pJ against 2.90 pJ (130.8%): L 656, P 206, W 1005 and R 1929 fJ with recycling, and L 1698, P 206 and W 997 fJ in the baseline. Recycling saved 1.04 pJ of bit-line charge, but the step switches, their local drivers and the step lines drew 1.93 pJ. The switches were sized to settle 92 fF in a 0.6 ns step, so each group switched tens of femtofarads of gate twice per write, and the six step-line pulses went over 25 um of wire in each group with 100 ps drivers.
 
 Recycling write above the 45% row (attempt 2, open)
-   The sizes came from the energy sweep (doc/design.rst, Energy sweep): step switches at a quarter of their width (T1 0.5 um, T3 1.5 um, T2 pfet 1.5 um) with the T2 nfet at half (7 um), the local step drivers and the step-line drivers at a quarter, and the four recyclers placed together beside the line drivers (step lines 10 um, the far group's bus 85 um in every group). The idle bus clamp of finding R18 came in with it. The energy bench at tt, with tanks started at their settled levels, gives 2.84 pJ against 2.89 pJ (98.4%): L 856, P 207, W 996 and R 785 fJ with recycling, and L 1690, P 206 and W 994 fJ in the baseline. R fell by 1.14 pJ, and L rose by 200 fJ because the narrow switches leave more of each step to the pull-down and the precharge. The row is still missed because the shared overheads P and W (1.2 pJ) are 41% of the baseline: even ideal steps with free switches would give 54% at 16 rows (doc/design.rst, Floor of the architecture). The wider T2 local driver that ends the T2-T3 overlap (above) later added 71 fJ to R, and the energy bench now gives 101.5% on the same sizes otherwise: L 876, P 207, W 994 and R 856 fJ against L 1692, P 206 and W 992 fJ (whole run of commit cbb7b57).
+   The sizes came from the energy sweep (doc/design.rst, Energy sweep): step switches at a quarter of their width (T1 0.5 um, T3 1.5 um, T2 pfet 1.5 um) with the T2 nfet at half (7 um), the local step drivers and the step-line drivers at a quarter, and the four recyclers placed together beside the line drivers (step lines 10 um, the far group's bus 85 um in every group). The idle bus clamp of finding R18 came in with it. The energy bench at tt, with tanks started at their settled levels, gives 2.84 pJ against 2.89 pJ (98.4%): L 856, P 207, W 996 and R 785 fJ with recycling, and L 1690, P 206 and W 994 fJ in the baseline. R fell by 1.14 pJ, and L rose by 200 fJ because the narrow switches leave more of each step to the pull-down and the precharge. The row is still missed because the shared overheads P and W (1.2 pJ) are 41% of the baseline: even ideal steps with free switches would give 54% at 16 rows (doc/design.rst, Floor of the architecture). The wider T2 local driver that ends the T2-T3 overlap (above) later added 71 fJ to R, and the energy bench now gives 101.5% on the same sizes otherwise: L 876, P 207, W 994 and R 856 fJ against L 1692, P 206 and W 992 fJ (whole run of commit cbb7b57). The energy bench then drew its two windows' writes apart, and the recycling window flipped 70 cells against 61 in the baseline (finding R24). On the fair bench, which replays the same eight writes from the same array in both modes, attempt 2's sizes give 100.8%: L 876, P 207, W 994 and R 856 fJ against L 1713, P 207 and W 990 fJ (signoff sim of the energy bench at tt, schematic). The wider T1 and T3 switches and their drivers that mend the start-up of the tanks (above) give 103.2% on it: L 800, P 206, W 1000 and R 1008 fJ against L 1717, P 207 and W 997 fJ.
 
 Tanks lend charge in the energy window
    Started at exactly k VDD/4, the first cut's tanks changed their net charge by 1.64% of the baseline energy over the eight measured writes, against the 1% that the energy_tank_drift row allows, and the summed drift could hide opposite changes on two tanks (finding R19). The energy bench now starts every tank at the level that the startup bench reached after 128 writes from empty tanks at tt (0.383, 0.814 and 1.347 V), and prints the largest change of any rail and the change of the energy the tanks store. With attempt 2 the net drift is 0.041%, the largest rail change 0.70 mV and the stored energy change 0.022% of the baseline energy (energy bench at tt).
