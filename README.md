@@ -56,7 +56,7 @@ All figures come from schematic simulation (ngspice, the kit's models, estimated
 | s1_after_word_line | at least 0 | 304.8 ps at tt, 557.8 at ss, 175.9 at ff, 412.4 at sf, 402.4 at fs (met) | macro bench |
 | bus_open_word_line | at most 0.2 V | 0.091 V at tt, 0.069 at ss, 0.114 at ff, 0.080 at sf, 0.072 at fs (met); under mismatch at ss at most 0.078 V at -40 C and 0.079 V at 85 C | macro bench; column bench, `make column`, this design |
 | ctrl_reset | 0 unknown outputs | 0 (met) | Icarus reset test |
-| column_write_ff, column_write_fs | 0 bit errors under mismatch | 0 in 18 samples at ff, 85 C and in 19 at fs, -40 C (the runs were cut short for time), and 0 in 21 samples at ff, -40 C | column bench, this design (outside CI) |
+| column_write_ff, column_write_fs | 0 bit errors under mismatch | 0 in 20 samples at ff, 85 C and in 20 at fs, -40 C, with no order error (met); also 0 in 21 samples at ff, -40 C | column bench, this design (outside CI) |
 
 The column, read and start-up benches run on the critical slice: the far group with the decoder, timing chain, line drivers and a controller netlist that keeps the far group's data registers only, and merged stand-ins for the nearer groups on every shared line and word line (doc/design.rst, Composition). Its edges lie within 41 ps of the whole macro's at tt, and its clock to Q is 20 ps slower.
 
