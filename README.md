@@ -33,28 +33,28 @@ Tayro is a 16-word by 16-bit single-port SRAM macro on SKY130 (nfet_01v8 and pfe
 
 ## Results
 
-All figures come from schematic simulation (ngspice, the kit's models, estimated wire loads). Nothing is drawn or extracted yet, and the model is not built. The rows of the macro, read and standby benches come from one `.ci/run` of commit cbb7b57 on a clean clone on this machine (8 cores), before this design's wider T1 and T3 switches, earlier down-steps and fair energy bench; the CI run of this design gives their new figures. The energy, power, column and start-up figures come from runs of this design outside CI, named in each row: `signoff sim` of the energy bench at tt, of the power bench at tt, `make column` and `make startup`. The crossings come from `make crossings` (doc/design.rst), outside CI.
+All figures come from schematic simulation (ngspice, the kit's models, estimated wire loads). Nothing is drawn or extracted yet, and the model is not built. The rows of the macro, energy, read, standby and power benches come from one `.ci/run` of commit f2be8b2 on a clean clone on this machine (8 cores, SIGNOFF OPEN, exit 0). Later commits change only this README and the text of `signoff/pending`. The column and start-up figures come from `make column` and `make startup` runs of this design outside CI, and the crossings from `make crossings` (doc/design.rst), also outside CI.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | function_typical | 0 bit errors at tt | 0 (met) | macro bench, tt |
 | function | 0 bit errors at every corner | 0 at tt, ss, ff, sf and fs (met) | macro bench |
 | function_1v5 (stretch) | 0 bit errors | 0 at -40 and 85 C | macro bench, tt, 1.5 V |
-| energy_ratio | at most 45% | 103.2% (recycling 3015 fJ, baseline 2921 fJ a word write), attempt 2 of 3; attempt 2's sizes give 100.8% on the same bench | fair energy bench, tt, this design |
-| energy_tank_drift | at most 1% | 0.112% (met) | fair energy bench, tt, this design |
-| access_time | at most 8 ns | 5.79 ns worst (ss, -40 C); tt 3.53 and 3.38 ns, ss 5.79 and 5.21, ff 2.48 and 2.49, sf 5.37 and 4.27, fs 4.42 and 4.21 ns at -40 and 85 C (met at all ten points) | read bench on the slice |
-| standby | at most 3 uA | 0.152 uA (met); 0.57 uA with the clock running and EN low | standby bench, ff |
-| standby_tank_current | at most 0.1 nA | 0.0025 nA (T2; T1 -0.0008 nA, T3 0.0011 nA) (met) | standby bench, ff |
-| power | at most 100 uW | 202.5 uW, per block below | probed power bench, tt, this design before the S3 line driver's nfet was doubled |
+| energy_ratio | at most 45% | 103.2% (recycling 3015 fJ, baseline 2921 fJ a word write), attempt 2 of 3; attempt 2's sizes give 100.8% on the same bench | fair energy bench, tt |
+| energy_tank_drift | at most 1% | 0.112% (met) | fair energy bench, tt |
+| access_time | at most 8 ns | 5.78 ns worst (ss, -40 C); tt 3.52 and 3.37 ns, ss 5.78 and 5.20, ff 2.48 and 2.48, sf 5.40 and 4.27, fs 4.42 and 4.20 ns at -40 and 85 C (met at all ten points) | read bench on the slice |
+| standby | at most 3 uA | 0.152 uA (met); 0.570 uA with the clock running and EN low | standby bench, ff |
+| standby_tank_current | at most 0.1 nA | 0.0025 nA, the largest of any tank (met) | standby bench, ff |
+| power | at most 100 uW | 202.9 uW, per block below | probed power bench, tt |
 | column_mismatch | 0 bit errors in 100 samples at ss, -40 and 85 C | 0 in all 200 (met outside CI) | column bench, ss, `make column`, this design |
 | bl_diff_cold, bl_diff_hot | mean at least 60 mV | 1342.6 mV (sigma 87.4) at -40 C, 717.9 mV (sigma 73.7) at 85 C (met outside CI) | column bench, ss, `make column`, this design |
 | bl_diff_margin_mv (goal) | mean minus 4 sigma at least 60 mV | 422.9 mV (met outside CI) | column bench, ss, `make column`, this design |
 | tank_startup | at most 5% of VDD | 3.91% at tt, 7.63% at ss, 7.40% at ff, 2.82% at sf, 8.27% at fs (missed at three corners) | startup bench, `make startup`, this design (outside CI) |
 | start state and sequence | 0 cells off a rail, 0 sequence errors | 0 in every run of every bench (met) | every bench |
 | order rows (macro_order and the others) | 0 order errors | 0 in every run in CI (met); column_order 0 in all 200 samples, smallest switch hand-over 85.9 ps at -40 C and 52.9 ps at 85 C (met outside CI) | every bench |
-| wd_after_word_line | at least 0 | 67.4 ps at tt, 150.4 at ss, 19.4 at ff, 154.3 at sf, 64.3 at fs (met) | macro bench |
-| s1_after_word_line | at least 0 | 304.8 ps at tt, 557.8 at ss, 175.9 at ff, 412.4 at sf, 402.4 at fs (met) | macro bench |
-| bus_open_word_line | at most 0.2 V | 0.091 V at tt, 0.069 at ss, 0.114 at ff, 0.080 at sf, 0.072 at fs (met); under mismatch at ss at most 0.078 V at -40 C and 0.079 V at 85 C | macro bench; column bench, `make column`, this design |
+| wd_after_word_line | at least 0 | 66.3 ps at tt, 140.6 at ss, 19.9 at ff, 153.9 at sf, 64.9 at fs (met) | macro bench |
+| s1_after_word_line | at least 0 | 305.8 ps at tt, 548.6 at ss, 173.2 at ff, 410.3 at sf, 402.3 at fs (met) | macro bench |
+| bus_open_word_line | at most 0.2 V | 0.091 V at tt, 0.068 at ss, 0.114 at ff, 0.080 at sf, 0.072 at fs (met); under mismatch at ss at most 0.078 V at -40 C and 0.079 V at 85 C | macro bench; column bench, `make column`, this design |
 | ctrl_reset | 0 unknown outputs | 0 (met) | Icarus reset test |
 | column_write_ff, column_write_fs | 0 bit errors under mismatch | 0 in 20 samples at ff, 85 C and in 20 at fs, -40 C, with no order error (met); also 0 in 21 samples at ff, -40 C | column bench, this design (outside CI) |
 
@@ -71,28 +71,30 @@ Write energy per word by part at tt (fair energy bench, this design):
 
 Both windows of the energy bench write the same eight words from the same array, so they flip the same 70 cells. Recycling saves 0.92 pJ of bit-line charge, and the step switches, their local drivers and the step lines cost 1.01 pJ, so the recycling write draws 103.2% of the baseline. Attempt 2's sizes give 100.8% on this bench (L 876, P 207, W 994 and R 856 fJ against L 1713, P 207 and W 990 fJ). The wider T1 and T3 switches that mend the start-up of the tanks save 76 fJ of L and cost 152 fJ of R. The floor of the architecture (54% at 16 rows even with ideal steps and free switches, because P and W are shared by both modes) is in `doc/design.rst`. The open rows and their reasons are listed in `signoff/pending`.
 
-Power by block at tt (probed power bench, the run named in the power row), in fJ an access and uW over alternating writes and reads at 50 MHz:
+Power by block at tt (probed power bench, the CI run), in fJ an access and uW over alternating writes and reads at 50 MHz:
 
 | Block | Write | Read | Power |
 |---|---|---|---|
-| timing chain | 1098 fJ | 1094 fJ | 54.8 uW |
-| precharge (VDDBL) | 753 fJ | 956 fJ | 42.7 uW |
-| decoder and word-line drivers | 365 fJ | 350 fJ | 17.9 uW |
-| recyclers' step drivers and switches (VDDBR) | 596 fJ | 2 fJ | 14.9 uW |
+| timing chain | 1098 fJ | 1092 fJ | 54.8 uW |
+| precharge (VDDBL) | 763 fJ | 958 fJ | 43.0 uW |
+| decoder and word-line drivers | 364 fJ | 350 fJ | 17.9 uW |
+| recyclers' step drivers and switches (VDDBR) | 596 fJ | 1 fJ | 14.9 uW |
 | muxes, pull-down drivers and clamp wells (VDDBW) | 524 fJ | 3 fJ | 13.2 uW |
-| PRE_N driver | 206 fJ | 207 fJ | 10.3 uW |
-| cells and sense amplifiers (VDD) | 113 fJ | 297 fJ | 10.2 uW |
+| PRE_N driver | 205 fJ | 207 fJ | 10.3 uW |
+| cells and sense amplifiers (VDD) | 113 fJ | 299 fJ | 10.3 uW |
 | SE driver | 0 fJ | 402 fJ | 10.1 uW |
-| S1, S2 and S3 line drivers | 400 fJ | 0 fJ | 10.0 uW |
-| WM driver | 361 fJ | 0 fJ | 9.0 uW |
-| WL_EN driver | 91 fJ | 91 fJ | 4.6 uW |
+| S1, S2 and S3 line drivers | 407 fJ | 0 fJ | 10.2 uW |
+| WM driver | 360 fJ | 0 fJ | 9.0 uW |
+| WL_EN driver | 92 fJ | 91 fJ | 4.6 uW |
 | WD driver | 115 fJ | 0 fJ | 2.9 uW |
-| AQ0 to AQ3 drivers | 40 fJ | 34 fJ | 1.9 uW |
-| controller (VDDC, outside the row) | 2041 fJ | 1721 fJ | 94.1 uW |
+| AQ0 to AQ3 drivers | 41 fJ | 35 fJ | 1.9 uW |
+| controller (VDDC, outside the row) | | | 94.1 uW |
 
-The probes add up to the VDD and VDDB totals within 0.001%.
+The probes add up to the VDD and VDDB totals within 0.5%, which measure.py checks in every run.
 
 ## Run time
+
+The `.ci/run` of commit f2be8b2, without the column and start-up benches, took 84 minutes on this machine (8 cores) and 469 core-minutes of user time. The table below comes from the earlier whole run of commit cbb7b57 with the column bench in it.
 
 Bench run times in that run, the startup bench's in `make startup` and the demo's in one `make demo` (one ngspice thread a run, seven runs at once; a whole-macro run holds about 2.9 GiB and a slice run about 1.4 GiB):
 
