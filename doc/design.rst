@@ -231,7 +231,7 @@ The standby bench prints the mean current into each of the twelve tanks over the
 Start-up of the tanks
 ~~~~~~~~~~~~~~~~~~~~~
 
-The startup bench writes word 15 of the critical slice 128 times from empty tanks, 64 times with the same word and then with the word and its inverse in turn, and takes the largest distance of a rail from k VDD/4 at the end as a share of VDD. The table gives the rails of this design (T1 switch 1 um, T3 switch 3 um, the down-steps ending at TAP8, TAP12 and TAP16), from one ``make startup`` run of the uncommitted tree that became this commit (schematic, 45 to 60 minutes a corner with ten runs sharing the eight cores).
+The startup bench writes word 15 of the critical slice 128 times from empty tanks, 64 times with the same word and then with the word and its inverse in turn, and takes the largest distance of a rail from k VDD/4 at the end as a share of VDD. The table gives the rails of this design (T1 switch 1 um, T3 switch 3 um, the down-steps ending at TAP8, TAP12 and TAP16), from one ``make startup`` run of the circuit of commit 564e443, before it was committed (schematic, 45 to 60 minutes a corner with ten runs sharing the eight cores).
 
 .. list-table::
    :header-rows: 1

@@ -142,6 +142,11 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - The energy bench compared different writes, because its two windows drew their own addresses and data, and the recycling window flipped 70 cells against 61 in the baseline.
      - The baseline's eight warm-up writes put back the words that the recycling window found and end with the recycling window's last warm-up write, and its eight measured writes repeat the recycling window's. Both windows flip the same 70 cells and toggle the same 74 data and address inputs. On this bench attempt 2's sizes give 100.8% (recycling 2933 fJ, baseline 2910 fJ a word write), against 101.5% on the old one.
      - energy bench at tt (energy_ratio); tests/test_stimulus.py checks equal flips and toggles
+   * - R25
+     - high
+     - The floor analysis (54% at 16 rows) leaves out R and the step residue and counts the undriven bit line as recyclable, while a one-group study with realistic switches reached 83.5% at best.
+     - Not made yet. The floor section of doc/design.rst still gives the 54% of the ideal-step analysis, and energy attempt 3 with the sweep at ss and ff is not made. The T1 1 um and T3 3 um of that study's best combination came in for the start-up of the tanks, and they raise the ratio on the fair energy bench from 100.8% to 103.2% with the other sizes of attempt 2.
+     - none yet; energy_ratio pending as attempt 2 of 3 with the fair energy bench's figure
    * - R26
      - medium
      - Power at tt was 196 uW against 100, and its parts had been measured once with a probe on every block's supply in a scratch copy of the power bench.

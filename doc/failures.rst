@@ -40,7 +40,7 @@ Tanks short of their levels after start-up (open)
    The startup bench's first full runs (``make startup``, commit e798740) left the worst rail 5.51% of VDD off its level at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs, against the 5% row. In 16-write scratch decks with the tanks started at k VDD/4, which follow the 128-write runs, the steps settled unevenly at ss: the T2 down-step ended 0.21 V above T2, the T1 down-step 0.29 V above T1 with the 0.5 um T1 switch, and the T3 up-step 0.33 V under T3 with the 1.5 um T3 switch. T1 is now 1 um and T3 3 um, with their last local drivers doubled, and the down-steps end one tap earlier (see the overlap entry above). The full runs now give 3.91% at tt, 7.63% at ss, 7.40% at ff, 2.82% at sf and 8.27% at fs, with T2 the farthest rail at ss and fs and T3 at ff (doc/design.rst, Start-up of the tanks). The row stays missed at ss, ff and fs.
 
 Read word line lengthened by the S3 reset tap
-   With S3's down-step ending at TAP8, the S3 enable's reset hangs on the tap that also ends the read word line, and in the column bench at ss, 1.62 V, -40 C without mismatch the read word line grew from 0.684 to 0.766 ns and the bit-line differential at SE from 1135 to 1345 mV. The added load on TAP8 is the likely cause, as no read enable changed, and that was not run apart. Reads have more margin, but each read swings the bit lines further, which the precharge pays for. It is left as it is, and the power attempt takes the read swing.
+   With S3's down-step ending at TAP8, the S3 enable's reset hangs on the tap that also ends the read word line, and in the column bench at ss, 1.62 V, -40 C without mismatch (schematic) the read word line grew from 0.684 to 0.766 ns and the bit-line differential at SE from 1135 to 1345 mV. The added load on TAP8 is the likely cause, as no read enable changed, and that was not run apart. Reads have more margin, but each read swings the bit lines further, which the precharge pays for. It is left as it is, and the power attempt takes the read swing.
 
 Mid-rail dead band at ss, 1.62 V, -40 C (open)
    Both the nfet and the pfet of the T2 gate, with body effect, are nearly off from about 0.85 to 1.1 V, and the bus stops near 1.09 V while T2 sits at 0.84 V. Widening the T2 nfet to 28 um or the mux nfet to 7 um did not move this level, so the plan's remedy (a wide nfet's lower threshold) does not close the band in the kit's models. The start-up row at ss and fs shows what it costs.
@@ -89,6 +89,9 @@ An enable inverted until reset
 
 Benches
 -------
+
+CI stopped at pip on an externally managed python3
+   With /usr/bin ahead of other Pythons on PATH, the machine's python3 refused ``pip install`` of pytest and numpy, and ``.ci/run`` on a clean clone stopped before the build. CI now installs them into a virtual environment under build/ and puts it first on PATH, so the benches' measure scripts and the tests run in it.
 
 Start-up bench too long for CI (open)
    The startup bench writes 128 times from empty tanks on the critical slice. Even with the slice cut to about 2,000 transistors, it takes about 30 minutes a corner, and signoff starts it after every other bench, so with the column bench's 200 mismatch samples beside the seven whole-macro runs it would take CI past its time limit. It runs outside CI as ``make startup``, and the row stays pending with its figures.
