@@ -22,7 +22,8 @@ vbench VBENCH 0 {vdd}
 
 .save v(xdut.se) v(xdut.xgroup3.bl3) v(xdut.xgroup3.blb3) v(q12) v(q13) v(q14) v(q15)
 
-* both reads of the far column, bit line pair 3 of group 3
+* both reads of the far column, bit line pair 3 of group 3; the second read's Q is taken 8 ns after its clock edge,
+* the access time that the specification allows
 .meas tran bl_read0 find v(xdut.xgroup3.bl3) when v(xdut.se)={vdd/2} rise=1 td={first_edge+period}
 .meas tran blb_read0 find v(xdut.xgroup3.blb3) when v(xdut.se)={vdd/2} rise=1 td={first_edge+period}
 .meas tran diff_read0 param='blb_read0-bl_read0'
@@ -41,7 +42,8 @@ vbench VBENCH 0 {vdd}
 .meas tran bl_diff_mv param='min(diff_read0, diff_read1)*1000'
 
 * a step longer than a tap can skip an edge of the timing chain or clock an enable flip-flop twice
-.tran 0.5n {t_stop} 0 50p
+* uic: the run starts from the .ic lines of the stimulus and of this deck, not from an operating point
+.tran 0.5n {t_stop} 0 50p uic
 
 * the control block runs the .tran line once, so that .meas param lines see their inputs,
 * and quits, since ngspice -b otherwise runs the .tran again after the block when a deck has .meas lines

@@ -27,7 +27,8 @@ vbench VBENCH 0 {vdd}
 .meas tran energy_recycle_fj param='-q_recycle*vdd*1e15'
 .meas tran energy_baseline_fj param='-q_baseline*vdd*1e15'
 
-.tran 0.5n {t_stop} 0 50p
+* uic: the run starts from the .ic lines of the stimulus and of this deck, not from an operating point
+.tran 0.5n {t_stop} 0 50p uic
 
 * ngspice -b runs the .tran again after a control block when a deck has .meas lines, so the block runs it once and quits
 .control

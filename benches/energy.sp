@@ -80,7 +80,8 @@ vbench VBENCH 0 {vdd}
 .meas tran tank_energy_pct param='100*c_tank/2*(v_t1g0_stop*v_t1g0_stop-v_t1g0_start*v_t1g0_start+v_t2g0_stop*v_t2g0_stop-v_t2g0_start*v_t2g0_start+v_t3g0_stop*v_t3g0_stop-v_t3g0_start*v_t3g0_start+v_t1g1_stop*v_t1g1_stop-v_t1g1_start*v_t1g1_start+v_t2g1_stop*v_t2g1_stop-v_t2g1_start*v_t2g1_start+v_t3g1_stop*v_t3g1_stop-v_t3g1_start*v_t3g1_start+v_t1g2_stop*v_t1g2_stop-v_t1g2_start*v_t1g2_start+v_t2g2_stop*v_t2g2_stop-v_t2g2_start*v_t2g2_start+v_t3g2_stop*v_t3g2_stop-v_t3g2_start*v_t3g2_start+v_t1g3_stop*v_t1g3_stop-v_t1g3_start*v_t1g3_start+v_t2g3_stop*v_t2g3_stop-v_t2g3_start*v_t2g3_start+v_t3g3_stop*v_t3g3_stop-v_t3g3_start*v_t3g3_start)/(8*e_baseline_fj*1e-15)'
 
 * a step longer than a tap can skip an edge of the timing chain or clock an enable flip-flop twice
-.tran 0.5n {t_stop} 0 50p
+* uic: the run starts from the .ic lines of the stimulus and of this deck, not from an operating point
+.tran 0.5n {t_stop} 0 50p uic
 
 * the control block runs the .tran line once, so that .meas param lines see their inputs,
 * and quits, since ngspice -b otherwise runs the .tran again after the block when a deck has .meas lines

@@ -22,7 +22,8 @@ vbench VBENCH 0 {vdd}
 .ic v(xdut.xcore.t1_3)={vdd/4} v(xdut.xcore.t2_3)={vdd/2} v(xdut.xcore.t3_3)={3*vdd/4}
 
 * a step longer than a tap skips an edge of the timing chain or clocks an enable flip-flop twice
-.tran 0.5n {t_stop} 0 50p
+* uic: the run starts from the .ic lines of the stimulus and of this deck, not from an operating point
+.tran 0.5n {t_stop} 0 50p uic
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail)

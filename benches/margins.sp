@@ -51,7 +51,8 @@ vbench VBENCH 0 {vdd}
 .meas tran wd_after_word_line_10pct_ps param='min(wd_off_0-word_line_closed_0, wd_off_1-word_line_closed_1)*1e12'
 .meas tran se_after_read_word_line_ps param='(read_sense-read_word_line_closed)*1e12'
 
-.tran 0.5n {t_stop} 0 50p
+* uic: the run starts from the .ic lines of the stimulus and of this deck, not from an operating point
+.tran 0.5n {t_stop} 0 50p uic
 
 * ngspice -b runs the .tran again after a control block when a deck has .meas lines, so the block runs it once and quits
 .control

@@ -21,7 +21,8 @@ vbench VBENCH 0 {vdd}
 .ic v(t1)={vdd/4} v(t2)={vdd/2} v(t3)={3*vdd/4}
 
 * a step longer than a tap skips an edge of the timing chain or clocks an enable flip-flop twice
-.tran 0.5n {t_stop} 0 50p
+* uic: the run starts from the .ic lines of the stimulus and of this deck, not from an operating point
+.tran 0.5n {t_stop} 0 50p uic
 .control
 save v(clk) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)

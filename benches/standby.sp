@@ -41,7 +41,8 @@ vbench VBENCH 0 {vdd}
 .option bypass=0
 
 * a step longer than a tap can skip an edge of the timing chain or clock an enable flip-flop twice
-.tran 0.5n {t_stop} 0 50p
+* uic: the run starts from the .ic lines of the stimulus and of this deck, not from an operating point
+.tran 0.5n {t_stop} 0 50p uic
 
 * the control block runs the .tran line once, so that .meas param lines see their inputs,
 * and quits, since ngspice -b otherwise runs the .tran again after the block when a deck has .meas lines

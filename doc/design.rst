@@ -32,11 +32,13 @@ The macro ties all four to VDDB. ``tayro_slice`` is the critical slice of the co
 * each word line carries the access devices of the twelve nearer columns, drains on precharged bit lines and sources half at VSS and half at VDD, and three groups' word-line wire;
 * PRE_N, WM, SE, WD and S1 to S3 carry the input devices of the nearer groups' precharge, mux, sense amplifiers and recyclers, with their channels tied to their supply, and three groups' wire.
 
-Equal stand-in devices are merged into one of their summed width, so the slice has 46 stand-in transistors where the nearer groups have 1,680. The controller netlist of the slice is written by ``scripts/ctrl_netlist.py --drop`` from the same Yosys netlist as the macro's. It leaves out every cell that serves only the dropped ports (D0 to D11 and DQ0 to DQ11), and keeps the input stages of the removed registers as a load on the gated clock and RST_N, so the chain starts as it does in the macro. The slice has 1,898 transistors against 3,862 in the macro's core (controller 714 against 1,044, the far group 560, chain 328, decoder 202, drivers 48).
+Equal stand-in devices are merged into one of their summed width, so the slice has 46 stand-in transistors where the nearer groups have 1,680. The controller netlist of the slice is written by ``scripts/ctrl_netlist.py --drop`` from the same Yosys netlist as the macro's. It leaves out every cell that serves only the dropped ports (D0 to D11 and DQ0 to DQ11), and keeps the input stages of the removed registers as a load on the gated clock and RST_N, so the chain starts as it does in the macro.
+
+The slice's decoder (``tayro_row_decoder_slice``, written by ``scripts/gen_netlists.py`` from the decoder netlist) drives only the rows that the slice's benches address: word 9 (column and margins benches) and words 0 and 15 (read and start-up benches). Every other row keeps its NOR, whose three series pfets and three pull-downs load the predecoded lines and the enable as in the macro, and loses the two inverters that drive its word line; the group's word lines of those rows are tied to VSS, where their drivers hold them in the macro, and carry no stand-in. A first cut that merged those NORs into tied-channel devices put the enable pfets' whole gate capacitance on the enable line, where the real ones sit in a stack that is off, and made the word line fall about 140 ps later than in the macro (WD after the word line 60 to 120 ps against about 230 ps, 14 mismatch samples at ss, -40 C), so it was not taken. A pytest checks that the stimuli of the slice's benches address no other row. The slice has 1,820 transistors against 3,862 in the macro's core (controller 714 against 1,044, the far group 560, chain 328, decoder 150 against 202, drivers 48).
 
 The read bench ran on the whole macro before, and each of its ten runs spent about 3.5 minutes of its 6 to 8 setting up the kit's models for every device. In the schematic every group sees the same lines and loads, so the far group's Q12 to Q15 give the macro's access time. At tt the slice gave a clock to Q of 3.530 ns at -40 C and 3.375 ns at 85 C against 3.510 and 3.359 ns for the whole macro (``signoff sim`` of both read decks at tt, schematic), 20 ps slower, in 100 s a run against about 7 minutes. Once the group is extracted, the slice holds it at the far end of the word line.
 
-The slice's edges were compared with the macro's at tt, 1.8 V, 27 C, before the read precharge and the T2 local driver took their present form, in two scratch copies of the column deck that run the column bench's accesses (two writes and two reads of word 9) on the slice and on the whole macro and save the shared lines. Over the 48 edges of PRE_N, WM, S1 to S3, WD, SE, WL_EN and the word line, the slice's edge is at most 41 ps from the macro's (a tap is 204 ps at tt), and the bit-line differential at SE is 760 and 763 mV on the slice against 741 and 737 mV in the macro.
+The slice's edges were compared with the macro's at tt, 1.8 V, 27 C, on this design with the slice's decoder, in two scratch copies of the column deck that run the column bench's accesses (two writes and two reads of word 9) on the slice and on the whole macro and save the shared lines (``signoff sim`` of both decks at tt, schematic, uic start). Over the 61 edges of PRE_N, WM, S1 to S3, WD, SE, WL_EN and the word line, the slice's edge is 7 ps earlier to 45 ps later than the macro's (a tap is 204 ps at tt), and the bit-line differential at SE is 960.0 and 949.7 mV on the slice against 954.3 and 943.4 mV in the macro. The slice ran in 80 s, the macro in 171 s. An earlier comparison, before the read precharge and the T2 local driver took their present form and with the whole decoder, gave at most 41 ps over 48 edges.
 
 The power bench runs ``tayro_macro_probed`` (``cells/tayro_probed.sp``, included by that bench alone), the macro with a zero-volt source between the core's supply and each block's supply pin: the timing chain, the row decoder with its word-line drivers, each line driver of ``tayro_drivers`` (PRE_N, WM, S1 to S3 and WD on VDDB, WL_EN, SE and AQ0 to AQ3 on VDD, each on a pin of its own in ``tayro_drivers_probed``) and the groups' four pins, which the four groups share. The group's pins separate its parts only in part, so those probes are named after all that each pin feeds: VDD the cells and sense amplifiers, VDDBL the precharge, VDDBW the muxes with the recyclers' pull-down drivers and bus clamp wells, and VDDBR the recyclers' step drivers and switch wells. The controller stays on VDDC. The deck prints each probe's energy per write and per read over the same cycles as the supplies', and ``benches/measure.py`` prints the table with each block's power and fails the run when the probes on VDD or on VDDB add up to more than 0.5% off that supply's own figure, or their power to more than 0.5% off avg_uw. ``tests/test_generated.py`` checks that the probed core is the core with the probes taken out.
 
@@ -120,30 +122,30 @@ The margins bench (``make margins``, nominal devices) runs the column bench's ac
      - WD after word line (ps)
      - S1 after word line (ps)
    * - tt, 1.8 V, 27 C
-     - 0.96
-     - 0.19
-     - 130
-     - 376
+     - 0.463
+     - 0.832
+     - 1.281
+     - 3.85%
    * - ss, 1.62 V, -40 C
-     - 1.33
-     - 0.23
-     - 199
-     - 626
+     - 0.422
+     - 0.686
+     - 1.236
+     - 7.63%
    * - ff, 1.98 V, 85 C
-     - 0.75
-     - 0.17
-     - 78
-     - 248
+     - 0.483
+     - 0.924
+     - 1.337
+     - 7.47%
    * - sf, 1.62 V, 85 C
-     - 1.29
-     - 0.23
-     - 208
-     - 487
+     - 0.430
+     - 0.765
+     - 1.171
+     - 2.81%
    * - fs, 1.62 V, -40 C
-     - 1.05
-     - 0.20
-     - 153
-     - 488
+     - 0.391
+     - 0.676
+     - 1.181
+     - 8.27%
 
 TAP40 falls 15.65 ns after the clock edge at ss, 1.62 V, -40 C, so the whole write ends inside the 20 ns cycle. The chain is started by the gated clock's rising edge alone, so a clock high time of 40% does not shorten any slot.
 
@@ -231,7 +233,7 @@ The standby bench prints the mean current into each of the twelve tanks over the
 Start-up of the tanks
 ~~~~~~~~~~~~~~~~~~~~~
 
-The startup bench writes word 15 of the critical slice 128 times from empty tanks, 64 times with the same word and then with the word and its inverse in turn, and takes the largest distance of a rail from k VDD/4 at the end as a share of VDD. The table gives the rails of this design (T1 switch 1 um, T3 switch 3 um, the down-steps ending at TAP8, TAP12 and TAP16), from one ``make startup`` run of the circuit of commit 564e443, before it was committed (schematic, 45 to 60 minutes a corner with ten runs sharing the eight cores).
+The startup bench writes word 15 of the critical slice 128 times from empty tanks, 64 times with the same word and then with the word and its inverse in turn, and takes the largest distance of a rail from k VDD/4 at the end as a share of VDD. The table gives the rails of this design (T1 switch 1 um, T3 switch 3 um, the down-steps ending at TAP8, TAP12 and TAP16), from one ``signoff sim`` run of the startup bench at every corner on the slice with its decoder of the addressed rows and the uic start (schematic, 34 to 37 minutes a corner with five runs at once). The bench runs in CI since this design. The run of commit 564e443, with the whole decoder and an operating point, gave the same rails within 1.3 mV and the same errors within 0.07 percentage points.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +269,7 @@ The startup bench writes word 15 of the critical slice 128 times from empty tank
      - 1.181
      - 8.27%
 
-The first design (T1 0.5 um, T3 1.5 um, the down-steps ending at TAP9, TAP13 and TAP17) gave 5.51% at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs (``make startup``, commit e798740). At ss the down-step into T1 ended 0.29 V above T1 and the up-step to T3 0.33 V under T3, and the wider T1 and T3 switches with their doubled local drivers close most of that. T2 is still the farthest rail at ss and fs, where the mid-rail dead band of the T2 gate (Recycler and R5) leaves the down-step from T3 about 0.2 V above T2, so the up-step from T1 takes more charge from T2 than the down-step brings. Tripling the T2 pfet moved the rail by about 1% in a 16-write scratch deck with the tanks started at k VDD/4. At ff, T3 is the farthest rail (1.338 V, against 1.388 V with the 1.5 um switch). A scratch run at ff and fs with S3 and S2 back at TAP6 to TAP9 and TAP10 to TAP13 and S1 at TAP14 to TAP16 gave 6.67% at ff (T3 1.353 V) and 9.14% at fs (T1 0.345 V, T2 0.662 V), so the shorter S3 down-step is not the main cause at ff, and that cause is not measured yet. The row is met at tt and sf and missed at ss, ff and fs. The energy bench and the demo start their tanks at the tt rails of this table.
+The first design (T1 0.5 um, T3 1.5 um, the down-steps ending at TAP9, TAP13 and TAP17) gave 5.51% at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs (``make startup``, commit e798740). At ss the down-step into T1 ended 0.29 V above T1 and the up-step to T3 0.33 V under T3, and the wider T1 and T3 switches with their doubled local drivers close most of that. T2 is still the farthest rail at ss and fs, where the mid-rail dead band of the T2 gate (Recycler and R5) leaves the down-step from T3 about 0.2 V above T2, so the up-step from T1 takes more charge from T2 than the down-step brings. Tripling the T2 pfet moved the rail by about 1% in a 16-write scratch deck with the tanks started at k VDD/4. At ff, T3 is the farthest rail (1.337 V, against 1.388 V with the 1.5 um switch). A scratch run at ff and fs with S3 and S2 back at TAP6 to TAP9 and TAP10 to TAP13 and S1 at TAP14 to TAP16 gave 6.67% at ff (T3 1.353 V) and 9.14% at fs (T1 0.345 V, T2 0.662 V), so the shorter S3 down-step is not the main cause at ff, and that cause is not measured yet. The row is met at tt and sf and missed at ss, ff and fs. The energy bench and the demo start their tanks at the tt rails of commit 564e443's run (0.463, 0.832 and 1.280 V), within 1 mV of this table's.
 
 Write energy
 ------------
@@ -450,10 +452,12 @@ Simulation settings
 
 The whole-circuit benches run with KLU, device bypass and trtol=2, with a print step of 0.5 ns and a maximum time step of 50 ps. A tap pulse at ff, 85 C is eight taps of 0.133 ns, so it holds at least 20 points, and the shortest enable (a read word line of two taps, 0.27 ns at ff) holds five. The first cut's 0.5 ns maximum step stepped over a tap edge at tt and clocked a flip-flop twice (see doc/failures.rst). Every whole-circuit bench starts its cells with ``.ic`` on both nodes from a written pattern, counts the cells not within 10% of a rail where its measured window opens, and checks the enable sequence at every access (``benches/measure.py``).
 
+Every bench runs ``.tran`` with ``uic``: it starts from its ``.ic`` lines (both nodes of every cell, the tanks, and the first inverter of each recycler's four local drivers, whose idle level is high) with every other node at 0 V, and computes no operating point. Every enable is low when idle, so the controller, the drivers and the lines start at their idle level, and the inverters that are set keep every switch off while the supplies come up; the reset and the 12 to 15 ns before the first clock edge let the rest settle. With an operating point, ngspice clears the matrix row of each ``.ic`` node in every iteration, and the operating point of these decks takes several hundred iterations of gmin stepping: a profile of a column run (perf, ss, -40 C) put 59% of the time before the first step in that one loop. The operating point took about 35 s of each slice run and about 200 s of each whole-macro run, the time that the notes had put down to setting up the kit's models. With ``uic`` a whole-macro run reaches its first step in about 15 s. Without the set inverters, a column run at ss started with T3 and T2 conducting together for 0.1 ns and the precharge on during T3, which the order check counted. Other settings were tried on one column run at ss, -40 C (scratch copies of one sample's deck, schematic): a step bound of 100 or 200 ps, trtol=7, reltol=3e-3, vntol=1e-4, abstol=1e-10, itl4 of 30 or 100, rshunt=1e12, gear integration and device bypass off each changed the transient's Newton iterations (about 10,300, five a time point) by at most 12%. A 100 ps bound with trtol=7 took 34% fewer, but moved the S1 up-step's margin to the word line by 64 ps and the bit-line differential by 23 mV. None was taken.
+
 Crossings
 ---------
 
-The column bench and the read bench ran once each, without mismatch, at six crossings of the locked corners (``make -j2 crossings``, ``benches/crossings.toml``, schematic, commit b3b95bf, which has the circuits of this design; the read bench then still ran on the whole macro and the column bench on its 95 ns stimulus). A read row's own temperatures (-40 and 85 C) replace a corner's in ``signoff sim``, so each read run is held to its crossing's temperature with ``--at temp``. The whole target took 1245 s, two runs at a time.
+The column bench and the read bench ran once each, without mismatch, at six crossings of the locked corners (``make -j6 crossings``, ``benches/crossings.toml``, schematic, this design: the slice with its decoder of the addressed rows, uic start). A read row's own temperatures (-40 and 85 C) replace a corner's in ``signoff sim``, so each read run is held to its crossing's temperature with ``--at temp``. The whole target took 189 s, six runs at a time. The columns come from the column runs, except the last two, which come from the read runs.
 
 .. list-table::
    :header-rows: 1
@@ -470,56 +474,56 @@ The column bench and the read bench ran once each, without mismatch, at six cros
    * - ss_cold
      - ss, 1.62 V, -40 C, high
      - 0
-     - 1135
-     - 120
-     - 164
-     - 0.068
-     - 5.733
+     - 1345
+     - 186
+     - 194
+     - 0.069
+     - 5.775
      - 0
    * - ff_low_hot
      - ff, 1.62 V, 85 C, low
      - 0
-     - 493
-     - 61
-     - 108
-     - 0.084
-     - 3.446
+     - 624
+     - 111
+     - 109
+     - 0.085
+     - 3.458
      - 0
    * - sf_cold
      - sf, 1.62 V, -40 C, nominal
      - 0
-     - 1477
-     - 116
-     - 249
-     - 0.069
-     - 5.343
+     - 1592
+     - 204
+     - 245
+     - 0.068
+     - 5.398
      - 0
    * - fs_hot
      - fs, 1.62 V, 85 C, nominal
      - 0
-     - 493
-     - 86
-     - 82
+     - 587
+     - 130
+     - 96
      - 0.081
-     - 4.190
+     - 4.202
      - 0
    * - ss_passives_low
      - ss, 1.62 V, -40 C, low
      - 0
-     - 1135
-     - 120
-     - 166
-     - 0.068
-     - 5.733
+     - 1345
+     - 186
+     - 192
+     - 0.069
+     - 5.775
      - 0
    * - ff_passives_high
      - ff, 1.98 V, 85 C, high
      - 0
-     - 525
-     - 31
-     - 38
-     - 0.114
-     - 2.463
+     - 678
+     - 69
+     - 42
+     - 0.115
+     - 2.482
      - 0
 
-Every run had 0 cells off a rail, 0 sequence errors and 0 order errors, and no crossing misses a limit. The bl_diff limit of 60 mV is on a mismatch mean, and these nominal runs are compared with it as single values. The smallest differential is 493 mV, at ff_low_hot and at fs_hot, the longest access 5.73 ns at ss_cold, which has exactly the conditions of the locked ss corner, and the tightest switch hand-over 30.7 ps at ff_passives_high, the locked ff corner with high passives. The macro's only kit passives are the MIM tank capacitors, so ss_passives_low differs from ss_cold in the tank size alone.
+Every run had 0 cells off a rail, 0 sequence errors and 0 order errors, and no crossing misses a limit. The bl_diff limit of 60 mV is on a mismatch mean, and these nominal runs are compared with it as single values. The smallest differential is 587 mV, at fs_hot, the longest access 5.77 ns at ss_cold, which has exactly the conditions of the locked ss corner, and the tightest switch hand-over 69 ps and the smallest margin of WD after the word line 42 ps, both at ff_passives_high, the locked ff corner with high passives. The macro's only kit passives are the MIM tank capacitors, so ss_passives_low differs from ss_cold in the tank size alone. The crossings of commit b3b95bf, before the wider T1 and T3 switches, the earlier down-steps and the slice's decoder, gave 493 mV (ff_low_hot and fs_hot), 5.73 ns (ss_cold) and a hand-over of 30.7 ps (ff_passives_high).

@@ -263,25 +263,66 @@ def group_wire(group_text, lines):
     return wire
 
 
-def slice_(cells, group_text):
+# the rows that the slice's benches address: word 9 (column and margins benches), words 0 and 15 (read bench)
+# and word 15 (startup bench); tests/test_generated.py checks their stimuli against this list
+SLICE_ROWS = (0, 9, 15)
+
+
+def slice_decoder(decoder):
+    """The row decoder with the word-line drivers of SLICE_ROWS only.
+
+    Each row left out keeps its NOR, whose series pfets and pull-downs load the predecoded lines and the enable
+    as they do in the macro, and loses the two inverters that drive its word line; the word lines of those rows
+    are tied to VSS where the slice instantiates the group.
+    """
+    ports, body = subckt_of(decoder, "tayro_row_decoder")
+    kept, row = [], None
+    for line in body:
+        if line.startswith("* row "):
+            row = int(line.split()[2])
+        fields = line.split("$")[0].split()
+        driver = bool(fields) and fields[0].startswith("x") and re.fullmatch(r"[xy]\d+", fields[2]) is not None
+        if row is None or row in SLICE_ROWS or not driver:
+            kept.append(line.replace(f"* row {row}", f"* row {row}, its NOR alone as a load") if row is not None
+                        and row not in SLICE_ROWS else line)
+    ports = [port for port in ports if not port.startswith("WL") or port == "WL_EN" or int(port[2:]) in SLICE_ROWS]
+    while kept and not kept[-1].strip():
+        kept.pop()
+    return "\n".join([".subckt tayro_row_decoder_slice " + " ".join(ports), *kept, ".ends tayro_row_decoder_slice"])
+
+
+def slice_(cells, group_text, decoder):
     far = GROUPS - 1
     pins = ["CLK", "RST_N", "EN", "WE", "RCY_EN", *bus("A", 4), *bus("D", COLUMNS, COLUMNS * far),
             *bus("Q", COLUMNS, COLUMNS * far)]
     shared = ("PRE_N", "WM", "S1", "S2", "S3", "WD", "SE")
     wire = group_wire(group_text, [*shared, *bus("WL", ROWS)])
+    rows = bus("WL", ROWS)
+    tied = {f"WL{row}" for row in range(ROWS) if row not in SLICE_ROWS}
+
+    def trimmed(line):
+        # the decoder drives the slice's rows alone, and the group's other word lines are tied low
+        line = line.replace(f"T1_{far} T2_{far} T3_{far}", "T1 T2 T3")
+        if line.startswith("xdecoder "):
+            line = " ".join(word for word in line.split() if word not in tied).replace("tayro_row_decoder", "tayro_row_decoder_slice")
+        elif line.startswith("xgroup"):
+            line = " ".join("VSS" if word in tied else word for word in line.split())
+        return line
+
     lines = [NOTICE, ".include tayro_macro.sp", ".include ../build/ctrl/tayro_ctrl_slice.sp", "",
              ".subckt tayro_wl_load WL VDD VSS", *word_line_load(cells["tayro_bitcell"]), ".ends tayro_wl_load", "",
              ".subckt tayro_line_load " + " ".join(shared) + " VDD VDDBL VDDBW VDDBR VSS",
              *line_loads(cells), ".ends tayro_line_load", "",
-             "* the group at the far end of the word line, with everything that drives it",
+             slice_decoder(decoder), "",
+             "* the group at the far end of the word line, with everything that drives it; the word lines of the rows",
+             "* that no slice bench addresses are tied low, as their drivers hold them in the macro",
              ".subckt tayro_slice " + " ".join(pins + ["T1", "T2", "T3", "VDD", "VDDBL", "VDDBP", "VDDBW", "VDDBR", "VDDC", "VSS"]),
-             *[line.replace(f"T1_{far} T2_{far} T3_{far}", "T1 T2 T3")
-               for line in controller_and_periphery([far], controller="tayro_ctrl_slice")],
+             *[trimmed(line) for line in controller_and_periphery([far], controller="tayro_ctrl_slice")],
              "", "* stand-ins for the three nearer groups",
              "xlines " + " ".join(shared) + " VDD VDDBL VDDBW VDDBR VSS tayro_line_load",
-             *(f"xload{row} WL{row} VDD VSS tayro_wl_load" for row in range(ROWS)),
+             *(f"xload{row} WL{row} VDD VSS tayro_wl_load" for row in SLICE_ROWS),
              *(f"c{name.lower()}_near {name} VSS {(GROUPS - 1) * wire[name]:g}f $ wire estimate, the nearer groups"
-               for name in [*shared, *bus("WL", ROWS)]),
+               for name in [*shared, *(rows[row] for row in SLICE_ROWS)]),
              ".ends tayro_slice", ""]
     return "\n".join(lines)
 
@@ -294,7 +335,7 @@ def main():
     (folder / "tayro_macro.sp").write_text(macro())
     cells = {name: (folder / f"{name}.sp").read_text()
              for name in ("tayro_bitcell", "tayro_precharge", "tayro_write_mux", "tayro_sense_amp", "tayro_recycler")}
-    (folder / "tayro_slice.sp").write_text(slice_(cells, group()))
+    (folder / "tayro_slice.sp").write_text(slice_(cells, group(), (folder / "tayro_row_decoder.sp").read_text()))
     (folder / "tayro_probed.sp").write_text(probed((folder / "tayro_drivers.sp").read_text()))
 
 

@@ -129,11 +129,22 @@ def array_cells(cells):
 
 
 def initial_state(words, cells):
-    """.ic on both nodes of every cell, since a .nodeset is lost in gmin stepping and the cell then starts metastable."""
-    lines = []
+    """.ic on both nodes of every cell, and on the recyclers' drivers whose idle level is high.
+
+    The benches start with uic, from these nodes and their decks' tank levels, every other node at 0 V. An
+    operating point with an .ic on every cell costs about 30 s of each slice run and 200 s of each whole-macro
+    run, since ngspice clears a matrix row for each .ic node in every one of its several hundred iterations.
+    Every enable is low when idle, so the controller, the drivers and the lines start at their idle level; the
+    first inverter of each recycler driver does not, and is set high so that no switch conducts as the supplies
+    come up. A .nodeset would not serve: it is lost in gmin stepping and the cell then starts metastable.
+    """
+    lines = ["* start state: the benches run .tran with uic, from these levels and the tank levels of their decks"]
     for address, bit, cell in array_cells(cells):
         level, other = ("{vdd}", "0") if words[address] >> bit & 1 else ("0", "{vdd}")
         lines.append(f".ic v({cell}.q)={level} v({cell}.qb)={other}")
+    for group in range(BITS // 4):
+        if cells(group) is not None:
+            lines.append(" ".join([".ic"] + [f"v({cells(group)}.xrecycler.{node})={{vdd}}" for node in ("s1_n", "s2_n", "s3_n", "wd_n")]))
     return lines
 
 
@@ -225,11 +236,12 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     write(folder, "macro", macro(), macro_cells, edge(0))
     write(folder, "energy", energy(), core_cells, edge(8), extra=[window("recycle", 8, 8), window("baseline", 24, 8)])
-    # the column bench's 200 mismatch runs in CI start their first access after 12 ns, as the inputs change
-    # half a period before it, and end 12 ns after the last read's clock edge, well after Q is valid at ss
+    # the column bench's 200 mismatch runs start their first access after 12 ns, as the inputs change
+    # half a period before it, and end 8.5 ns after the last read's clock edge, so that the deck reads Q
+    # 8 ns after that edge, at the access time that the specification allows
     column_edge = 12.0
     write(folder, "column", column(), slice_cells, column_edge, first_edge=column_edge,
-          stop=column_edge + (len(column()) - 1) * PERIOD_NS + 12.0)
+          stop=column_edge + (len(column()) - 1) * PERIOD_NS + 8.5)
     write(folder, "read", read(), slice_cells, edge(2))
     write(folder, "power", power(), macro_cells, edge(4), extra=[window("pairs", 4, 32)])
     write(folder, "startup", startup(), slice_cells, edge(0))

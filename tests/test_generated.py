@@ -20,7 +20,8 @@ GENERATED = {
 def test_committed_output_matches_its_generator(tmp_path, script):
     (tmp_path / "cells").mkdir()
     (tmp_path / "tests/cases").mkdir(parents=True)
-    for cell in ("tayro_bitcell", "tayro_precharge", "tayro_write_mux", "tayro_sense_amp", "tayro_recycler", "tayro_drivers"):
+    for cell in ("tayro_bitcell", "tayro_precharge", "tayro_write_mux", "tayro_sense_amp", "tayro_recycler", "tayro_drivers",
+                 "tayro_row_decoder"):
         shutil.copy(ROOT / f"cells/{cell}.sp", tmp_path / "cells")
     subprocess.run([sys.executable, str(ROOT / script)], cwd=tmp_path, check=True)
     for name in GENERATED[script]:

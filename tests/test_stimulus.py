@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import gen_netlists  # noqa: E402
 import gen_stimulus  # noqa: E402
 
 
@@ -41,8 +42,23 @@ def test_initial_state_sets_both_nodes_of_each_cell():
     assert ".ic v(xdut.xcore.xgroup3.xcell_r0_c3.q)={vdd} v(xdut.xcore.xgroup3.xcell_r0_c3.qb)=0" in lines
     assert ".ic v(xdut.xcore.xgroup0.xcell_r0_c1.q)=0 v(xdut.xcore.xgroup0.xcell_r0_c1.qb)={vdd}" in lines
     assert ".ic v(xdut.xcore.xgroup0.xcell_r1_c0.q)=0 v(xdut.xcore.xgroup0.xcell_r1_c0.qb)={vdd}" in lines
-    assert len(lines) == 256 and not any(".nodeset" in line for line in lines)
-    assert len(gen_stimulus.initial_state([0] * 16, gen_stimulus.slice_cells)) == 64
+    cells = [line for line in lines if ".xcell_" in line]
+    assert len(cells) == 256 and not any(".nodeset" in line for line in lines)
+    assert len([line for line in gen_stimulus.initial_state([0] * 16, gen_stimulus.slice_cells) if ".xcell_" in line]) == 64
+
+
+def test_initial_state_sets_every_idle_high_recycler_driver():
+    for cells, groups in ((gen_stimulus.macro_cells, range(4)), (gen_stimulus.slice_cells, [3])):
+        lines = [line for line in gen_stimulus.initial_state([0] * 16, cells) if ".xrecycler." in line]
+        assert len(lines) == len(groups)
+        for line, group in zip(lines, groups):
+            for node in ("s1_n", "s2_n", "s3_n", "wd_n"):
+                assert f"v({cells(group)}.xrecycler.{node})={{vdd}}" in line
+
+
+def test_the_slice_benches_address_only_the_rows_that_the_slice_drives():
+    for bench in (gen_stimulus.column, gen_stimulus.read, gen_stimulus.startup):
+        assert {access.address for access in bench()} <= set(gen_netlists.SLICE_ROWS), bench.__name__
 
 
 def counted(lines, levels, vdd=1.8):
