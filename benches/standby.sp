@@ -41,8 +41,9 @@ vbench VBENCH 0 {vdd}
 .option bypass=0
 
 * a step longer than a tap can skip an edge of the timing chain or clock an enable flip-flop twice
-* uic: the run starts from the .ic lines of the stimulus and of this deck, not from an operating point
-.tran 0.5n {t_stop} 0 50p uic
+* this bench alone starts from an operating point: it makes no access, so nothing drives the buses, and from a uic start
+* (every bus at 0 V) T2 leaked into its bus at 0.11 nA through the stopped-clock window at ff, 85 C (doc/failures.rst)
+.tran 0.5n {t_stop} 0 50p
 
 * the control block runs the .tran line once, so that .meas param lines see their inputs,
 * and quits, since ngspice -b otherwise runs the .tran again after the block when a deck has .meas lines
