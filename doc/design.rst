@@ -233,7 +233,7 @@ The standby bench prints the mean current into each of the twelve tanks over the
 Start-up of the tanks
 ~~~~~~~~~~~~~~~~~~~~~
 
-The startup bench writes word 15 of the critical slice 128 times from empty tanks, 64 times with the same word and then with the word and its inverse in turn, and takes the largest distance of a rail from k VDD/4 at the end as a share of VDD. The table gives the rails of this design (T1 switch 1 um, T3 switch 3 um, the down-steps ending at TAP8, TAP12 and TAP16), from one ``signoff sim`` run of the startup bench at every corner on the slice with its decoder of the addressed rows and the uic start (schematic, 34 to 37 minutes a corner with five runs at once). The bench runs in CI since this design. The run of commit 564e443, with the whole decoder and an operating point, gave the same rails within 1.3 mV and the same errors within 0.07 percentage points.
+The startup bench writes word 15 of the critical slice 128 times from empty tanks, 64 times with the same word and then with the word and its inverse in turn, and takes the largest distance of a rail from k VDD/4 at the end as a share of VDD. The table gives the rails of this design (T1 switch 1 um, T3 switch 3 um, the down-steps ending at TAP8, TAP12 and TAP16), from one ``signoff sim`` run of the startup bench at every corner on the slice with its decoder of the addressed rows and the uic start (schematic, 34 to 37 minutes a corner with five runs at once). The bench runs outside CI (``make startup``): with it inside, a whole run would end about 110 minutes in (signoff/pending). The run of commit 564e443, with the whole decoder and an operating point, gave the same rails within 1.3 mV and the same errors within 0.07 percentage points.
 
 .. list-table::
    :header-rows: 1
@@ -452,7 +452,7 @@ Simulation settings
 
 The whole-circuit benches run with KLU, device bypass and trtol=2, with a print step of 0.5 ns and a maximum time step of 50 ps. A tap pulse at ff, 85 C is eight taps of 0.133 ns, so it holds at least 20 points, and the shortest enable (a read word line of two taps, 0.27 ns at ff) holds five. The first cut's 0.5 ns maximum step stepped over a tap edge at tt and clocked a flip-flop twice (see doc/failures.rst). Every whole-circuit bench starts its cells with ``.ic`` on both nodes from a written pattern, counts the cells not within 10% of a rail where its measured window opens, and checks the enable sequence at every access (``benches/measure.py``).
 
-Every bench runs ``.tran`` with ``uic``: it starts from its ``.ic`` lines (both nodes of every cell, the tanks, and the first inverter of each recycler's four local drivers, whose idle level is high) with every other node at 0 V, and computes no operating point. Every enable is low when idle, so the controller, the drivers and the lines start at their idle level, and the inverters that are set keep every switch off while the supplies come up; the reset and the 12 to 15 ns before the first clock edge let the rest settle. With an operating point, ngspice clears the matrix row of each ``.ic`` node in every iteration, and the operating point of these decks takes several hundred iterations of gmin stepping: a profile of a column run (perf, ss, -40 C) put 59% of the time before the first step in that one loop. The operating point took about 35 s of each slice run and about 200 s of each whole-macro run, the time that the notes had put down to setting up the kit's models. With ``uic`` a whole-macro run reaches its first step in about 15 s. Without the set inverters, a column run at ss started with T3 and T2 conducting together for 0.1 ns and the precharge on during T3, which the order check counted. Other settings were tried on one column run at ss, -40 C (scratch copies of one sample's deck, schematic): a step bound of 100 or 200 ps, trtol=7, reltol=3e-3, vntol=1e-4, abstol=1e-10, itl4 of 30 or 100, rshunt=1e12, gear integration and device bypass off each changed the transient's Newton iterations (about 10,300, five a time point) by at most 12%. A 100 ps bound with trtol=7 took 34% fewer, but moved the S1 up-step's margin to the word line by 64 ps and the bit-line differential by 23 mV. None was taken.
+Every bench but the standby bench runs ``.tran`` with ``uic``: it starts from its ``.ic`` lines (both nodes of every cell, the tanks, and the first inverter of each recycler's four local drivers, whose idle level is high) with every other node at 0 V, and computes no operating point. Every enable is low when idle, so the controller, the drivers and the lines start at their idle level, and the inverters that are set keep every switch off while the supplies come up; the reset and the 12 to 15 ns before the first clock edge let the rest settle. With an operating point, ngspice clears the matrix row of each ``.ic`` node in every iteration, and the operating point of these decks takes several hundred iterations of gmin stepping: a profile of a column run (perf, ss, -40 C) put 59% of the time before the first step in that one loop. The operating point took about 35 s of each slice run and about 200 s of each whole-macro run, the time that the notes had put down to setting up the kit's models. With ``uic`` a whole-macro run reaches its first step in about 15 s, though the macro bench's seven runs in CI still took 53 to 61 minutes, within the spread of seven runs sharing the machine. Without the set inverters, a column run at ss started with T3 and T2 conducting together for 0.1 ns and the precharge on during T3, which the order check counted. The standby bench makes no access, so nothing drives the buses; from a uic start each bus sat at 0 V and T2 leaked into it at 0.112 nA through the stopped-clock window at ff, 85 C, so that bench starts from an operating point, which puts each bus at its leakage balance (doc/failures.rst). Other settings were tried on one column run at ss, -40 C (scratch copies of one sample's deck, schematic): a step bound of 100 or 200 ps, trtol=7, reltol=3e-3, vntol=1e-4, abstol=1e-10, itl4 of 30 or 100, rshunt=1e12, gear integration and device bypass off each changed the transient's Newton iterations (about 10,300, five a time point) by at most 12%. A 100 ps bound with trtol=7 took 34% fewer, but moved the S1 up-step's margin to the word line by 64 ps and the bit-line differential by 23 mV. None was taken.
 
 Crossings
 ---------

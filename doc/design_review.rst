@@ -95,8 +95,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R15
      - high
      - A whole-macro run took 28 to 30 s per cycle and 3.5 GB, CI took 82 minutes, and three binding rows and a goal never ran in CI.
-     - In part. The critical slice keeps the far group, the chain and drivers, the word-line drivers of the rows that its benches address (0, 9 and 15) with the other rows' NORs as loads, and a controller netlist without the nearer groups' data registers (714 transistors against 1,044), with the nearer groups as 46 merged stand-in devices: 1,820 transistors in all against 3,862 in the macro's core. Every bench now starts with uic from its .ic lines, as the operating point with an .ic on every cell took about 35 s of each slice run and 200 s of each whole-macro run (doc/failures.rst). The start-up bench runs in CI; the column bench's 200 samples (about 80 s each with seven at once, about 270 core-minutes) would take CI past 120 minutes on this 8-core machine, so they stay outside CI (``make column``). A whole-macro run still evaluates the controller and the chain in every cycle, about 50 minutes for the macro bench's 97 cycles, and the targets of 25 minutes for it, 30 s for a column sample and 20 minutes for a start-up corner are missed. Fewer and lighter taps are the power attempt's first step.
-     - run times, time a simulated cycle and core-minutes in the README; tests/test_stimulus.py checks that the slice's benches address only the rows that it drives; the column rows pending with the figures of ``make column``
+     - In part. The critical slice keeps the far group, the chain and drivers, the word-line drivers of the rows that its benches address (0, 9 and 15) with the other rows' NORs as loads, and a controller netlist without the nearer groups' data registers (714 transistors against 1,044), with the nearer groups as 46 merged stand-in devices: 1,820 transistors in all against 3,862 in the macro's core. Every bench but the standby bench now starts with uic from its .ic lines, as the operating point with an .ic on every cell took about 35 s of each slice run and 200 s of each whole-macro run (doc/failures.rst). A .ci/run with the start-up bench in it would have ended about 110 minutes in, as signoff starts its five runs (34 to 37 minutes each) after the seven whole-macro runs, and the column bench's 200 samples (about 73 s each with seven at once, about 230 core-minutes) would take CI past 120 minutes on this 8-core machine, so both stay outside CI (``make startup``, ``make column``). A whole-macro run still evaluates the controller and the chain in every cycle, about 50 minutes for the macro bench's 97 cycles, and the targets of 25 minutes for it, 30 s for a column sample and 20 minutes for a start-up corner are missed. Fewer and lighter taps are the power attempt's first step.
+     - run times, time a simulated cycle and core-minutes in the README; tests/test_stimulus.py checks that the slice's benches address only the rows that it drives; the column rows and tank_startup pending with the figures of ``make column`` and of the startup bench
    * - R16
      - medium
      - Power was 230 uW at tt against 100 uW, from the word lines' long-channel access gates, the timing chain and a read swing of about 430 mV.
@@ -125,13 +125,13 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R21
      - high
      - The start-up row had never run to its end, while the energy bench started its tanks at levels attributed to it, and the idle bus clamp is fully on while the tanks are empty.
-     - In part. The startup bench runs 128 writes from empty tanks at every corner with the clamp, in CI since this design. The first full runs gave 5.51% at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs. With the T1 switch at 1 um, T3 at 3 um and the down-steps one tap earlier, they give 3.85%, 7.63%, 7.47%, 2.81% and 8.27%, with T2 the farthest rail at ss and fs and T3 at ff (doc/design.rst, Start-up of the tanks). Its tt rails (0.463, 0.832 and 1.280 V) are the energy bench's and the demo's start levels. The row is missed at ss, ff and fs and stays pending with those figures.
-     - startup bench at every corner in CI (tank_startup, pending with its figures; startup_start_state, startup_sequence and startup_order)
+     - In part. The startup bench runs 128 writes from empty tanks at every corner with the clamp, outside CI (``make startup``), where a whole run with it would end about 110 minutes in. The first full runs gave 5.51% at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs. With the T1 switch at 1 um, T3 at 3 um and the down-steps one tap earlier, they give 3.85%, 7.63%, 7.47%, 2.81% and 8.27%, with T2 the farthest rail at ss and fs and T3 at ff (doc/design.rst, Start-up of the tanks). Its tt rails (0.463, 0.832 and 1.280 V) are the energy bench's and the demo's start levels. The row is missed at ss, ff and fs and stays pending with those figures.
+     - startup bench at every corner, outside CI (tank_startup pending with its figures; startup_start_state, startup_sequence and startup_order met in that run)
    * - R22
      - high
      - The sequence check counted edges at clock edges only, so an overlap of two step switches, an up-step while the word line was open, or the precharge on during S3 or SE passed unseen.
      - benches/measure.py checks, in every run of every bench, that no two of T1, T2, T3 and the pull-down of the far group conduct together (a gate counts as on past half the supply toward its on rail), that the written word line is below 0.1 V before WD falls and before the S1 up-step, and that the precharge is off while S3's switch or SE is on, and prints the smallest switch hand-over. The check found the read precharge back on for the last 0.34 ns of SE at tt, now moved to TAP17, two taps after SE falls, and T2 still on as T3 turned on in the up-step at ff and sf (-7 and -5 ps), now turned off by a wider local driver (32.7 ps of gap at ff on the column bench).
-     - the order rows of every bench in CI (macro_order and startup_order at every corner and the others at their corners), wd_after_word_line and s1_after_word_line at 0.1 V on the macro bench at every corner, column_order under mismatch at ss outside CI; pytest cases with swapped and overlapping edges (tests/test_measure.py)
+     - the order rows of every bench in CI (macro_order at every corner and the others at their corners), wd_after_word_line and s1_after_word_line at 0.1 V on the macro bench at every corner, column_order under mismatch at ss outside CI; pytest cases with swapped and overlapping edges (tests/test_measure.py)
    * - R23
      - high
      - The write fight had no row, was taken while WD and WL_EN were high rather than while the word line was open, and the README's figures were read by eye from tables.

@@ -115,7 +115,10 @@ Whole signoff run of 101 minutes
    With the 50 ps step bound, a whole-macro run takes 51 to 57 minutes, and with six runs at once the seventh whole-macro run of the macro bench started only after the first six had ended, so the whole ``signoff run`` took 101 minutes. A run now holds about 2.9 GiB (the smaller controller), so seven run at once. A step bound of 100 ps was tried on the read bench at ff, 85 C and ss, -40 C and was no faster. Listing the power and energy benches right after the macro bench did not start them earlier, because signoff starts the benches in the order of the locked rows, and the power run (21 minutes) still starts after the reads and ends the whole run (open).
 
 Run time put down to the kit's models, spent in the operating point
-   The notes had put the 3.5 minutes before the first time step of every whole-macro run, and about 35 s of every slice run, down to the kit setting up its models for each device. A profile of one column run (perf, ss, -40 C, a 2 ns transient) put 59% of that time in one loop of ngspice that clears the matrix row of each ``.ic`` node in every iteration of the operating point, and the operating point took about 590 iterations of gmin stepping (its direct Newton iteration did not converge in 1,000). The benches now run ``.tran`` with ``uic`` from their ``.ic`` lines, with the first inverter of each recycler's local drivers set high. A column run went from about 100 s to 68 s alone, and a whole-macro run reaches its first step in about 15 s. The first uic run, without those inverters set, started with T2 and T3 conducting together for 0.1 ns and the precharge on during T3, and its order check counted 2 errors.
+   The notes had put the 3.5 minutes before the first time step of every whole-macro run, and about 35 s of every slice run, down to the kit setting up its models for each device. A profile of one column run (perf, ss, -40 C, a 2 ns transient) put 59% of that time in one loop of ngspice that clears the matrix row of each ``.ic`` node in every iteration of the operating point, and the operating point took about 590 iterations of gmin stepping (its direct Newton iteration did not converge in 1,000). Every bench but the standby bench (below) now runs ``.tran`` with ``uic`` from its ``.ic`` lines, with the first inverter of each recycler's local drivers set high. A column run went from about 100 s to 68 s alone, and a whole-macro run reaches its first step in about 15 s, but the macro bench's seven runs in CI still took 53 to 61 minutes, within the spread of runs sharing the machine. The first uic run, without those inverters set, started with T2 and T3 conducting together for 0.1 ns and the precharge on during T3, and its order check counted 2 errors.
+
+Standby row missed after the uic start
+   In the .ci/run of commit e7cd415, where every bench started with uic, the standby bench at ff, 85 C gave 0.112 nA into T2 over its stopped-clock window, against the 0.1 nA of standby_tank_current (0.0025 nA before), and 0.190 uA of standby current (0.152 before). That bench makes no access, so nothing drives the buses: from the uic start each bus sat at 0 V, and T2 leaked into it through the off T2 switch, where the operating point had started each bus at its leakage balance. The standby bench alone starts from an operating point again, and the run was stopped at 75 minutes.
 
 Slice decoder stand-in that slowed the word line
    The first cut of the slice's decoder merged the NOR inputs of the rows that no slice bench addresses into tied-channel devices. The enable's pfets then carried their whole gate capacitance, where in the macro they sit in a series stack that is off, and the word line fell about 140 ps later: WD fell 60 to 120 ps after the word line in 14 mismatch samples at ss, -40 C, against about 230 ps before. Those rows now keep their NORs and lose only their word-line drivers, and 14 samples at ss, -40 C give 120 to 231 ps.
