@@ -264,7 +264,7 @@ def group_wire(group_text, lines):
 
 
 # the rows that the slice's benches address: word 9 (column and margins benches), words 0 and 15 (read bench)
-# and word 15 (startup bench); tests/test_generated.py checks their stimuli against this list
+# and word 15 (startup bench); tests/test_stimulus.py checks their stimuli against this list
 SLICE_ROWS = (0, 9, 15)
 
 
