@@ -7,7 +7,7 @@ GENERATED_CELLS := cells/tayro_group.sp cells/tayro_macro.sp cells/tayro_slice.s
 PERIPHERY_CELLS := cells/tayro_timing.sp cells/tayro_row_decoder.sp
 STIMULUS := $(foreach bench,macro energy column read power startup standby demo,tests/cases/$(bench).stim.sp tests/cases/$(bench).expect.json)
 
-.PHONY: all netlists stimulus demo test pytest signoff r5 energy-sweep column margins startup crossings clean
+.PHONY: all netlists stimulus demo test pytest signoff r5 energy-sweep column margins startup macro-1v5 crossings clean
 
 all: netlists stimulus ctrl
 
@@ -49,16 +49,21 @@ energy-sweep: all
 clean:
 	rm -rf build
 
-# long benches, outside CI: mismatch samples of the critical slice at ss (the locked rows), ff and fs, and the
-# word line against WD and S1 at every corner at 10% of the supply
+# long benches, outside CI: mismatch samples of the critical slice at ff and fs (the ss samples of the locked rows
+# run in CI), the word line against WD and S1 at every corner at 10% of the supply, the start-up from empty tanks,
+# and the whole macro at 1.5 V
 column: all
-	for corner in ss ff fs; do signoff sim -j $(SIGNOFF_JOBS) benches/long.toml column --corner $$corner || exit 1; done
+	signoff sim -j $(SIGNOFF_JOBS) benches/long.toml column --corner ff --samples 20 --at vdd=1.98 --at temp=85
+	signoff sim -j $(SIGNOFF_JOBS) benches/long.toml column --corner fs --samples 20 --at vdd=1.62 --at temp=-40
 
 margins: all
 	for corner in tt ss ff sf fs; do signoff sim benches/long.toml margins --corner $$corner || exit 1; done
 
 startup: all
 	signoff sim -j $(SIGNOFF_JOBS) benches/long.toml startup
+
+macro-1v5: all
+	signoff sim -j 2 benches/long.toml macro --corner tt --at vdd=1.5 --at temp=-40,85
 
 # crossings of the locked corners, outside CI: the column and read benches once each at every crossing,
 # without mismatch, all column runs before the read runs (make -j2 crossings runs two at once)

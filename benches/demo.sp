@@ -16,10 +16,10 @@ vddc VDDC 0 {vdd}
 vbench VBENCH 0 {vdd}
 
 * tanks at the startup bench's levels after 128 writes from empty tanks at tt
-.ic v(xdut.xcore.t1_0)=0.463 v(xdut.xcore.t2_0)=0.832 v(xdut.xcore.t3_0)=1.280
-.ic v(xdut.xcore.t1_1)=0.463 v(xdut.xcore.t2_1)=0.832 v(xdut.xcore.t3_1)=1.280
-.ic v(xdut.xcore.t1_2)=0.463 v(xdut.xcore.t2_2)=0.832 v(xdut.xcore.t3_2)=1.280
-.ic v(xdut.xcore.t1_3)=0.463 v(xdut.xcore.t2_3)=0.832 v(xdut.xcore.t3_3)=1.280
+.ic v(xdut.xcore.t1_0)=0.467 v(xdut.xcore.t2_0)=0.837 v(xdut.xcore.t3_0)=1.300
+.ic v(xdut.xcore.t1_1)=0.467 v(xdut.xcore.t2_1)=0.837 v(xdut.xcore.t3_1)=1.300
+.ic v(xdut.xcore.t1_2)=0.467 v(xdut.xcore.t2_2)=0.837 v(xdut.xcore.t3_2)=1.300
+.ic v(xdut.xcore.t1_3)=0.467 v(xdut.xcore.t2_3)=0.837 v(xdut.xcore.t3_3)=1.300
 
 * energy from VDDB (precharge, mux, recyclers and their line drivers) in each write's cycle
 .meas tran q_recycle integ i(vddb) from={t_recycle_start} to={t_recycle_stop}

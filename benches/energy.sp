@@ -19,10 +19,10 @@ vddc VDDC 0 {vdd}
 vbench VBENCH 0 {vdd}
 
 * tanks at the rails that the startup bench reaches after 128 writes from empty tanks at tt
-.ic v(xdut.t1_0)=0.463 v(xdut.t2_0)=0.832 v(xdut.t3_0)=1.280
-.ic v(xdut.t1_1)=0.463 v(xdut.t2_1)=0.832 v(xdut.t3_1)=1.280
-.ic v(xdut.t1_2)=0.463 v(xdut.t2_2)=0.832 v(xdut.t3_2)=1.280
-.ic v(xdut.t1_3)=0.463 v(xdut.t2_3)=0.832 v(xdut.t3_3)=1.280
+.ic v(xdut.t1_0)=0.467 v(xdut.t2_0)=0.837 v(xdut.t3_0)=1.300
+.ic v(xdut.t1_1)=0.467 v(xdut.t2_1)=0.837 v(xdut.t3_1)=1.300
+.ic v(xdut.t1_2)=0.467 v(xdut.t2_2)=0.837 v(xdut.t3_2)=1.300
+.ic v(xdut.t1_3)=0.467 v(xdut.t2_3)=0.837 v(xdut.t3_3)=1.300
 
 * the kit's cap_mim_m3_1 of 22 x 22 um, for the tanks' charge balance
 .param c_tank=1p
@@ -87,14 +87,14 @@ vbench VBENCH 0 {vdd}
 * and quits, since ngspice -b otherwise runs the .tran again after the block when a deck has .meas lines
 .control
 save v(clk) v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
-+ v(xdut.xgroup3.xrecycler.s1_gate) v(xdut.xgroup3.xrecycler.s2_gate) v(xdut.xgroup3.xrecycler.s2_n) v(xdut.xgroup3.xrecycler.s3_n) v(xdut.xgroup3.xrecycler.wd_gate)
++ v(xdut.xgroup3.xrecycler.s1_gate) v(xdut.xgroup3.xrecycler.s2_gate) v(xdut.xgroup3.xrecycler.s2_n) v(xdut.xgroup3.xrecycler.s3_n) v(xdut.xgroup3.xrecycler.wd_gate) v(xdut.t1_3) v(xdut.t2_3) v(xdut.t3_3)
 + v(xdut.wl0) v(xdut.wl1) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14)
 + v(xdut.xgroup0.bus) v(xdut.xgroup1.bus) v(xdut.xgroup2.bus) v(xdut.xgroup3.bus)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata energy.dat v(clk) v(xdut.pre_n) v(xdut.wm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.wd) v(xdut.wl_en) v(xdut.se) v(cells_off_rail)
-+ v(xdut.xgroup3.xrecycler.s1_gate) v(xdut.xgroup3.xrecycler.s2_gate) v(xdut.xgroup3.xrecycler.s2_n) v(xdut.xgroup3.xrecycler.s3_n) v(xdut.xgroup3.xrecycler.wd_gate)
++ v(xdut.xgroup3.xrecycler.s1_gate) v(xdut.xgroup3.xrecycler.s2_gate) v(xdut.xgroup3.xrecycler.s2_n) v(xdut.xgroup3.xrecycler.s3_n) v(xdut.xgroup3.xrecycler.wd_gate) v(xdut.t1_3) v(xdut.t2_3) v(xdut.t3_3)
 + v(xdut.wl0) v(xdut.wl1) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14)
 + v(xdut.xgroup0.bus) v(xdut.xgroup1.bus) v(xdut.xgroup2.bus) v(xdut.xgroup3.bus)
 quit

@@ -28,7 +28,7 @@ vbench VBENCH 0 {vdd}
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail)
 + v(xdut.xcore.xgroup0.bus) v(xdut.xcore.xgroup1.bus) v(xdut.xcore.xgroup2.bus) v(xdut.xcore.xgroup3.bus)
-+ v(xdut.xcore.xgroup3.xrecycler.s1_gate) v(xdut.xcore.xgroup3.xrecycler.s2_gate) v(xdut.xcore.xgroup3.xrecycler.s2_n) v(xdut.xcore.xgroup3.xrecycler.s3_n) v(xdut.xcore.xgroup3.xrecycler.wd_gate)
++ v(xdut.xcore.xgroup3.xrecycler.s1_gate) v(xdut.xcore.xgroup3.xrecycler.s2_gate) v(xdut.xcore.xgroup3.xrecycler.s2_n) v(xdut.xcore.xgroup3.xrecycler.s3_n) v(xdut.xcore.xgroup3.xrecycler.wd_gate) v(xdut.xcore.t1_3) v(xdut.xcore.t2_3) v(xdut.xcore.t3_3)
 + v(xdut.xcore.wl0) v(xdut.xcore.wl1) v(xdut.xcore.wl2) v(xdut.xcore.wl3) v(xdut.xcore.wl4) v(xdut.xcore.wl5) v(xdut.xcore.wl6) v(xdut.xcore.wl7) v(xdut.xcore.wl8) v(xdut.xcore.wl9) v(xdut.xcore.wl10) v(xdut.xcore.wl11) v(xdut.xcore.wl12) v(xdut.xcore.wl13) v(xdut.xcore.wl14) v(xdut.xcore.wl15)
 run
 set wr_singlescale
@@ -36,7 +36,7 @@ set wr_vecnames
 wrdata macro.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail)
 + v(xdut.xcore.xgroup0.bus) v(xdut.xcore.xgroup1.bus) v(xdut.xcore.xgroup2.bus) v(xdut.xcore.xgroup3.bus)
-+ v(xdut.xcore.xgroup3.xrecycler.s1_gate) v(xdut.xcore.xgroup3.xrecycler.s2_gate) v(xdut.xcore.xgroup3.xrecycler.s2_n) v(xdut.xcore.xgroup3.xrecycler.s3_n) v(xdut.xcore.xgroup3.xrecycler.wd_gate)
++ v(xdut.xcore.xgroup3.xrecycler.s1_gate) v(xdut.xcore.xgroup3.xrecycler.s2_gate) v(xdut.xcore.xgroup3.xrecycler.s2_n) v(xdut.xcore.xgroup3.xrecycler.s3_n) v(xdut.xcore.xgroup3.xrecycler.wd_gate) v(xdut.xcore.t1_3) v(xdut.xcore.t2_3) v(xdut.xcore.t3_3)
 + v(xdut.xcore.wl0) v(xdut.xcore.wl1) v(xdut.xcore.wl2) v(xdut.xcore.wl3) v(xdut.xcore.wl4) v(xdut.xcore.wl5) v(xdut.xcore.wl6) v(xdut.xcore.wl7) v(xdut.xcore.wl8) v(xdut.xcore.wl9) v(xdut.xcore.wl10) v(xdut.xcore.wl11) v(xdut.xcore.wl12) v(xdut.xcore.wl13) v(xdut.xcore.wl14) v(xdut.xcore.wl15)
 .endc
 .end

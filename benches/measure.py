@@ -12,6 +12,7 @@ import os
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy
 
@@ -21,10 +22,18 @@ ENABLES = ("pre_n", "wm", "s1", "s2", "s3", "wd", "wl_en", "se")
 # half the supply, plus or minus 5% of it
 HYSTERESIS = 0.05
 WORD_LINE_CLOSED_V = 0.1
+# Device thresholds for the ordered edges, in V, from DC sweeps of the kit's nfet_01v8 and pfet_01v8 at each device's
+# size: the gate voltage at 100 nA times W/L, no body bias, the lowest of the five process corners at 85 C, less
+# 4 sigma of the kit's mismatch. The bus switches had 0.99 V across them, the precharge and the tail of SE 1.98 V.
+# A value under a device's own only lengthens its conducting spans, so one set serves every corner.
+THRESHOLD_V = {"T1": 0.43, "T2 nfet": 0.47, "T2 pfet": 0.33, "T3": 0.35, "pull-down": 0.46, "precharge": 0.24, "SE": 0.43}
+# where the pull-down must still conduct, the highest instead: fs, -40 C, 50 mV across it, plus 4 sigma
+PULL_DOWN_HOLDS_V = 0.83
 RECYCLER = "xgroup3.xrecycler"
 EVERY_GROUP = (0, 1, 2, 3)
-# the slice decks simulate only the group at the far end of the word line
+# the slice decks simulate only the group at the far end of the word line, whose tanks are the slice's own ports
 FAR_GROUP = (3,)
+SLICE_TANKS = ("t1", "t2", "t3")
 # the power bench's block probes must add up to their supply's own figure within this share of it
 PROBE_TOLERANCE = 0.005
 # the power bench's energy figures: e_write_SUPPLY_fj for a supply, e_write_SUPPLY_BLOCK_fj for a block on its probe
@@ -235,24 +244,43 @@ def meet(first, second):
     return first[0] < second[1] and second[0] < first[1]
 
 
-def switch_spans(table, recycler, vdd):
-    """When each step switch and the pull-down of one recycler conduct.
-
-    An nfet conducts while its gate is above half the supply, a pfet while its gate is below it.
-    """
-    time = vector(table, "time")
-
-    def on(node, above=True):
-        return spans_past(time, finite_vector(table, f"{recycler}.{node}"), vdd / 2, above)
-
-    return {"T1": on("s1_gate"), "T2": merged(on("s2_gate") + on("s2_n", above=False)),
-            "T3": on("s3_n", above=False), "pull-down": on("wd_gate")}
+class Switches(NamedTuple):
+    """Node names of one recycler: the instance that holds the switch gates, its bus, and its T1, T2 and T3 tanks."""
+    gates: str
+    bus: str
+    tanks: tuple
 
 
-def overlap_errors(table, recycler, vdd):
+def nfet_spans(time, gate, source, threshold):
+    """When an nfet conducts: its gate a threshold above its source, the lower of its two channel nodes."""
+    return spans_past(time, gate - source - threshold, 0.0)
+
+
+def pfet_spans(time, gate, source, threshold):
+    """When a pfet conducts: its gate a threshold below its source, the higher of its two channel nodes."""
+    return spans_past(time, source - threshold - gate, 0.0)
+
+
+def switch_spans(table, switches):
+    """When each step switch and the pull-down of one recycler conduct, each judged at its own threshold."""
+    time, bus = vector(table, "time"), finite_vector(table, switches.bus)
+    t1, t2, t3 = (finite_vector(table, tank) for tank in switches.tanks)
+
+    def gate(node):
+        return finite_vector(table, f"{switches.gates}.{node}")
+
+    t2_spans = (nfet_spans(time, gate("s2_gate"), numpy.minimum(bus, t2), THRESHOLD_V["T2 nfet"])
+                + pfet_spans(time, gate("s2_n"), numpy.maximum(bus, t2), THRESHOLD_V["T2 pfet"]))
+    return {"T1": nfet_spans(time, gate("s1_gate"), numpy.minimum(bus, t1), THRESHOLD_V["T1"]),
+            "T2": merged(t2_spans),
+            "T3": pfet_spans(time, gate("s3_n"), numpy.maximum(bus, t3), THRESHOLD_V["T3"]),
+            "pull-down": nfet_spans(time, gate("wd_gate"), 0.0, THRESHOLD_V["pull-down"])}
+
+
+def overlap_errors(table, switches):
     """A line for each pair of pulses, on two of T1, T2, T3 and the pull-down, that conduct at the same time."""
     errors = []
-    for (first, first_spans), (second, second_spans) in itertools.combinations(switch_spans(table, recycler, vdd).items(), 2):
+    for (first, first_spans), (second, second_spans) in itertools.combinations(switch_spans(table, switches).items(), 2):
         for one, other in itertools.product(first_spans, second_spans):
             if meet(one, other):
                 errors.append(f"{first} and {second} conduct together from {max(one[0], other[0]) * 1e9:.3f}"
@@ -260,12 +288,12 @@ def overlap_errors(table, recycler, vdd):
     return errors
 
 
-def switch_gap(table, recycler, vdd):
+def switch_gap(table, switches):
     """The least time from one switch's pulse ending to another switch's next pulse starting, in seconds.
 
     Negative where two pulses overlap; None if no switch hands over to another.
     """
-    pulses = sorted((span, name) for name, spans in switch_spans(table, recycler, vdd).items() for span in spans)
+    pulses = sorted((span, name) for name, spans in switch_spans(table, switches).items() for span in spans)
     gaps = []
     for index, ((start, stop), name) in enumerate(pulses):
         following = [other for other, other_name in pulses[index + 1:] if other_name != name and other[0] >= start]
@@ -274,18 +302,40 @@ def switch_gap(table, recycler, vdd):
     return min(gaps) if gaps else None
 
 
-def precharge_errors(table, prefix, recycler, vdd):
-    """A line for each T3 switch pulse and each SE pulse that meets the precharge on (PRE_N below half the supply)."""
-    time, half = vector(table, "time"), vdd / 2
-    precharging = spans_past(time, finite_vector(table, f"{prefix}.pre_n"), half, above=False)
-    pulses = {"T3 switch": spans_past(time, finite_vector(table, f"{recycler}.s3_n"), half, above=False),
-              "SE": spans_past(time, finite_vector(table, f"{prefix}.se"), half)}
+def precharge_spans(table, prefix, switches, vdd, first_edge):
+    """When the precharge conducts (PRE_N a threshold below VDDBL, which every bench holds at vdd), and the T3 switch
+    and the sense amplifiers' tails (SE a threshold above VSS) that it must never meet.
+
+    An SE pulse that ends before the first clock edge (first_edge, in s) is left out: the uic start lifts SE above the
+    tail's threshold for up to 0.1 ns at 0 s, before any read, while the idle precharge is on.
+    """
+    time = vector(table, "time")
+    precharging = pfet_spans(time, finite_vector(table, f"{prefix}.pre_n"), vdd, THRESHOLD_V["precharge"])
+    sensing = nfet_spans(time, finite_vector(table, f"{prefix}.se"), 0.0, THRESHOLD_V["SE"])
+    pulses = {"T3 switch": switch_spans(table, switches)["T3"], "SE": [span for span in sensing if span[1] > first_edge]}
+    return precharging, pulses
+
+
+def precharge_errors(table, prefix, switches, vdd, first_edge):
+    """A line for each T3 switch pulse and each SE pulse that meets the precharge on."""
+    precharging, pulses = precharge_spans(table, prefix, switches, vdd, first_edge)
     errors = []
     for name, spans in pulses.items():
         for span in spans:
             if any(meet(span, on) for on in precharging):
                 errors.append(f"the precharge is on during the {name} pulse from {span[0] * 1e9:.3f} to {span[1] * 1e9:.3f} ns")
     return errors
+
+
+def precharge_gap(table, prefix, switches, vdd, first_edge):
+    """The least time between the precharge and a T3 switch or SE pulse, either way round, in seconds.
+
+    Negative where they overlap; None if there is no such pulse or no precharge.
+    """
+    precharging, pulses = precharge_spans(table, prefix, switches, vdd, first_edge)
+    gaps = [pulse[0] - on[1] if on[0] <= pulse[0] else on[0] - pulse[1]
+            for spans in pulses.values() for pulse in spans for on in precharging]
+    return min(gaps) if gaps else None
 
 
 def writes(accesses, first_edge_ns, period_ns, words=16):
@@ -301,17 +351,16 @@ def writes(accesses, first_edge_ns, period_ns, words=16):
     return found
 
 
-def word_line_margins(table, prefix, accesses, first_edge_ns, period_ns, vdd):
-    """How long the written row's word line is below 0.1 V before WD falls, and before the S1 up-step of a recycling write.
+def word_line_gaps(table, prefix, accesses, first_edge_ns, period_ns, vdd, events):
+    """How long the written row's word line is below 0.1 V before each event of each write.
 
-    The gap runs from the end of the word line's last stretch above 0.1 V that overlaps the write and starts before the
-    edge, so it is negative when the line is still above 0.1 V at the edge. Returns the error lines and the smallest gap
-    to each edge in s, None where no write has that edge.
+    events(access, start, stop) gives the write's events as (what, missing, edges): the first of edges is the event,
+    and missing is the error line when there is none. The gap runs from the end of the word line's last stretch above
+    0.1 V that overlaps the write and starts before the event, so it is negative when the line is still above 0.1 V
+    then. Returns the error lines and the smallest gap to each kind of event in s, None where no write has it.
     """
     time = vector(table, "time")
-    wd_falls = falling_edges(time, finite_vector(table, f"{prefix}.wd"), vdd)
-    s1_rises = rising_edges(time, finite_vector(table, f"{prefix}.s1"), vdd)
-    errors, wd_gaps, s1_gaps = [], [], []
+    errors, gaps = [], {}
     for access, start, stop in writes(accesses, first_edge_ns, period_ns):
         name = f"wl{access['address']}"
         line = finite_vector(table, f"{prefix}.{name}")
@@ -320,11 +369,8 @@ def word_line_margins(table, prefix, accesses, first_edge_ns, period_ns, vdd):
             errors.append(f"{name} does not open {where}")
             continue
         above = [span for span in spans_past(time, line, WORD_LINE_CLOSED_V) if span[1] > start and span[0] < stop]
-        events = [("WD falls", "WD does not fall", [edge for edge in wd_falls if start < edge < stop][:1], wd_gaps)]
-        if access["recycle"]:
-            s1_up = [edge for edge in s1_rises if start < edge < stop][1:2]
-            events.append(("the S1 up-step starts", "S1 has no up-step", s1_up, s1_gaps))
-        for event, missing, edges, gaps in events:
+        for event, missing, edges in events(access, start, stop):
+            gaps.setdefault(event, [])
             if not edges:
                 errors.append(f"{missing} {where}")
                 continue
@@ -332,10 +378,48 @@ def word_line_margins(table, prefix, accesses, first_edge_ns, period_ns, vdd):
             if not before:
                 errors.append(f"{name} opens only after {event} {where}")
                 continue
-            gaps.append(edges[0] - before[-1])
-            if gaps[-1] <= 0:
-                errors.append(f"{name} is above {WORD_LINE_CLOSED_V} V when {event} {where}, {gaps[-1] * 1e12:.0f} ps")
-    return errors, min(wd_gaps, default=None), min(s1_gaps, default=None)
+            gaps[event].append(edges[0] - before[-1])
+            if gaps[event][-1] <= 0:
+                errors.append(f"{name} is above {WORD_LINE_CLOSED_V} V when {event} {where}, {gaps[event][-1] * 1e12:.0f} ps")
+    return errors, {event: min(found, default=None) for event, found in gaps.items()}
+
+
+def word_line_margins(table, prefix, accesses, first_edge_ns, period_ns, vdd):
+    """The word line's gaps to the lines: to WD falling through half the supply, and to S1 rising through it for the
+    up-step of a recycling write. Returns the error lines and the smallest gap to each edge in s, None where no write
+    has that edge."""
+    time = vector(table, "time")
+    wd_falls = falling_edges(time, finite_vector(table, f"{prefix}.wd"), vdd)
+    s1_rises = rising_edges(time, finite_vector(table, f"{prefix}.s1"), vdd)
+
+    def events(access, start, stop):
+        found = [("WD falls", "WD does not fall", [edge for edge in wd_falls if start < edge < stop][:1])]
+        if access["recycle"]:
+            found.append(("the S1 up-step starts", "S1 has no up-step", [edge for edge in s1_rises if start < edge < stop][1:2]))
+        return found
+
+    errors, gaps = word_line_gaps(table, prefix, accesses, first_edge_ns, period_ns, vdd, events)
+    return errors, gaps.get("WD falls"), gaps.get("the S1 up-step starts")
+
+
+def device_margins(table, prefix, switches, accesses, first_edge_ns, period_ns, vdd):
+    """The word line's gaps to the devices: to the pull-down letting go of the bus (its gate below the pull-down's
+    highest threshold), and to T1 starting the up-step of a recycling write (its second pulse in the write, by the
+    rule of switch_spans). Returns the error lines and the smallest gap to each in s, None where no write has it."""
+    time = vector(table, "time")
+    holding = nfet_spans(time, finite_vector(table, f"{switches.gates}.wd_gate"), 0.0, PULL_DOWN_HOLDS_V)
+    t1 = switch_spans(table, switches)["T1"]
+
+    def events(access, start, stop):
+        lets_go = [span[1] for span in holding if start < span[1] < stop][:1]
+        found = [("the pull-down lets go", "the pull-down does not let go", lets_go)]
+        if access["recycle"]:
+            up_step = [span[0] for span in t1 if start < span[0] < stop][1:2]
+            found.append(("T1 starts the up-step", "T1 has no up-step", up_step))
+        return found
+
+    errors, gaps = word_line_gaps(table, prefix, accesses, first_edge_ns, period_ns, vdd, events)
+    return errors, gaps.get("the pull-down lets go"), gaps.get("T1 starts the up-step")
 
 
 def bus_open_word_line(table, prefix, groups, accesses, first_edge_ns, period_ns, vdd):
@@ -467,9 +551,10 @@ def run_folder():
     return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
 
 
-def checks(name, prefix, groups, stimulus=None):
+def checks(name, prefix, groups, stimulus=None, tanks=None):
     """Reads the bench's table, prints the start state, the enable sequence, the ordered edges and the bus under the
-    open word line, and returns the table. A bench that runs another bench's stimulus names it."""
+    open word line, and returns the table. A bench that runs another bench's stimulus names it, and a bench whose far
+    group's tanks are not the core's t1_3, t2_3 and t3_3 names them."""
     folder, vdd = run_folder()
     table, expect = read_table(folder / f"{name}.dat"), expectations(stimulus or name)
     accesses, timing = expect["accesses"], (expect["first_edge_ns"], expect["period_ns"])
@@ -480,27 +565,34 @@ def checks(name, prefix, groups, stimulus=None):
     print(f"sequence_errors = {count}")
 
     # ordered edges
-    recycler = f"{prefix}.{RECYCLER}"
-    errors = overlap_errors(table, recycler, vdd) + precharge_errors(table, prefix, recycler, vdd)
-    word_line_errors, wd_gap, s1_gap = word_line_margins(table, prefix, accesses, *timing, vdd)
-    errors += word_line_errors
+    far = FAR_GROUP[0]
+    switches = Switches(f"{prefix}.{RECYCLER}", f"{prefix}.xgroup{far}.bus",
+                        tanks or tuple(f"{prefix}.t{rail}_{far}" for rail in (1, 2, 3)))
+    first_edge = timing[0] * 1e-9
+    errors = overlap_errors(table, switches) + precharge_errors(table, prefix, switches, vdd, first_edge)
+    line_errors, wd_gap, s1_gap = word_line_margins(table, prefix, accesses, *timing, vdd)
+    device_errors, wd_gate_gap, s1_gate_gap = device_margins(table, prefix, switches, accesses, *timing, vdd)
+    errors += line_errors + device_errors
     for error in errors[:20]:
         print(f"measure.py: {error}", file=sys.stderr)
     print(f"order_errors = {len(errors)}")
-    gap = switch_gap(table, recycler, vdd)
-    if gap is not None:
-        print(f"switch_gap_ps = {gap * 1e12:.1f}")
+    hand_overs = (("switch_gap_ps", switch_gap(table, switches)),
+                  ("precharge_gap_ps", precharge_gap(table, prefix, switches, vdd, first_edge)))
+    for figure, gap in hand_overs:
+        if gap is not None:
+            print(f"{figure} = {gap * 1e12:.1f}")
 
     # margins and bus, over the writes
     written = writes(accesses, *timing)
-    if written and wd_gap is None:
-        raise MeasureError("no write gives a gap from its word line to WD")
-    if wd_gap is not None:
-        print(f"wd_after_word_line_ps = {wd_gap * 1e12:.1f}")
-    if any(access["recycle"] for access, _, _ in written) and s1_gap is None:
-        raise MeasureError("no recycling write gives a gap from its word line to the S1 up-step")
-    if s1_gap is not None:
-        print(f"s1_after_word_line_ps = {s1_gap * 1e12:.1f}")
+    recycled = any(access["recycle"] for access, _, _ in written)
+    for figure, gap, wanted in (("wd_after_word_line_ps", wd_gap, bool(written)),
+                                ("wd_gate_after_word_line_ps", wd_gate_gap, bool(written)),
+                                ("s1_after_word_line_ps", s1_gap, recycled),
+                                ("s1_gate_after_word_line_ps", s1_gate_gap, recycled)):
+        if wanted and gap is None:
+            raise MeasureError(f"no write gives {figure}")
+        if gap is not None:
+            print(f"{figure} = {gap * 1e12:.1f}")
     if written:
         print(f"bus_open_word_line_v = {bus_open_word_line(table, prefix, groups, accesses, *timing, vdd):.4f}")
     return table, expect, vdd
@@ -512,7 +604,7 @@ def macro():
 
 
 def read():
-    table, expect, vdd = checks("read", "xdut", FAR_GROUP)
+    table, expect, vdd = checks("read", "xdut", FAR_GROUP, tanks=SLICE_TANKS)
     # the last two reads toggle every Q of the far group
     far = range(12, 16)
     print(f"clk_to_q_ns = {clock_to_q(table, expect['reads'][-2:], expect['period_ns'], vdd, far):.4f}")
@@ -577,8 +669,8 @@ def main(argv):
     benches = {"macro": macro, "read": read, "standby": standby, "demo": demo}
     benches["power"] = power
     benches["energy"] = lambda: checks("energy", "xdut", EVERY_GROUP)
-    benches |= {name: lambda name=name: checks(name, "xdut", FAR_GROUP) for name in ("column", "startup")}
-    benches["margins"] = lambda: checks("margins", "xdut", FAR_GROUP, stimulus="column")
+    benches |= {name: lambda name=name: checks(name, "xdut", FAR_GROUP, tanks=SLICE_TANKS) for name in ("column", "startup")}
+    benches["margins"] = lambda: checks("margins", "xdut", FAR_GROUP, stimulus="column", tanks=SLICE_TANKS)
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: measure.py {{{','.join(benches)}}}", file=sys.stderr)
         return 2

@@ -40,6 +40,10 @@ vbench VBENCH 0 {vdd}
 * which buries the tank currents in noise
 .option bypass=0
 
+* the operating point's direct Newton iteration does not converge on this deck at ff, and noopiter sends it straight
+* to the gmin stepping where it ended anyway. The figures are unchanged and the run is about 80 s shorter.
+.option noopiter
+
 * a step longer than a tap can skip an edge of the timing chain or clock an enable flip-flop twice
 * this bench alone starts from an operating point: it makes no access, so nothing drives the buses, and from a uic start
 * (every bus at 0 V) T2 leaked into its bus at 0.11 nA through the stopped-clock window at ff, 85 C (doc/failures.rst)
@@ -49,7 +53,7 @@ vbench VBENCH 0 {vdd}
 * and quits, since ngspice -b otherwise runs the .tran again after the block when a deck has .meas lines
 .control
 save v(clk) v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail)
-+ v(xdut.xcore.xgroup3.xrecycler.s1_gate) v(xdut.xcore.xgroup3.xrecycler.s2_gate) v(xdut.xcore.xgroup3.xrecycler.s2_n) v(xdut.xcore.xgroup3.xrecycler.s3_n) v(xdut.xcore.xgroup3.xrecycler.wd_gate)
++ v(xdut.xcore.xgroup3.xrecycler.s1_gate) v(xdut.xcore.xgroup3.xrecycler.s2_gate) v(xdut.xcore.xgroup3.xrecycler.s2_n) v(xdut.xcore.xgroup3.xrecycler.s3_n) v(xdut.xcore.xgroup3.xrecycler.wd_gate) v(xdut.xcore.xgroup3.bus) v(xdut.xcore.t1_3) v(xdut.xcore.t2_3) v(xdut.xcore.t3_3)
 save @c.xdut.xcore.xgroup0.xrecycler.xtank_t1.c1[i] @c.xdut.xcore.xgroup1.xrecycler.xtank_t1.c1[i] @c.xdut.xcore.xgroup2.xrecycler.xtank_t1.c1[i] @c.xdut.xcore.xgroup3.xrecycler.xtank_t1.c1[i] @c.xdut.xcore.xgroup0.xrecycler.xtank_t2.c1[i] @c.xdut.xcore.xgroup1.xrecycler.xtank_t2.c1[i] @c.xdut.xcore.xgroup2.xrecycler.xtank_t2.c1[i] @c.xdut.xcore.xgroup3.xrecycler.xtank_t2.c1[i] @c.xdut.xcore.xgroup0.xrecycler.xtank_t3.c1[i] @c.xdut.xcore.xgroup1.xrecycler.xtank_t3.c1[i] @c.xdut.xcore.xgroup2.xrecycler.xtank_t3.c1[i] @c.xdut.xcore.xgroup3.xrecycler.xtank_t3.c1[i]
 run
 
@@ -71,7 +75,7 @@ let tank_t3_3 = @c.xdut.xcore.xgroup3.xrecycler.xtank_t3.c1[i]
 set wr_singlescale
 set wr_vecnames
 wrdata standby.dat v(clk) v(xdut.xcore.pre_n) v(xdut.xcore.wm) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.wd) v(xdut.xcore.wl_en) v(xdut.xcore.se) v(cells_off_rail) stopped_window tank_t1_0 tank_t1_1 tank_t1_2 tank_t1_3 tank_t2_0 tank_t2_1 tank_t2_2 tank_t2_3 tank_t3_0 tank_t3_1 tank_t3_2 tank_t3_3
-+ v(xdut.xcore.xgroup3.xrecycler.s1_gate) v(xdut.xcore.xgroup3.xrecycler.s2_gate) v(xdut.xcore.xgroup3.xrecycler.s2_n) v(xdut.xcore.xgroup3.xrecycler.s3_n) v(xdut.xcore.xgroup3.xrecycler.wd_gate)
++ v(xdut.xcore.xgroup3.xrecycler.s1_gate) v(xdut.xcore.xgroup3.xrecycler.s2_gate) v(xdut.xcore.xgroup3.xrecycler.s2_n) v(xdut.xcore.xgroup3.xrecycler.s3_n) v(xdut.xcore.xgroup3.xrecycler.wd_gate) v(xdut.xcore.xgroup3.bus) v(xdut.xcore.t1_3) v(xdut.xcore.t2_3) v(xdut.xcore.t3_3)
 quit
 .endc
 .end

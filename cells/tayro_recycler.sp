@@ -30,7 +30,7 @@ xswitch_t3 BUS s3_n T3 VDDBR sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 
 xpull_down BUS wd_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bus under 50 mV while four cells flip at fs -40 C
 
 * idle bus clamp
-xbus_clamp BUS T2 VSS VDDBW sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the idle bus a threshold above T2, so that the mux pfets' leakage cannot lift it to VDD and through the T2 and T3 switches
+xbus_clamp BUS T2 VSS VDDBW sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the idle bus a threshold above T2 against the mux pfets' leakage; long, so that the held precharge lifts the bus to within 30 mV of VDD before S3 at ff (1/0.25 um left it 0.1 V low)
 
 * tanks
 xtank_t1 T1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF

@@ -47,7 +47,7 @@ The group, macro, slice and probed netlists are typed out by ``scripts/gen_netli
 Timing
 ------
 
-The timing chain has 40 taps at half-slot spacing (h = t_u/2). Slot k of the plan runs from TAP(2k+2) to TAP(2k+4), so slot 1 starts one whole slot after START. That spare slot gives the controller's registers about 0.8 ns at tt to settle before the first tap-timed decision, which closes the race between the WE register and the first tap. Every step enable ends half a slot before the next one begins, so no two bus connections can overlap even with the skew of the enable paths. The down-steps end one tap earlier than the plan's slots, so S1 falls two taps before WD rises: with one tap between them, T1 and the pull-down conducted together in 5 of 200 mismatch samples at ss (doc/failures.rst). The S3 down-step, the shortest, is two taps long, because the bus moves least in it (from VDD to T3).
+The timing chain has 40 taps at half-slot spacing (h = t_u/2). Slot k of the plan runs from TAP(2k+2) to TAP(2k+4), so slot 1 starts one whole slot after START. That spare slot gives the controller's registers about 0.8 ns at tt to settle before the first tap-timed decision, which closes the race between the WE register and the first tap. Every step enable ends half a slot before the next one begins, so no two bus connections can overlap even with the skew of the enable paths. The down-steps end one tap earlier than the plan's slots, so S1 falls two taps before WD rises: with one tap between them, T1 and the pull-down conducted together in 5 of 200 mismatch samples at ss (doc/failures.rst). The S3 down-step, the shortest, is two taps long, because the bus moves least in it (from VDD to T3). A write holds the precharge one tap past WM on, so that the bus, which the idle clamp drains between writes, is back near VDD when S3 turns on (finding R28, doc/failures.rst). A read turns the precharge off at TAP4, two taps before its word line opens.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +57,8 @@ The timing chain has 40 taps at half-slot spacing (h = t_u/2). Slot k of the pla
      - Baseline write
      - Read
    * - PRE_N (high: precharge off)
-     - TAP4 to TAP38
-     - TAP4 to TAP38
+     - TAP5 to TAP38
+     - TAP5 to TAP38
      - TAP4 to TAP17
    * - WM
      - TAP4 to TAP40
@@ -200,23 +200,26 @@ Recycler and R5
      - Size (um)
      - Reason
    * - T1 switch, nfet
-     - 0.5/0.15
-     - a quarter of the width that settles a step, chosen by the energy sweep
+     - 1/0.15
+     - at 0.5 um the down-step into T1 ended 0.29 V above it at ss, -40 C, and T1 settled 6% of VDD low at fs
    * - T2 gate
      - nfet 7/0.15, pfet 1.5/0.15
      - half and a quarter of the widths that settle a step; the nfet keeps half for the mid-rail step at ss, 1.62 V, -40 C
    * - T3 switch, pfet
-     - 1.5/0.15
-     - a quarter of the width that settles a step, chosen by the energy sweep
+     - 3/0.15
+     - at 1.5 um the up-step ended 0.33 V under T3 at ss, -40 C
    * - step line drivers
-     - pfet 1.3/0.18, nfet 0.42/0.15
-     - a quarter of a 100 ps driver; the edge is short against a step of 0.58 ns at tt
+     - pfet 1.3/0.18, nfet 0.42/0.15 (S3: nfet 0.84/0.15)
+     - a quarter of a 100 ps driver; the edge is short against a step of 0.58 ns at tt. The S3 nfet is doubled for the doubled T3 local drivers
+   * - local drivers of T1 and T3
+     - last stage pfet 0.84/0.25, nfet 0.84/0.15
+     - scaled with the 1 um and 3 um switches
    * - pull-down, nfet
      - 2/0.15
      - bus at most 52 mV while four cells flip (42 mV at fs, -40 C)
    * - idle bus clamp, pfet
-     - 1/0.25, gate on T2
-     - holds the idle bus near T2 plus a threshold
+     - 0.42/2, gate on T2
+     - holds the idle bus near T2 plus a threshold; long, so that it draws little from a bus near VDD
    * - mux pass gates
      - nfet 3/0.15, pfet 1.5/0.15
      - the nfet carries the lower steps and the pull-down
@@ -233,7 +236,7 @@ The standby bench prints the mean current into each of the twelve tanks over the
 Start-up of the tanks
 ~~~~~~~~~~~~~~~~~~~~~
 
-The startup bench writes word 15 of the critical slice 128 times from empty tanks, 64 times with the same word and then with the word and its inverse in turn, and takes the largest distance of a rail from k VDD/4 at the end as a share of VDD. The table gives the rails of this design (T1 switch 1 um, T3 switch 3 um, the down-steps ending at TAP8, TAP12 and TAP16), from one ``signoff sim`` run of the startup bench at every corner on the slice with its decoder of the addressed rows and the uic start (schematic, 34 to 37 minutes a corner with five runs at once). The bench runs outside CI (``make startup``): with it inside, a whole run would end about 110 minutes in (signoff/pending). The run of commit 564e443, with the whole decoder and an operating point, gave the same rails within 1.3 mV and the same errors within 0.07 percentage points.
+The startup bench writes word 15 of the critical slice 128 times from empty tanks, 64 times with the same word and then with the word and its inverse in turn, and takes the largest distance of a rail from k VDD/4 at the end as a share of VDD. It runs outside CI (``make startup``, 34 to 37 minutes a corner with five runs at once), and the locked row tank_startup is to be held by the model. The table gives the rails of this design from ``signoff sim`` runs of the startup bench on the slice (schematic, uic start): T1 switch 1 um, T3 switch 3 um, the clamp 0.42/2 um and the precharge held to TAP5 in a write. Those runs used the 40-tap timing chain, before the chain kept only the controller's taps; the shorter chain holds every used tap within 3% of the old one's time.
 
 .. list-table::
    :header-rows: 1
@@ -244,32 +247,68 @@ The startup bench writes word 15 of the critical slice 128 times from empty tank
      - T3 (V)
      - Worst error (share of VDD)
    * - tt, 1.8 V, 27 C
-     - 0.463
-     - 0.832
-     - 1.280
-     - 3.91%
+     - 0.467
+     - 0.837
+     - 1.300
+     - 3.50%
    * - ss, 1.62 V, -40 C
-     - 0.422
-     - 0.686
-     - 1.236
-     - 7.63%
+     - 0.423
+     - 0.688
+     - 1.240
+     - 7.54%
    * - ff, 1.98 V, 85 C
-     - 0.483
-     - 0.925
-     - 1.338
-     - 7.40%
+     - 0.505
+     - 0.944
+     - 1.395
+     - 4.54%
    * - sf, 1.62 V, 85 C
-     - 0.429
-     - 0.764
-     - 1.170
-     - 2.82%
+     - 0.434
+     - 0.768
+     - 1.183
+     - 2.60%
    * - fs, 1.62 V, -40 C
-     - 0.391
-     - 0.676
-     - 1.181
-     - 8.27%
+     - 0.390
+     - 0.677
+     - 1.193
+     - 8.22%
 
-The first design (T1 0.5 um, T3 1.5 um, the down-steps ending at TAP9, TAP13 and TAP17) gave 5.51% at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs (``make startup``, commit e798740). At ss the down-step into T1 ended 0.29 V above T1 and the up-step to T3 0.33 V under T3, and the wider T1 and T3 switches with their doubled local drivers close most of that. T2 is still the farthest rail at ss and fs, where the mid-rail dead band of the T2 gate (Recycler and R5) leaves the down-step from T3 about 0.2 V above T2, so the up-step from T1 takes more charge from T2 than the down-step brings. Tripling the T2 pfet moved the rail by about 1% in a 16-write scratch deck with the tanks started at k VDD/4. At ff, T3 is the farthest rail (1.337 V, against 1.388 V with the 1.5 um switch). A scratch run at ff and fs with S3 and S2 back at TAP6 to TAP9 and TAP10 to TAP13 and S1 at TAP14 to TAP16 gave 6.67% at ff (T3 1.353 V) and 9.14% at fs (T1 0.345 V, T2 0.662 V), so the shorter S3 down-step is not the main cause at ff, and that cause is not measured yet. The row is met at tt and sf and missed at ss, ff and fs. The energy bench and the demo start their tanks at the tt rails of commit 564e443's run (0.463, 0.832 and 1.280 V), within 1 mV of this table's.
+The row is met at tt, ff and sf and missed at ss and fs, where T2 is the farthest rail. Four recorded attempts, each from the startup bench at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - T1 0.5 um, T3 1.5 um, down-steps ending at TAP9, TAP13 and TAP17 (commit e798740)
+     - 5.51%
+     - 9.21%
+     - 5.22%
+     - 3.83%
+     - 10.62%
+   * - T1 1 um, T3 3 um, down-steps ending at TAP8, TAP12 and TAP16 (commit a8e31aa)
+     - 3.85%
+     - 7.63%
+     - 7.47%
+     - 2.81%
+     - 8.27%
+   * - with the precharge held to TAP5 in a write and the clamp at 0.42/2 um (finding R28, this design)
+     - 3.50%
+     - 7.54%
+     - 4.54%
+     - 2.60%
+     - 8.22%
+   * - and the T2 pfet at 3 um, its first local driver's nfet at 0.84 um and the S2 up-step a tap shorter (not taken)
+     - 2.64%
+     - 5.78%
+     - 4.12%
+     - 1.84%
+     - 6.19%
+
+At ss the down-step into T1 of the first design ended 0.29 V above T1 and the up-step to T3 0.33 V under T3, which the wider T1 and T3 switches closed. At ff, T3 settled low because the idle clamp drained the bus before each write, so the S3 down-step started near 1.86 V, not 1.98 V, and T3 lost about 13 mV a write (doc/failures.rst); the held precharge and the weaker clamp bring the bus to 1.95 V at S3 on, and ff now meets the row. At ss and fs the mid-rail dead band of the T2 gate (Recycler and R5) leaves T2 low. The down-step from T3 ends about 0.3 V above T2 and gains it 18 mV a write, while the up-step from T1 takes 38 mV (column bench at ss, -40 C, nominal devices, the second write from tanks at k VDD/4). The nfet of the T2 gate is off through that down-step, so its pfet carries it alone: at 3 um with a faster gate, and with an up-step that ends a tap earlier and so takes less from T2, the loss was 12.7 mV a write at ss and 9.7 mV at fs, against 20.0 and 19.3 mV, and the start-up error 5.78% and 6.19%. That attempt was not taken: with the weaker clamp the idle bus sits higher, and the wider T2 pfet then leaked 0.108 nA into T2 in the standby bench at ff, against the 0.1 nA of standby_tank_current (0.061 nA with the 1.5 um pfet). A 4.5 um pfet with a 1.26 um driver lost 11.8 and 7.0 mV, but its faster gate cut the T3 to T2 hand-over at ff to 24 ps at half the supply, and a fourth tap for the S2 down-step took it from the T1 down-step, whose gain fell by 13 mV. The energy bench and the demo start their tanks at this design's tt rails.
 
 Write energy
 ------------

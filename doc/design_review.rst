@@ -152,3 +152,43 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Power at tt was 196 uW against 100, and its parts had been measured once with a probe on every block's supply in a scratch copy of the power bench.
      - In part. The power bench runs the macro with a zero-volt probe on each block's supply pin and prints each block's energy per write and per read, and measure.py fails the run when the probes miss their supply's total by more than 0.5%. The power attempt itself is not made yet.
      - power bench at tt (power row pending, with the table in the README); tests/test_measure.py and tests/test_generated.py
+   * - R27
+     - medium
+     - The slice overstated the WD margin after the write word line at ff (41.6 ps on the slice against 22.6 ps on the whole macro), and the margin was taken on the WD line, not at the pull-down it protects.
+     - The margin is now also taken at the far group's pull-down gate: from the written word line below 0.1 V to the gate falling below 0.83 V, the highest level at which the pull-down still holds the bus (its threshold at fs, -40 C, plus 4 sigma). The line's figure stays beside it. The slice's edges are compared with the whole macro's at tt, ss and ff in doc/design.rst (Composition), with the offset stated beside the margins judged on the slice.
+     - rows wd_gate_after_word_line and s1_gate_after_word_line (macro bench, every corner) and column_wd_gate_after_word_line and column_s1_gate_after_word_line (column bench, 100 mismatch samples at ss, -40 and 85 C), in CI; the slice against macro comparison in doc/design.rst
+   * - R28
+     - high
+     - The idle clamp drained the bus between writes, so the S3 down-step started near 1.87 V at ff and T3 lost about 14 mV a write, which set T3's start-up error at ff.
+     - A write holds the precharge one tap past WM on (PRE_N rises at TAP5), and the clamp is 0.42/2 um in place of 1/0.25 um, which had drawn tens of microamperes against the precharge. The bus is at 1.95 V when S3 turns on at ff, and T3 loses 4.9 mV a write (column bench at ff). The start-up error at ff fell from 7.47% to 4.54%. The idle tank current at ff rose from 0.0025 to 0.061 nA, under the 0.1 nA of standby_tank_current.
+     - startup bench at every corner (``make startup``, outside CI); standby_tank_current (standby bench at ff, CI)
+   * - R29
+     - high
+     - The ordered-edge check counted every switch as on from half the supply, while the pull-down, T1 at the start of the up-step and the precharge pfet conduct from about a threshold off their source, so real overlaps could pass.
+     - Each device is judged from its own threshold above (nfet) or below (pfet) the node at its source: the lower or higher of the bus and the tank for T1, T2 and T3, VSS for the pull-down and the sense amplifiers' tails, VDDBL for the precharge. The thresholds are the lowest of the five corners at 85 C less 4 sigma of the kit's mismatch (benches/measure.py). The check also prints the least gap between the precharge and a T3 or SE pulse. An SE pulse that ends before the first clock edge is left out, because the uic start lifts SE above the tail's threshold for up to 0.1 ns while the idle precharge is on, before any access.
+     - the order rows of every bench in CI; pytest cases with a 0.4 V threshold device that the rule at half the supply passes and this one fails (tests/test_measure.py)
+   * - R30
+     - medium
+     - The pending reasons of the column rows said that CI ran the start-up runs, which it did not.
+     - The column bench runs in CI, so its rows left the pending list. Every reason in signoff/pending gives the figure, the run that made it and why the row is unmet.
+     - signoff/pending, printed by every CI run
+   * - R31
+     - medium
+     - The uic start left every bus at 0 V under full tanks, so the first write's S3 down-step took charge out of T3, and the energy bench's tank drift rose from 0.11% to 0.40%.
+     - Every uic bench starts each bus at VDD, where a write leaves it as WM turns off (tests/cases, from scripts/gen_stimulus.py). On the column bench at ss the first write's T3 change moved from -23.1 to +6.7 mV at -40 C, against +6.3 mV in the second write; on the energy bench at tt the drift fell from 0.50% to 0.26% (runs of the design with the 0.42/2 um clamp).
+     - energy_tank_drift (energy bench at tt, CI); tests/test_stimulus.py checks a bus .ic in every uic bench
+   * - R32
+     - low
+     - doc/design.rst held the start-up bench's tank figures in its margins table and gave T1 0.5 um and T3 1.5 um where the netlist has 1 and 3 um.
+     - Both corrected; the margins table is rerun on this design.
+     - doc/design.rst, read against cells/tayro_recycler.sp
+   * - R33
+     - high
+     - CI could not hold every locked row: the column bench and the start-up bench ran outside it.
+     - The column bench joins CI with its 200 samples and the 1.5 V stretch row; the two whole-macro runs at 1.5 V leave CI (``make macro-1v5``), the timing chain keeps only the controller's taps, the standby bench runs 180 ns in place of 700, and the slice benches' lead-in is 10 ns. The 128-write start-up is left to the model, which is not built yet; the transistor start-up stays a make target with its own row in benches/long.toml.
+     - the CI run time and core-minutes in the README
+   * - R36
+     - high
+     - The 90-minute estimate added run times measured alone, while runs that share the machine are bound by memory.
+     - The CI time is measured on a clean clone of the commit, with its core-minutes, and recorded in the README with the cost of each bench at CI's rates.
+     - the CI run time and core-minutes in the README

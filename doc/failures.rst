@@ -37,13 +37,16 @@ Precharge on before T3 was off under mismatch at ss, -40 C
    With the T3 switch at 3 um its local driver doubled, and so did the load on the S3 line, whose falling edge came from a 0.42 um nfet. In 2 of the first 45 mismatch samples at ss, -40 C of the column bench (a scratch run of this design), the precharge came on at TAP38 while T3 was still on at the end of the up-step, for about 10 ps. The S3 line driver's nfet is now 0.84 um.
 
 Tanks short of their levels after start-up (open)
-   The startup bench's first full runs (``make startup``, commit e798740) left the worst rail 5.51% of VDD off its level at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs, against the 5% row. In 16-write scratch decks with the tanks started at k VDD/4, which follow the 128-write runs, the steps settled unevenly at ss: the T2 down-step ended 0.21 V above T2, the T1 down-step 0.29 V above T1 with the 0.5 um T1 switch, and the T3 up-step 0.33 V under T3 with the 1.5 um T3 switch. T1 is now 1 um and T3 3 um, with their last local drivers doubled, and the down-steps end one tap earlier (see the overlap entry above). The full runs now give 3.91% at tt, 7.63% at ss, 7.40% at ff, 2.82% at sf and 8.27% at fs, with T2 the farthest rail at ss and fs and T3 at ff (doc/design.rst, Start-up of the tanks). The row stays missed at ss, ff and fs.
+   The startup bench's first full runs (``make startup``, commit e798740) left the worst rail 5.51% of VDD off its level at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs, against the 5% row. In 16-write scratch decks with the tanks started at k VDD/4, which follow the 128-write runs, the steps settled unevenly at ss: the T2 down-step ended 0.21 V above T2, the T1 down-step 0.29 V above T1 with the 0.5 um T1 switch, and the T3 up-step 0.33 V under T3 with the 1.5 um T3 switch. T1 is now 1 um and T3 3 um, with their last local drivers doubled, and the down-steps end one tap earlier (see the overlap entry above). The full runs then gave 3.85% at tt, 7.63% at ss, 7.47% at ff, 2.81% at sf and 8.27% at fs, with T2 the farthest rail at ss and fs and T3 at ff. With the bus brought back before S3 (below) they give 3.50%, 7.54%, 4.54%, 2.60% and 8.22% (doc/design.rst, Start-up of the tanks). The row stays missed at ss and fs.
 
 Read word line lengthened by the S3 reset tap
    With S3's down-step ending at TAP8, the S3 enable's reset hangs on the tap that also ends the read word line, and in the column bench at ss, 1.62 V, -40 C without mismatch (schematic) the read word line grew from 0.684 to 0.766 ns and the bit-line differential at SE from 1135 to 1345 mV. The added load on TAP8 is the likely cause, as no read enable changed, and that was not run apart. Reads have more margin, but each read swings the bit lines further, which the precharge pays for. It is left as it is, and the power attempt takes the read swing.
 
+Bus drained before the S3 down-step at ff, 85 C
+   The idle clamp (a 1/0.25 um pfet from the bus to ground, gated by T2) drained the bus from about 1.89 V at WM off to 1.58 V before the next write at ff, 1.98 V, 85 C. At WM on the bus shared its charge with the selected bit lines, so the S3 down-step started at 1.86 V and T3 gained 43 to 45 mV in it while the up-step took 58 mV, about 13 mV lost a write (column bench at ff, nominal devices, second write, the design of commit a8e31aa). Holding the precharge one tap past WM on lifted the bus only to 1.88 V at S3 on and left T3 12.9 mV a write short, because the clamp, with its gate at T2 and a bus near VDD at its source, drew tens of microamperes against the precharge. The clamp is now 0.42/2 um: with the held precharge the bus reaches 1.95 V at S3 on and T3 loses 4.9 mV a write in the same run (scratch copies of the column bench, schematic). A 0.42/6 um clamp gave the same within 1 mV.
+
 Mid-rail dead band at ss, 1.62 V, -40 C (open)
-   Both the nfet and the pfet of the T2 gate, with body effect, are nearly off from about 0.85 to 1.1 V, and the bus stops near 1.09 V while T2 sits at 0.84 V. Widening the T2 nfet to 28 um or the mux nfet to 7 um did not move this level, so the plan's remedy (a wide nfet's lower threshold) does not close the band in the kit's models. The start-up row at ss and fs shows what it costs.
+   Both the nfet and the pfet of the T2 gate, with body effect, are nearly off from about 0.85 to 1.1 V, and the bus stops near 1.09 V while T2 sits at 0.84 V. Widening the T2 nfet to 28 um or the mux nfet to 7 um did not move this level, so the plan's remedy (a wide nfet's lower threshold) does not close the band in the kit's models. The start-up row at ss and fs shows what it costs. In the column bench at ss, -40 C (nominal devices, tanks from k VDD/4) the down-step from T3 gained T2 18 mV in the second write and the up-step from T1 took 38 mV. A T2 pfet of 3 um with its first local driver's nfet at 0.84 um, and an S2 up-step one tap shorter, cut the loss to 12.7 mV a write at ss and 9.7 mV at fs, and T2 settled 5.78% and 6.19% of VDD low after 128 writes (from 7.54% and 8.22%). It was not taken, because the wider pfet, with the idle bus held less low by the weaker clamp, leaked 0.108 nA into T2 at ff, 85 C, over the 0.1 nA of standby_tank_current. A 4.5 um pfet with a 1.26 um driver cut it to 11.8 and 7.0 mV but left 24 ps between T3 off and T2 on at ff at half the supply, and a fourth tap for the S2 down-step, taken from S1's, cost T1 13 mV a write; neither was taken.
 
 Timing chain
 ------------

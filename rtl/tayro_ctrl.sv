@@ -26,7 +26,8 @@ module tayro_ctrl (
   localparam int CLEAR_END         = 2;
   localparam int LAST_TAP          = 40;
 
-  localparam int PRE_N_SET         = 4;
+  localparam int PRE_N_READ_SET    = 4;
+  localparam int PRE_N_WRITE_SET   = 5;
   localparam int PRE_N_READ_RESET  = 17;
   localparam int PRE_N_WRITE_RESET = 38;
   localparam int WM_SET            = 4;
@@ -69,7 +70,9 @@ module tayro_ctrl (
            apart(set, first_reset, first_release) && apart(set, second_reset, second_release);
   endfunction
 
-  if (!settable(PRE_N_SET, PRE_N_READ_RESET, PRE_N_READ_RESET + HELD,
+  if (!settable(PRE_N_READ_SET, PRE_N_READ_RESET, PRE_N_READ_RESET + HELD,
+                PRE_N_WRITE_RESET, PRE_N_WRITE_RESET + HELD) ||
+      !settable(PRE_N_WRITE_SET, PRE_N_READ_RESET, PRE_N_READ_RESET + HELD,
                 PRE_N_WRITE_RESET, PRE_N_WRITE_RESET + HELD))
     $error("tayro_ctrl: PRE_N set tap meets a reset window");
   if (!settable(WM_SET, WM_RESET, WM_RESET + HELD, WM_RESET, WM_RESET + HELD))
@@ -143,8 +146,10 @@ module tayro_ctrl (
   assign clear_n = RST_N & ~(START & ~TAP[CLEAR_END]) & ~TAP[LAST_TAP];
 
   // enables
+  // a write holds the precharge one tap past WM on, so that the bus, which the
+  // idle clamp has drained, is back at VDD before the S3 down-step
   tayro_ctrl_phase pre_n_phase (
-    .SET     (TAP[PRE_N_SET]),
+    .SET     ((read_q & TAP[PRE_N_READ_SET]) | (write_q & TAP[PRE_N_WRITE_SET])),
     .APPLY   (read_q | write_q),
     .RESET   (TAP[PRE_N_WRITE_RESET] | (read_q & TAP[PRE_N_READ_RESET])),
     .CLEAR_N (clear_n),

@@ -47,14 +47,21 @@ def group():
     return "\n".join(lines + [".ends tayro_group", ""])
 
 
-def controller_and_periphery(groups, controller="tayro_ctrl"):
-    taps = " ".join(bus("TAP", TAPS, 1))
+def chain_taps(timing):
+    """The taps that the timing chain drives, from its port list."""
+    return [port for port in subckt_of(timing, "tayro_timing")[0] if re.fullmatch(r"TAP\d+", port)]
+
+
+def controller_and_periphery(groups, taps, controller="tayro_ctrl"):
+    # the controller's tap inputs that the chain does not drive carry no device in its netlist
+    # (tests/test_generated.py checks it), so they are left open
+    inputs = " ".join(tap if tap in taps else f"{tap}_open" for tap in bus("TAP", TAPS, 1))
     wanted = " ".join(["ctrl_pre_n", "ctrl_wm", "ctrl_s1", "ctrl_s2", "ctrl_s3", "ctrl_wd", "ctrl_wl_en", "ctrl_se", *bus("ctrl_aq", 4)])
     data = [bit for group in groups for bit in range(COLUMNS * group, COLUMNS * (group + 1))]
     return [
-        "xctrl CLK RST_N EN WE RCY_EN " + " ".join(bus("A", 4) + [f"D{bit}" for bit in data]) + f" {taps} START {wanted} "
+        "xctrl CLK RST_N EN WE RCY_EN " + " ".join(bus("A", 4) + [f"D{bit}" for bit in data]) + f" {inputs} START {wanted} "
         + " ".join(f"DQ{bit}" for bit in data) + f" VDDC VSS {controller}",
-        f"xtiming START {taps} VDD VSS tayro_timing",
+        f"xtiming START {' '.join(taps)} VDD VSS tayro_timing",
         f"xdrivers {wanted} PRE_N WM S1 S2 S3 WD WL_EN SE " + " ".join(bus("AQ", 4)) + " VDD VDDBP VDDBW VDDBR VSS tayro_drivers",
         "xdecoder " + " ".join(bus("AQ", 4)) + " WL_EN " + " ".join(bus("WL", ROWS)) + " VDD VSS tayro_row_decoder",
         wire("wl_en", "WL_EN", 70, "line"),
@@ -64,13 +71,13 @@ def controller_and_periphery(groups, controller="tayro_ctrl"):
         + f" T1_{index} T2_{index} T3_{index} VDD VDDBL VDDBW VDDBR VSS tayro_group" for index in groups]
 
 
-def macro():
+def macro(taps):
     pins = ["CLK", "RST_N", "EN", "WE", "RCY_EN", *bus("A", 4), *bus("D", 16), *bus("Q", 16)]
     lines = [NOTICE, *(f".include {name}.sp" for name in ("tayro_group", "tayro_row_decoder", "tayro_timing", "tayro_drivers")),
              ".include ../build/ctrl/tayro_ctrl.sp", "",
              "* VDDB is split four ways so that benches can measure each part of the write energy",
              ".subckt tayro_core " + " ".join(pins + ["VDD", "VDDBL", "VDDBP", "VDDBW", "VDDBR", "VDDC", "VSS"]),
-             *controller_and_periphery(range(GROUPS)), ".ends tayro_core", "",
+             *controller_and_periphery(range(GROUPS), taps), ".ends tayro_core", "",
              ".subckt tayro_macro " + " ".join(pins + ["VDD", "VDDB", "VDDC", "VSS"]),
              "xcore " + " ".join(pins) + " VDD VDDB VDDB VDDB VDDB VDDC VSS tayro_core", ".ends tayro_macro", ""]
     return "\n".join(lines)
@@ -132,7 +139,7 @@ def probed_drivers(drivers):
     return lines[:-1] + [".ends tayro_drivers_probed"], ports, blocks
 
 
-def probed_core(drivers):
+def probed_core(drivers, taps):
     """The core of tayro_macro with a zero-volt source between each block's supply pin and the core's supply.
 
     Each source, vprobe_NAME, feeds a node of its own; the controller stays on VDDC. Returns the lines of the
@@ -140,7 +147,7 @@ def probed_core(drivers):
     """
     driver_lines, driver_ports, blocks = probed_drivers(drivers)
     probes, body = [], []
-    for line in controller_and_periphery(range(GROUPS)):
+    for line in controller_and_periphery(range(GROUPS), taps):
         fields = line.split(" ")
         cell = fields[-1]
         if cell == "tayro_drivers":
@@ -167,17 +174,17 @@ def probed_core(drivers):
             fields = [f"{node}_GROUPS" if node in GROUP_PROBES else node for node in fields]
         body.append(" ".join(fields))
     sources = [f"vprobe_{name} {supply} {node} 0 $ {what}" for name, supply, node, what in probes]
-    ports = subckt_of(macro(), "tayro_core")[0]
+    ports = subckt_of(macro(taps), "tayro_core")[0]
     lines = [*driver_lines, "", ".subckt tayro_core_probed " + " ".join(ports),
              "* the probes, each from the core's supply pin to the node of one block's supply pin", *sources, "",
              *body, ".ends tayro_core_probed"]
     return lines
 
 
-def probed(drivers):
+def probed(drivers, taps):
     """The power bench's copy of the macro: tayro_macro_probed, on tayro_core_probed with a probe on every block."""
-    core = probed_core(drivers)
-    found = re.search(r"^\.subckt tayro_macro .*?^\.ends tayro_macro$", macro(), re.S | re.M)
+    core = probed_core(drivers, taps)
+    found = re.search(r"^\.subckt tayro_macro .*?^\.ends tayro_macro$", macro(taps), re.S | re.M)
     wrapper = re.sub(r"\b(tayro_macro|tayro_core)\b", r"\1_probed", found.group(0))
     lines = [NOTICE, "* the macro of tayro_macro.sp with a zero-volt probe on each block's supply pin, for the power bench only;",
              "* the product netlists are tayro_macro.sp and tayro_slice.sp", ".include tayro_macro.sp", "",
@@ -291,7 +298,7 @@ def slice_decoder(decoder):
     return "\n".join([".subckt tayro_row_decoder_slice " + " ".join(ports), *kept, ".ends tayro_row_decoder_slice"])
 
 
-def slice_(cells, group_text, decoder):
+def slice_(cells, group_text, decoder, taps):
     far = GROUPS - 1
     pins = ["CLK", "RST_N", "EN", "WE", "RCY_EN", *bus("A", 4), *bus("D", COLUMNS, COLUMNS * far),
             *bus("Q", COLUMNS, COLUMNS * far)]
@@ -317,7 +324,7 @@ def slice_(cells, group_text, decoder):
              "* the group at the far end of the word line, with everything that drives it; the word lines of the rows",
              "* that no slice bench addresses are tied low, as their drivers hold them in the macro",
              ".subckt tayro_slice " + " ".join(pins + ["T1", "T2", "T3", "VDD", "VDDBL", "VDDBP", "VDDBW", "VDDBR", "VDDC", "VSS"]),
-             *[trimmed(line) for line in controller_and_periphery([far], controller="tayro_ctrl_slice")],
+             *[trimmed(line) for line in controller_and_periphery([far], taps, controller="tayro_ctrl_slice")],
              "", "* stand-ins for the three nearer groups",
              "xlines " + " ".join(shared) + " VDD VDDBL VDDBW VDDBR VSS tayro_line_load",
              *(f"xload{row} WL{row} VDD VSS tayro_wl_load" for row in SLICE_ROWS),
@@ -332,11 +339,12 @@ def main():
     parser.add_argument("--cells", default="cells", type=Path)
     folder = parser.parse_args().cells
     (folder / "tayro_group.sp").write_text(group())
-    (folder / "tayro_macro.sp").write_text(macro())
+    taps = chain_taps((folder / "tayro_timing.sp").read_text())
+    (folder / "tayro_macro.sp").write_text(macro(taps))
     cells = {name: (folder / f"{name}.sp").read_text()
              for name in ("tayro_bitcell", "tayro_precharge", "tayro_write_mux", "tayro_sense_amp", "tayro_recycler")}
-    (folder / "tayro_slice.sp").write_text(slice_(cells, group(), (folder / "tayro_row_decoder.sp").read_text()))
-    (folder / "tayro_probed.sp").write_text(probed((folder / "tayro_drivers.sp").read_text()))
+    (folder / "tayro_slice.sp").write_text(slice_(cells, group(), (folder / "tayro_row_decoder.sp").read_text(), taps))
+    (folder / "tayro_probed.sp").write_text(probed((folder / "tayro_drivers.sp").read_text(), taps))
 
 
 if __name__ == "__main__":

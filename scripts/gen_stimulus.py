@@ -11,7 +11,19 @@ from dataclasses import dataclass
 from pathlib import Path
 
 PERIOD_NS = 20.0
+RESET_RELEASE_NS = 2.0
+# the power deck writes its measured windows out in ns, so the whole-macro benches keep a 15 ns lead-in
 FIRST_EDGE_NS = 15.0
+# the slice benches' first edge waits for the uic start to settle. The lines and bit lines settle within 3 ns,
+# but the word-line window stages of the timing chain race as the supplies come up and can launch a false pulse
+# down the rest of the chain, which left TAP40 as late as 7.8 ns (ss, 1.62 V, -40 C). A tap edge after the first
+# clock edge would clock that access's enables.
+SLICE_FIRST_EDGE_NS = 10.0
+# the standby bench's stopped-clock window opens where the supply current is within 0.3% of its level at 450 ns
+# (ff, 85 C), and the clock starts as it closes. The running window leaves out the clock's first cycle, which
+# draws 1.5% more than the later ones.
+STANDBY_STOPPED_NS = (100.0, 120.0)
+STANDBY_RUNNING_CYCLES = (1, 3)
 EDGE_NS = 0.1
 WORDS = 16
 BITS = 16
@@ -128,8 +140,8 @@ def array_cells(cells):
     return found
 
 
-def initial_state(words, cells):
-    """.ic on both nodes of every cell, and on the recyclers' drivers whose idle level is high.
+def initial_state(words, cells, buses=True):
+    """.ic on both nodes of every cell, on the recyclers' drivers whose idle level is high, and on every bus.
 
     The benches start with uic, from these nodes and their decks' tank levels, every other node at 0 V. An
     operating point with an .ic on every cell costs about 30 s of each slice run and 200 s of each whole-macro
@@ -137,6 +149,15 @@ def initial_state(words, cells):
     Every enable is low when idle, so the controller, the drivers and the lines start at their idle level; the
     first inverter of each recycler driver does not, and is set high so that no switch conducts as the supplies
     come up. A .nodeset would not serve: it is lost in gmin stepping and the cell then starts metastable.
+
+    Nothing drives an idle bus, so each starts at VDD, where a write leaves it as WM turns off. The mux selects
+    start low, and for the first 0.2 ns the bus shares with bit lines that are still charging from 0 V. In the
+    column bench at ss, 1.62 V, that left it at 1.44 V at -40 C and 1.33 V at 85 C when the first write began,
+    against 1.48 and 1.51 V at the second write. From 0 V, the first write's bus and bit lines shared down below
+    T3 and its S3 down-step took charge out of T3 (finding R31). Setting the selects high as well was tried and
+    rejected: the lines coupled the bus up to 2.1 V as they settled, and the order check counted T2 and T3
+    conducting together. The standby bench starts from an operating point, which puts each bus at its leakage
+    balance, and passes buses=False.
     """
     lines = ["* start state: the benches run .tran with uic, from these levels and the tank levels of their decks"]
     for address, bit, cell in array_cells(cells):
@@ -145,6 +166,9 @@ def initial_state(words, cells):
     for group in range(BITS // 4):
         if cells(group) is not None:
             lines.append(" ".join([".ic"] + [f"v({cells(group)}.xrecycler.{node})={{vdd}}" for node in ("s1_n", "s2_n", "s3_n", "wd_n")]))
+    if buses:
+        groups = [group for group in range(BITS // 4) if cells(group) is not None]
+        lines.append(" ".join([".ic"] + [f"v({cells(group)}.bus)={{vdd}}" for group in groups]))
     return lines
 
 
@@ -175,10 +199,10 @@ def slice_cells(group):
 
 
 def waveforms(accesses, clock_cycles, first_edge=FIRST_EDGE_NS):
-    """Inputs change half a period before the edge that samples them; the first edge follows reset."""
+    """Inputs change half a period before the edge that samples them, and not before reset is released."""
     pins = {name: Waveform(0) for name in ["CLK", "RST_N", "EN", "WE", "RCY_EN",
                                            *(f"A{bit}" for bit in range(4)), *(f"D{bit}" for bit in range(BITS))]}
-    pins["RST_N"].set(2.0, 1)
+    pins["RST_N"].set(RESET_RELEASE_NS, 1)
     for cycle in range(clock_cycles):
         rise = first_edge + cycle * PERIOD_NS
         pins["CLK"].set(rise, 1)
@@ -186,7 +210,7 @@ def waveforms(accesses, clock_cycles, first_edge=FIRST_EDGE_NS):
     expect, memory = [], dict(enumerate(initial_words()))
     for index, access in enumerate(accesses):
         rise = first_edge + index * PERIOD_NS
-        change = rise - PERIOD_NS / 2
+        change = max(rise - PERIOD_NS / 2, RESET_RELEASE_NS)
         pins["EN"].set(change, int(access.kind != "idle"))
         if access.kind == "idle":
             continue
@@ -206,14 +230,15 @@ def waveforms(accesses, clock_cycles, first_edge=FIRST_EDGE_NS):
     return pins, expect
 
 
-def write(folder, name, accesses, cells, start_state_ns, extra=(), clock=None, stop=None, first_edge=FIRST_EDGE_NS):
+def write(folder, name, accesses, cells, start_state_ns, extra=(), clock=None, stop=None, first_edge=FIRST_EDGE_NS,
+          buses=True):
     pins, expect = waveforms(accesses, len(accesses), first_edge)
     if clock:
         pins["CLK"] = clock
     stop = stop or first_edge + len(accesses) * PERIOD_NS
     lines = [NOTICE, f".param period={PERIOD_NS}n first_edge={first_edge:g}n t_stop={stop:g}n", *extra]
     lines += [waveform.card(pin) for pin, waveform in pins.items()]
-    lines += initial_state(initial_words(), cells)
+    lines += initial_state(initial_words(), cells, buses)
     lines += rail_counter(cells)
     (folder / f"{name}.stim.sp").write_text("\n".join(lines) + "\n")
     record = {"period_ns": PERIOD_NS, "first_edge_ns": first_edge, "stop_ns": stop, "start_state_ns": start_state_ns,
@@ -226,8 +251,8 @@ def window(name, first, count):
     return f".param t_{name}_start={start:g}n t_{name}_stop={start + count * PERIOD_NS:g}n"
 
 
-def edge(cycle):
-    return FIRST_EDGE_NS + cycle * PERIOD_NS
+def edge(cycle, first_edge=FIRST_EDGE_NS):
+    return first_edge + cycle * PERIOD_NS
 
 
 def main():
@@ -236,25 +261,34 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     write(folder, "macro", macro(), macro_cells, edge(0))
     write(folder, "energy", energy(), core_cells, edge(8), extra=[window("recycle", 8, 8), window("baseline", 24, 8)])
-    # the column bench's 200 mismatch runs start their first access after 12 ns, as the inputs change
-    # half a period before it, and end 8.5 ns after the last read's clock edge, so that the deck reads Q
-    # 8 ns after that edge, at the access time that the specification allows
-    column_edge = 12.0
-    write(folder, "column", column(), slice_cells, column_edge, first_edge=column_edge,
-          stop=column_edge + (len(column()) - 1) * PERIOD_NS + 8.5)
-    write(folder, "read", read(), slice_cells, edge(2))
+    # the column bench ends 8.5 ns after the last read's clock edge, so that the deck reads Q 8 ns after that
+    # edge, at the access time that the specification allows
+    write(folder, "column", column(), slice_cells, edge(0, SLICE_FIRST_EDGE_NS), first_edge=SLICE_FIRST_EDGE_NS,
+          stop=edge(len(column()) - 1, SLICE_FIRST_EDGE_NS) + 8.5)
+    write(folder, "read", read(), slice_cells, edge(2, SLICE_FIRST_EDGE_NS), first_edge=SLICE_FIRST_EDGE_NS)
     write(folder, "power", power(), macro_cells, edge(4), extra=[window("pairs", 4, 32)])
+    # the startup bench keeps the 15 ns lead-in, which is 0.2% of its 128 writes
     write(folder, "startup", startup(), slice_cells, edge(0))
     write(folder, "demo", demo(), macro_cells, edge(0), extra=[window("recycle", 0, 1), window("baseline", 1, 1)])
-    write(folder, "standby", [], macro_cells, 450.0, clock=standby_clock(), stop=700.0,
-          extra=[".param t_stopped_start=450n t_stopped_stop=500n t_running_start=600n t_running_stop=700n"])
+    stopped, running = standby_windows()
+    write(folder, "standby", [], macro_cells, stopped[0], clock=standby_clock(), stop=running[1], buses=False,
+          extra=[f".param t_stopped_start={stopped[0]:g}n t_stopped_stop={stopped[1]:g}n "
+                 f"t_running_start={running[0]:g}n t_running_stop={running[1]:g}n"])
+
+
+def standby_windows():
+    """The stopped-clock and running windows of the standby bench, in ns."""
+    clock_start = STANDBY_STOPPED_NS[1]
+    first, last = STANDBY_RUNNING_CYCLES
+    return STANDBY_STOPPED_NS, (clock_start + first * PERIOD_NS, clock_start + last * PERIOD_NS)
 
 
 def standby_clock():
-    """The clock stays low for 500 ns, then runs with EN low."""
+    """The clock stays low until the stopped-clock window closes, then runs with EN low to the end."""
     clock = Waveform(0)
-    for cycle in range(10):
-        rise = 500.0 + cycle * PERIOD_NS
+    clock_start = STANDBY_STOPPED_NS[1]
+    for cycle in range(STANDBY_RUNNING_CYCLES[1]):
+        rise = clock_start + cycle * PERIOD_NS
         clock.set(rise, 1)
         clock.set(rise + PERIOD_NS / 2, 0)
     return clock

@@ -21,7 +21,7 @@ def test_committed_output_matches_its_generator(tmp_path, script):
     (tmp_path / "cells").mkdir()
     (tmp_path / "tests/cases").mkdir(parents=True)
     for cell in ("tayro_bitcell", "tayro_precharge", "tayro_write_mux", "tayro_sense_amp", "tayro_recycler", "tayro_drivers",
-                 "tayro_row_decoder"):
+                 "tayro_row_decoder", "tayro_timing"):
         shutil.copy(ROOT / f"cells/{cell}.sp", tmp_path / "cells")
     subprocess.run([sys.executable, str(ROOT / script)], cwd=tmp_path, check=True)
     for name in GENERATED[script]:
@@ -71,3 +71,23 @@ def test_probed_core_is_the_core_with_probes():
     wrapper = cells["tayro_macro_probed"]
     assert wrapper[0] == cells["tayro_macro"][0]
     assert wrapper[1] == [cells["tayro_macro"][1][0][:-1] + ["tayro_core_probed"]]
+
+
+@pytest.mark.parametrize("netlist, cell", [("tayro_macro", "tayro_ctrl"), ("tayro_slice", "tayro_ctrl_slice")])
+def test_chain_drives_every_tap_the_controller_uses(netlist, cell):
+    text = (ROOT / f"build/ctrl/{cell}.sp").read_text().replace("\n+", " ")
+    ports, body = re.search(rf"(?ms)^\.subckt {cell} (.*?)\n(.*?)^\.ends", text).groups()
+    assert [port for port in ports.split() if port.startswith("TAP")] == [f"TAP{index}" for index in range(1, 41)]
+    used = {node for line in body.split("\n") if line.startswith("x") for node in line.split()[1:-1] if node.startswith("TAP")}
+    chain = {port for port in subcircuits("cells/tayro_timing.sp")["tayro_timing"][0] if port.startswith("TAP")}
+    assert used == chain
+
+    # every tap input without a device is left open, on a node of its own
+    lines = [line for _, body in subcircuits(f"cells/{netlist}.sp").values() for line in body]
+    instance = next(line for line in lines if line[0] == "xctrl")
+    inputs = dict(zip(ports.split(), instance[1:-1], strict=True))
+    for index in range(1, 41):
+        tap = f"TAP{index}"
+        assert inputs[tap] == (tap if tap in chain else f"{tap}_open")
+        if tap not in chain:
+            assert sum(inputs[tap] in line for line in lines) == 1

@@ -321,6 +321,8 @@ def write_standby_table(folder, currents, drop=None):
     columns |= {f"v(xdut.xcore.{name})": numpy.zeros_like(time) for name in measure.ENABLES}
     columns |= {f"v(xdut.xcore.xgroup3.xrecycler.{node})": numpy.full_like(time, level)
                 for node, level in (("s1_gate", 0), ("s2_gate", 0), ("s2_n", VDD), ("s3_n", VDD), ("wd_gate", 0))}
+    columns |= {f"v(xdut.xcore.{node})": numpy.full_like(time, level)
+                for node, level in (("xgroup3.bus", 1.2), ("t1_3", 0.45), ("t2_3", 0.9), ("t3_3", 1.35))}
     columns["v(cells_off_rail)"] = numpy.zeros_like(time)
     inside = (time >= 450e-9) & (time <= 500e-9)
     columns["stopped_window"] = inside.astype(float)
@@ -345,36 +347,59 @@ def test_standby_prints_the_tank_currents(monkeypatch, tmp_path, capsys):
     # no write, so no word-line margin and no bus figure
     assert "order_errors = 0" in printed
     assert "wd_after_word_line_ps" not in printed and "bus_open_word_line_v" not in printed
-    write_standby_table(tmp_path, {(2, 0): 6.4}, drop="tank_t1_3")
-    assert measure.main(["measure.py", "standby"]) == 1
+    for drop in ("tank_t1_3", "v(xdut.xcore.xgroup3.bus)", "v(xdut.xcore.t2_3)"):
+        write_standby_table(tmp_path, {(2, 0): 6.4}, drop=drop)
+        assert measure.main(["measure.py", "standby"]) == 1
 
 
 RECYCLER = "xdut.xgroup3.xrecycler"
+SWITCHES = measure.Switches(RECYCLER, "xdut.xgroup3.bus", ("t1", "t2", "t3"))
+# tank levels of the tests, VDD/4, VDD/2 and 3VDD/4
+TANKS = {"t1": 0.45, "t2": 0.9, "t3": 1.35}
 # a recycling write's switch pulses, in ns from the edge, with at least 0.2 ns between one switch and the next
 CLEAN_GATES = {"s3_n": [(1.5, 2), (8, 8.5)], "s2_gate": [(2.5, 3), (7, 7.5)], "s2_n": [(2.5, 3), (7, 7.5)],
                "s1_gate": [(3.5, 4), (6.5, 6.8)], "wd_gate": [(4.3, 6.2)]}
 
 
-def gate_signals(time, gates):
-    """An nfet gate is high inside its windows and a pfet gate (s2_n, s3_n) low."""
+@pytest.fixture
+def thresholds(monkeypatch):
+    """Every device at 0.4 V, and the pull-down held to 0.8 V: a 0.1 ns edge from a rail passes 0.4 V 22.2 ps into it."""
+    monkeypatch.setattr(measure, "THRESHOLD_V", dict.fromkeys(measure.THRESHOLD_V, 0.4))
+    monkeypatch.setattr(measure, "PULL_DOWN_HOLDS_V", 0.8)
+
+
+def gate_signals(time, gates, bus=0.0):
+    """An nfet gate is high inside its windows and a pfet gate (s2_n, s3_n) low; the bus and the tanks hold their levels."""
     signals = {}
     for node in ("s1_gate", "s2_gate", "wd_gate"):
         signals[f"v({RECYCLER}.{node})"] = pulses(gates.get(node, []))(time)
     for node in ("s2_n", "s3_n"):
         signals[f"v({RECYCLER}.{node})"] = VDD - pulses(gates.get(node, []))(time)
-    return signals
+    signals["v(xdut.xgroup3.bus)"] = numpy.full_like(time, bus)
+    return signals | {f"v({tank})": numpy.full_like(time, level) for tank, level in TANKS.items()}
 
 
-def step_table(gates, lines=None, stop_ns=20.0):
+def step_table(gates, lines=None, stop_ns=20.0, bus=0.0):
     time = numpy.linspace(0, stop_ns * 1e-9, round(stop_ns * 100) + 1)
-    table = {"time": time} | gate_signals(time, gates)
+    table = {"time": time} | gate_signals(time, gates, bus)
     for name, spans in (lines or {}).items():
         table[f"v(xdut.{name})"] = pulses(spans)(time)
     return table
 
 
-def overlaps(gates):
-    return measure.overlap_errors(step_table(gates), RECYCLER, VDD)
+def overlaps(gates, bus=0.0):
+    return measure.overlap_errors(step_table(gates, bus=bus), SWITCHES)
+
+
+def level_at(table, name, when_ns):
+    return float(numpy.interp(when_ns * 1e-9, table["time"], table[name]))
+
+
+def test_threshold_table_names_every_device():
+    assert set(measure.THRESHOLD_V) == {"T1", "T2 nfet", "T2 pfet", "T3", "pull-down", "precharge", "SE"}
+    # below half the lowest supply, and the pull-down's holding level above its own threshold
+    assert all(0.2 <= value < 0.75 for value in measure.THRESHOLD_V.values())
+    assert measure.THRESHOLD_V["pull-down"] < measure.PULL_DOWN_HOLDS_V < 1.62
 
 
 def test_spans_past_interpolate_their_ends():
@@ -388,90 +413,174 @@ def test_spans_past_interpolate_their_ends():
     assert measure.merged([(5, 7), (1, 2), (2, 3), (6, 9)]) == [(1, 3), (5, 9)]
 
 
-def test_clean_steps_do_not_overlap():
+def test_device_spans_count_from_the_source():
+    time = numpy.linspace(0, 30e-9, 3001)
+    gate = pulses([(10, 20)])(time)
+    # an nfet from ground conducts from 0.4 V, and from a 0.9 V source only from 1.3 V
+    assert numpy.ravel(measure.nfet_spans(time, gate, 0.0, 0.4)) == pytest.approx([10.02222e-9, 20.07778e-9], abs=1e-14)
+    assert numpy.ravel(measure.nfet_spans(time, gate, 0.9, 0.4)) == pytest.approx([10.07222e-9, 20.02778e-9], abs=1e-14)
+    # a pfet from VDD conducts below 1.4 V, and from a 1.35 V source only below 0.95 V
+    assert numpy.ravel(measure.pfet_spans(time, VDD - gate, VDD, 0.4)) == pytest.approx([10.02222e-9, 20.07778e-9], abs=1e-14)
+    assert numpy.ravel(measure.pfet_spans(time, VDD - gate, 1.35, 0.4)) == pytest.approx([10.04722e-9, 20.05278e-9], abs=1e-14)
+
+
+def test_switches_take_the_lower_or_higher_channel_node(thresholds):
+    # T1 on a 1.2 V bus counts from T1 at 0.45 V, and T3 from its own 1.35 V, not from the bus
+    spans = measure.switch_spans(step_table({"s1_gate": [(3.5, 4)], "s3_n": [(1.5, 2)]}, bus=1.2), SWITCHES)
+    assert numpy.ravel(spans["T1"]) == pytest.approx([3.54722e-9, 4.05278e-9], abs=1e-14)
+    assert numpy.ravel(spans["T3"]) == pytest.approx([1.54722e-9, 2.05278e-9], abs=1e-14)
+    # on a bus at VDD, T3 counts from VDD
+    spans = measure.switch_spans(step_table({"s3_n": [(1.5, 2)]}, bus=VDD), SWITCHES)
+    assert numpy.ravel(spans["T3"]) == pytest.approx([1.52222e-9, 2.07778e-9], abs=1e-14)
+
+
+def test_clean_steps_do_not_overlap(thresholds):
     assert overlaps(CLEAN_GATES) == []
 
 
-@pytest.mark.parametrize("start, expected", [(2.03, []), (1.97, ["T2 and T3 conduct together from 2.020 to 2.050 ns"])])
-def test_t2_turning_on_30_ps_either_side_of_t3_turning_off(start, expected):
+@pytest.mark.parametrize("start, expected", [(2.06, []), (2.0, ["T2 and T3 conduct together from 2.022 to 2.053 ns"])])
+def test_t2_turning_on_either_side_of_t3_turning_off(thresholds, start, expected):
+    # on the grounded bus, T3 conducts until 52.8 ps after its window and T2's nfet from 22.2 ps into its own
     gates = CLEAN_GATES | {"s2_gate": [(start, 3), (7, 7.5)], "s2_n": [(start, 3), (7, 7.5)]}
     assert overlaps(gates) == expected
 
 
 @pytest.mark.parametrize("node", ["s2_gate", "s2_n"])
-def test_either_t2_device_conducts(node):
+def test_either_t2_device_conducts(thresholds, node):
     # one device of the T2 gate turned on early is enough, and the pulse pair counts once
     assert len(overlaps(CLEAN_GATES | {node: [(1.8, 3), (7, 7.5)]})) == 1
     assert len(overlaps(CLEAN_GATES | {"s2_gate": [(1.8, 3), (7, 7.5)], "s2_n": [(1.9, 3), (7, 7.5)]})) == 1
 
 
-def test_switch_gap_is_the_shortest_hand_over():
-    # the tightest hand-over of the clean write is T1 off at 6.8 ns to T2 on at 7 ns
-    assert measure.switch_gap(step_table(CLEAN_GATES), RECYCLER, VDD) == pytest.approx(0.2e-9, abs=2e-12)
+def test_pull_down_and_t1_overlap_below_half_the_supply(thresholds):
+    # the pull-down falls at 6.2 ns and the up-step's T1 rises from the grounded bus at 6.23 ns
+    gates = CLEAN_GATES | {"s1_gate": [(3.5, 4), (6.23, 6.6)]}
+    assert overlaps(gates) == ["T1 and pull-down conduct together from 6.252 to 6.278 ns"]
+    # both gates are on the off side of half the supply throughout
+    table = step_table(gates)
+    for when in (6.253, 6.265, 6.277):
+        assert level_at(table, f"v({RECYCLER}.wd_gate)", when) < VDD / 2
+        assert level_at(table, f"v({RECYCLER}.s1_gate)", when) < VDD / 2
+    assert measure.switch_gap(table, SWITCHES) == pytest.approx(-25.56e-12, abs=0.5e-12)
 
 
-@pytest.mark.parametrize("start, gap_ps", [(2.03, 30), (1.97, -30)])
-def test_switch_gap_goes_negative_with_an_overlap(start, gap_ps):
+@pytest.mark.parametrize("tight, gap_ps", [("T1 to T2", 144.4), ("T1 to pull-down", 124.4)])
+def test_switch_gap_is_the_shortest_hand_over(thresholds, tight, gap_ps):
+    # in the clean write, T1 off at 6.8778 ns to T2 on at 7.0222 ns is the tightest
+    gates = CLEAN_GATES if tight == "T1 to T2" else CLEAN_GATES | {"s1_gate": [(3.5, 4.12), (6.5, 6.8)]}
+    assert measure.switch_gap(step_table(gates), SWITCHES) == pytest.approx(gap_ps * 1e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("start, gap_ps", [(2.06, 29.4), (2.0, -30.6)])
+def test_switch_gap_goes_negative_with_an_overlap(thresholds, start, gap_ps):
     gates = CLEAN_GATES | {"s2_gate": [(start, 3), (7, 7.5)], "s2_n": [(start, 3), (7, 7.5)]}
-    assert measure.switch_gap(step_table(gates), RECYCLER, VDD) == pytest.approx(gap_ps * 1e-12, abs=2e-12)
+    assert measure.switch_gap(step_table(gates), SWITCHES) == pytest.approx(gap_ps * 1e-12, abs=0.5e-12)
 
 
-def test_switch_gap_without_a_hand_over():
-    assert measure.switch_gap(step_table({"wd_gate": [(4.3, 6.2)]}), RECYCLER, VDD) is None
+def test_switch_gap_without_a_hand_over(thresholds):
+    assert measure.switch_gap(step_table({"wd_gate": [(4.3, 6.2)]}), SWITCHES) is None
 
 
-def test_an_up_step_swapped_with_the_pull_down():
+def test_an_up_step_swapped_with_the_pull_down(thresholds):
     errors = overlaps(CLEAN_GATES | {"s1_gate": [(3.5, 4), (6.0, 6.3)]})
-    assert errors == ["T1 and pull-down conduct together from 6.050 to 6.250 ns"]
+    assert errors == ["T1 and pull-down conduct together from 6.022 to 6.278 ns"]
 
 
-def test_each_pair_of_pulses_is_one_error():
+def test_each_pair_of_pulses_is_one_error(thresholds):
     # the pull-down held across the whole write meets both pulses of every switch
     errors = overlaps(CLEAN_GATES | {"wd_gate": [(1.0, 9.0)]})
     assert len(errors) == 6
     assert sum("T3 and pull-down" in error for error in errors) == 2
 
 
-def test_overlap_check_fails_without_its_gates():
+@pytest.mark.parametrize("node", ["s2_n", "xdut.xgroup3.bus", "t2"])
+def test_overlap_check_fails_without_its_nodes(thresholds, node):
     table = step_table(CLEAN_GATES)
-    del table[f"v({RECYCLER}.s2_n)"]
+    del table[f"v({RECYCLER}.{node})" if node == "s2_n" else f"v({node})"]
     with pytest.raises(measure.MeasureError):
-        measure.overlap_errors(table, RECYCLER, VDD)
+        measure.overlap_errors(table, SWITCHES)
+
+
+@pytest.mark.parametrize("node", ["wd_gate", "t1"])
+def test_overlap_check_fails_on_a_value_that_is_not_a_number(thresholds, node):
     table = step_table(CLEAN_GATES)
-    table[f"v({RECYCLER}.wd_gate)"][700] = float("nan")
+    table[f"v({RECYCLER}.{node})" if node == "wd_gate" else f"v({node})"][700] = float("nan")
     with pytest.raises(measure.MeasureError):
-        measure.overlap_errors(table, RECYCLER, VDD)
+        measure.overlap_errors(table, SWITCHES)
 
 
-def precharge_of(s3_on, se, pre_off=((1, 9), (11, 14))):
-    table = step_table({"s3_n": s3_on}, lines={"pre_n": pre_off, "se": se})
-    return measure.precharge_errors(table, "xdut", RECYCLER, VDD)
+def precharge_table(s3_on, se, pre_off=((1, 9), (11, 14)), bus=0.0):
+    return step_table({"s3_n": s3_on}, lines={"pre_n": pre_off, "se": se}, bus=bus)
 
 
-def test_precharge_off_through_s3_and_se():
+def precharge_of(s3_on, se, pre_off=((1, 9), (11, 14)), bus=0.0):
+    return measure.precharge_errors(precharge_table(s3_on, se, pre_off, bus), "xdut", SWITCHES, VDD, 0.0)
+
+
+def test_precharge_off_through_s3_and_se(thresholds):
     assert precharge_of([(1.5, 2), (8, 8.5)], [(12.5, 13.5)]) == []
 
 
-def test_precharge_on_during_s3_or_se():
+def test_precharge_on_during_s3_or_se(thresholds):
     late_s3 = precharge_of([(1.5, 2), (8.8, 9.3)], [(12.5, 13.5)])
-    assert late_s3 == ["the precharge is on during the T3 switch pulse from 8.850 to 9.350 ns"]
+    assert late_s3 == ["the precharge is on during the T3 switch pulse from 8.847 to 9.353 ns"]
     early_s3 = precharge_of([(0.9, 1.4), (8, 8.5)], [(12.5, 13.5)])
     assert len(early_s3) == 1 and "T3 switch" in early_s3[0]
     late_se = precharge_of([(1.5, 2), (8, 8.5)], [(12.5, 14.2)])
-    assert late_se == ["the precharge is on during the SE pulse from 12.550 to 14.250 ns"]
+    assert late_se == ["the precharge is on during the SE pulse from 12.522 to 14.278 ns"]
     # one pulse across both precharge windows is one error
     assert len(precharge_of([(1.5, 13)], [])) == 1
 
 
-@pytest.mark.parametrize("stop, count", [(13.97, 0), (14.03, 1)])
-def test_se_falling_30_ps_either_side_of_the_precharge(stop, count):
+@pytest.mark.parametrize("stop, count", [(13.9, 0), (13.97, 1)])
+def test_se_falling_either_side_of_the_precharge(thresholds, stop, count):
+    # SE conducts until 77.8 ps after its window, the precharge from 22.2 ps into PRE_N's fall at 14 ns
     assert len(precharge_of([(1.5, 2), (8, 8.5)], [(12.5, stop)])) == count
 
 
-def test_precharge_check_fails_without_pre_n():
-    table = step_table({"s3_n": [(1.5, 2)]}, lines={"se": []})
+def test_precharge_meets_t3_below_half_the_supply(thresholds):
+    # the down-step's T3 from a bus at VDD at 1.03 ns, after PRE_N rises at 1 ns, and the up-step's T3 off at 8.99 ns,
+    # before PRE_N falls at 9 ns
+    down = precharge_table([(1.03, 2), (8, 8.5)], [], bus=VDD)
+    assert measure.precharge_errors(down, "xdut", SWITCHES, VDD, 0.0) == ["the precharge is on during the T3 switch pulse from 1.052 to 2.078 ns"]
+    # PRE_N and s3_n are both on the off side of half the supply while the two conduct
+    assert level_at(down, "v(xdut.pre_n)", 1.065) > VDD / 2 and level_at(down, f"v({RECYCLER}.s3_n)", 1.065) > VDD / 2
+    up = precharge_table([(1.5, 2), (8, 8.99)], [])
+    assert measure.precharge_errors(up, "xdut", SWITCHES, VDD, 0.0) == ["the precharge is on during the T3 switch pulse from 8.047 to 9.043 ns"]
+    assert level_at(up, "v(xdut.pre_n)", 9.03) > VDD / 2
+
+
+def test_se_before_the_first_clock_edge_is_left_out(thresholds):
+    # an SE glitch at 0.2 ns, while the idle precharge is on, counts only when the bench's first edge comes before it
+    table = precharge_table([(1.5, 2), (8, 8.5)], [(0.2, 0.3), (12.5, 13.5)], pre_off=((1, 9), (11, 14)))
+    assert measure.precharge_errors(table, "xdut", SWITCHES, VDD, 0.5e-9) == []
+    assert measure.precharge_errors(table, "xdut", SWITCHES, VDD, 0.0) == ["the precharge is on during the SE pulse from 0.222 to 0.378 ns"]
+    assert measure.precharge_gap(table, "xdut", SWITCHES, VDD, 0.5e-9) == pytest.approx(444.4e-12, abs=0.5e-12)
+    # a T3 pulse there counts all the same
+    early = precharge_table([(0.2, 0.3), (1.5, 2), (8, 8.5)], [(12.5, 13.5)])
+    assert len(measure.precharge_errors(early, "xdut", SWITCHES, VDD, 0.5e-9)) == 1
+
+
+@pytest.mark.parametrize("s3_on, se, gap_ps", [([(1.5, 2), (8, 8.8)], [(12.5, 13.5)], 169.4),
+                                               ([(1.5, 2), (8, 8.5)], [(12.5, 13.8)], 144.4),
+                                               ([(1.5, 2), (8, 8.5)], [(12.5, 14.2)], -255.6)])
+def test_precharge_gap_takes_the_tightest_pulse(thresholds, s3_on, se, gap_ps):
+    table = precharge_table(s3_on, se)
+    assert measure.precharge_gap(table, "xdut", SWITCHES, VDD, 0.0) == pytest.approx(gap_ps * 1e-12, abs=0.5e-12)
+
+
+def test_precharge_gap_without_a_pulse(thresholds):
+    assert measure.precharge_gap(precharge_table([], []), "xdut", SWITCHES, VDD, 0.0) is None
+
+
+@pytest.mark.parametrize("node", ["pre_n", "se"])
+def test_precharge_check_fails_without_its_lines(thresholds, node):
+    table = precharge_table([(1.5, 2)], [])
+    del table[f"v(xdut.{node})"]
     with pytest.raises(measure.MeasureError):
-        measure.precharge_errors(table, "xdut", RECYCLER, VDD)
+        measure.precharge_errors(table, "xdut", SWITCHES, VDD, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.precharge_gap(table, "xdut", SWITCHES, VDD, 0.0)
 
 
 RECYCLING_LINES = {"s1": [(3, 3.5), (6.5, 7)], "wd": [(4, 6)], "wl9": [(4.5, 5.5)]}
@@ -572,6 +681,95 @@ def test_word_line_margins_fail_on_a_bad_input():
         margins_of(table, [WRITE9])
 
 
+# the write's switch gates on a grounded bus: the pull-down lets go 55.6 ps after its window closes (0.8 V) and the
+# up-step's T1 conducts 22.2 ps into its own, 661.1 and 927.8 ps after the word line passes 0.1 V at 5.594 ns
+DEVICE_GATES = {"s1_gate": [(3.5, 4), (6.5, 6.8)], "wd_gate": [(4.3, 6.2)]}
+WD_GATE_GAP_PS = 661.11
+S1_GATE_GAP_PS = 927.78
+
+
+def device_table(windows, bus=0.0):
+    """write_lines, with each write's switch gates (the keys of DEVICE_GATES) taken from its windows."""
+    lines = [{name: pairs for name, pairs in access.items() if name not in DEVICE_GATES} for access in windows]
+    table = write_lines(lines)
+    gates = {}
+    for index, access in enumerate(windows):
+        for node in DEVICE_GATES:
+            gates.setdefault(node, []).extend((index * PERIOD_NS + start, index * PERIOD_NS + stop) for start, stop in access.get(node, []))
+    return table | gate_signals(table["time"], gates, bus)
+
+
+def device_margins_of(table, accesses):
+    return measure.device_margins(table, "xdut", SWITCHES, accesses, 0.0, PERIOD_NS, VDD)
+
+
+def test_device_margins_of_a_clean_write(thresholds):
+    errors, wd_gate_gap, s1_gate_gap = device_margins_of(device_table([RECYCLING_LINES | DEVICE_GATES]), [WRITE9])
+    assert errors == []
+    assert wd_gate_gap * 1e12 == pytest.approx(WD_GATE_GAP_PS, abs=0.5)
+    assert s1_gate_gap * 1e12 == pytest.approx(S1_GATE_GAP_PS, abs=0.5)
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_device_margins_take_the_smallest_gap(thresholds, late_first):
+    late = RECYCLING_LINES | DEVICE_GATES | {"wl3": [(4.5, 5.8)]}
+    del late["wl9"]
+    accesses = [{"kind": "write", "address": 3, "recycle": 1}, WRITE9]
+    windows = [late, RECYCLING_LINES | DEVICE_GATES | {"wl3": []}]
+    if not late_first:
+        accesses, windows = accesses[::-1], windows[::-1]
+    errors, wd_gate_gap, s1_gate_gap = device_margins_of(device_table(windows), accesses)
+    assert errors == []
+    assert wd_gate_gap * 1e12 == pytest.approx(WD_GATE_GAP_PS - 300, abs=0.5)
+    assert s1_gate_gap * 1e12 == pytest.approx(S1_GATE_GAP_PS - 300, abs=0.5)
+
+
+def test_pull_down_lets_go_before_the_word_line_closes(thresholds):
+    windows = [RECYCLING_LINES | DEVICE_GATES | {"wl9": [(4.5, 6.3)]}]
+    errors, wd_gate_gap, s1_gate_gap = device_margins_of(device_table(windows), [WRITE9])
+    assert errors == ["wl9 is above 0.1 V when the pull-down lets go in the write at 0.00 ns, -139 ps"]
+    assert wd_gate_gap * 1e12 == pytest.approx(-138.89, abs=0.5)
+    assert s1_gate_gap * 1e12 == pytest.approx(127.78, abs=0.5)
+
+
+def test_t1_below_half_the_supply_before_the_word_line_closes(thresholds):
+    # T1's gate rises at 5.56 ns from the grounded bus and passes 0.4 V 12.2 ps before the word line passes 0.1 V,
+    # while the gate is still below half the supply
+    windows = [RECYCLING_LINES | DEVICE_GATES | {"s1_gate": [(3.5, 4), (5.56, 6.8)]}]
+    table = device_table(windows)
+    errors, _, s1_gate_gap = device_margins_of(table, [WRITE9])
+    assert errors == ["wl9 is above 0.1 V when T1 starts the up-step in the write at 0.00 ns, -12 ps"]
+    assert s1_gate_gap * 1e12 == pytest.approx(-12.22, abs=0.5)
+    assert level_at(table, f"v({RECYCLER}.s1_gate)", 5.594) < VDD / 2
+
+
+def test_device_margins_count_from_the_bus(thresholds):
+    # on a bus at 1.2 V, T1 counts from T1 at 0.45 V, so the up-step starts at 0.85 V, 25 ps later
+    _, _, s1_gate_gap = device_margins_of(device_table([RECYCLING_LINES | DEVICE_GATES], bus=1.2), [WRITE9])
+    assert s1_gate_gap * 1e12 == pytest.approx(S1_GATE_GAP_PS + 25, abs=0.5)
+
+
+def test_missing_device_edges_in_a_write_are_errors(thresholds):
+    no_up_step = device_margins_of(device_table([RECYCLING_LINES | DEVICE_GATES | {"s1_gate": [(3.5, 4)]}]), [WRITE9])
+    assert no_up_step[0] == ["T1 has no up-step in the write at 0.00 ns"] and no_up_step[2] is None
+    no_pull_down = device_margins_of(device_table([RECYCLING_LINES | DEVICE_GATES | {"wd_gate": []}]), [WRITE9])
+    assert no_pull_down[0] == ["the pull-down does not let go in the write at 0.00 ns"] and no_pull_down[1] is None
+    baseline = device_margins_of(device_table([RECYCLING_LINES | DEVICE_GATES | {"s1_gate": []}]), [BASELINE9])
+    assert baseline[0] == [] and baseline[2] is None
+    assert baseline[1] * 1e12 == pytest.approx(WD_GATE_GAP_PS, abs=0.5)
+
+
+@pytest.mark.parametrize("damage", ["bus", "t1", "wd_gate", "nan"])
+def test_device_margins_fail_on_a_bad_input(thresholds, damage):
+    table = device_table([RECYCLING_LINES | DEVICE_GATES])
+    if damage == "nan":
+        table[f"v({RECYCLER}.s1_gate)"][1300] = float("nan")
+    else:
+        del table[{"bus": "v(xdut.xgroup3.bus)", "t1": "v(t1)", "wd_gate": f"v({RECYCLER}.wd_gate)"}[damage]]
+    with pytest.raises(measure.MeasureError):
+        device_margins_of(table, [WRITE9])
+
+
 def bus_table(levels, groups=(0, 1), reads=0):
     """Writes of word 9 whose buses take the given levels only while the word line is above half the supply.
 
@@ -650,7 +848,7 @@ def write_column_table(folder, write_lines_by_access, read_se=(2.5, 2.9)):
 
 
 @pytest.fixture
-def column_run(monkeypatch, tmp_path):
+def column_run(monkeypatch, tmp_path, thresholds):
     monkeypatch.chdir(Path(__file__).resolve().parent.parent)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
@@ -658,21 +856,29 @@ def column_run(monkeypatch, tmp_path):
 
 
 def test_column_prints_the_ordered_edge_figures(column_run, capsys):
+    # on the 1.2 V bus, T1 counts from T1 (0.45 V) and T2 from T2 (0.9 V): T1 off at 6.853 ns to T2's pfet on at
+    # 7.056 ns is the tightest hand-over, SE off to the precharge on in the read the tightest of the precharge, and the
+    # up-step's T1 conducts from 0.85 V, 952.8 ps after the word line
     write_column_table(column_run, [{}, {}])
     assert measure.main(["measure.py", "column"]) == 0
     printed = capsys.readouterr().out.split("\n")
-    for line in ("sequence_errors = 0", "order_errors = 0", f"wd_after_word_line_ps = {WD_GAP_PS:.1f}",
-                 f"s1_after_word_line_ps = {S1_GAP_PS:.1f}", "bus_open_word_line_v = 0.0700"):
+    for line in ("sequence_errors = 0", "order_errors = 0", "switch_gap_ps = 202.8", "precharge_gap_ps = 244.4",
+                 f"wd_after_word_line_ps = {WD_GAP_PS:.1f}", f"wd_gate_after_word_line_ps = {WD_GATE_GAP_PS:.1f}",
+                 f"s1_after_word_line_ps = {S1_GAP_PS:.1f}", f"s1_gate_after_word_line_ps = {S1_GATE_GAP_PS + 25:.1f}",
+                 "bus_open_word_line_v = 0.0700"):
         assert line in printed
 
 
 def test_column_counts_a_word_line_open_at_wd_fall(column_run, capsys):
+    # the word line passes 0.1 V at 6.294 ns, after WD falls and after the pull-down lets go
     write_column_table(column_run, [{}, {"wl9": [(4.5, 6.2)]}])
     assert measure.main(["measure.py", "column"]) == 0
     captured = capsys.readouterr()
     printed = captured.out.split("\n")
-    assert "order_errors = 1" in printed and "wd_after_word_line_ps = -244.4" in printed
+    assert "order_errors = 2" in printed and "wd_after_word_line_ps = -244.4" in printed
+    assert "wd_gate_after_word_line_ps = -38.9" in printed
     assert f"wl9 is above 0.1 V when WD falls in the write at {COLUMN_EDGE_NS + 40:.2f} ns" in captured.err
+    assert f"wl9 is above 0.1 V when the pull-down lets go in the write at {COLUMN_EDGE_NS + 40:.2f} ns" in captured.err
 
 
 def test_column_counts_se_on_after_the_precharge_returns(column_run, capsys):
@@ -683,12 +889,14 @@ def test_column_counts_se_on_after_the_precharge_returns(column_run, capsys):
     assert captured.err.count("the precharge is on during the SE pulse") == 2
 
 
-def test_column_fails_without_the_recycler_gates(column_run):
+@pytest.mark.parametrize("node", ["s3_n", "v(t3)", "xgroup3.bus"])
+def test_column_fails_without_the_recycler_nodes(column_run, node):
     write_column_table(column_run, [{}, {}])
     path = column_run / "column.dat"
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    keep = [index for index, name in enumerate(names) if "s3_n" not in name]
+    keep = [index for index, name in enumerate(names) if node not in name]
+    assert len(keep) == len(names) - 1
     path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines if line.strip()) + "\n")
     assert measure.main(["measure.py", "column"]) == 1
 

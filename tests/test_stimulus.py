@@ -127,3 +127,83 @@ def test_energy_windows_flip_the_same_cells_and_toggle_the_same_inputs():
     recycle, baseline = window_activity(accesses, 8, 8), window_activity(accesses, 24, 8)
     assert recycle == baseline and recycle[0] > 0
     assert [(a.address, a.data) for a in accesses[8:16]] == [(a.address, a.data) for a in accesses[24:32]]
+
+
+def deck_stimulus(deck):
+    """The stimulus that a bench deck includes, and whether its .tran starts with uic."""
+    text = deck.read_text()
+    stimulus = re.search(r"(?m)^\.include \.\./tests/cases/(\w+)\.stim\.sp$", text)
+    tran = re.search(r"(?m)^\.tran .*$", text)
+    return stimulus and stimulus.group(1), bool(tran and re.search(r"\buic\b", tran.group(0)))
+
+
+def test_every_uic_bench_starts_each_bus_at_vdd():
+    root = Path(__file__).resolve().parent.parent
+    assert re.search(r"(?m)^xmux0 \S+ \S+ BUS ", (root / "cells/tayro_group.sp").read_text())
+    benches = [deck_stimulus(deck) for deck in sorted((root / "benches").glob("*.sp"))]
+    benches = [(name, uic) for name, uic in benches if name]
+    assert {name for name, uic in benches if not uic} == {"standby"}
+    assert len(benches) >= 8
+    for name, uic in benches:
+        text = (root / "tests/cases" / f"{name}.stim.sp").read_text()
+        groups = set(re.findall(r"(?m)^\.ic v\((\S+)\.xcell_r0_c0\.q\)", text))
+        buses = set(re.findall(r"v\((\S+)\.bus\)=\{vdd\}", text))
+        assert groups, name
+        assert buses == (groups if uic else set()), name
+
+
+def first_access_levels(access):
+    levels = {"EN": 1, "WE": int(access.kind == "write"), "RCY_EN": access.recycle}
+    levels.update({f"A{bit}": access.address >> bit & 1 for bit in range(4)})
+    if access.kind == "write":
+        levels.update({f"D{bit}": access.data >> bit & 1 for bit in range(gen_stimulus.BITS)})
+    return levels
+
+
+def level_at(waveform, time):
+    return [level for point, level in waveform.points if point <= time][-1]
+
+
+def test_the_lead_in_releases_reset_and_sets_inputs_before_the_first_edge():
+    cases = Path(__file__).resolve().parent / "cases"
+    benches = (gen_stimulus.macro, gen_stimulus.energy, gen_stimulus.power, gen_stimulus.demo, gen_stimulus.column,
+               gen_stimulus.read, gen_stimulus.startup)
+    release = gen_stimulus.RESET_RELEASE_NS + gen_stimulus.EDGE_NS
+    for bench in benches:
+        accesses = bench()
+        first_edge = json.loads((cases / f"{bench.__name__}.expect.json").read_text())["first_edge_ns"]
+        pins, _ = gen_stimulus.waveforms(accesses, len(accesses), first_edge)
+        # reset is low from the start and high a nanosecond before the first edge, and the clock stays low
+        assert pins["RST_N"].points == [(0.0, 0), (gen_stimulus.RESET_RELEASE_NS, 0), (release, 1)], bench.__name__
+        assert release <= first_edge - 1.0, bench.__name__
+        assert all(level == 0 for time, level in pins["CLK"].points if time <= first_edge), bench.__name__
+        for pin, level in first_access_levels(accesses[0]).items():
+            changes = [time for time, _ in pins[pin].points[1:] if time <= first_edge]
+            assert all(gen_stimulus.RESET_RELEASE_NS <= time <= first_edge - 1.0 for time in changes), (bench.__name__, pin)
+            assert level_at(pins[pin], first_edge) == level, (bench.__name__, pin)
+    assert gen_stimulus.SLICE_FIRST_EDGE_NS < gen_stimulus.FIRST_EDGE_NS
+
+
+def test_the_first_inputs_wait_for_the_reset_release_when_the_lead_in_is_short():
+    pins, _ = gen_stimulus.waveforms([gen_stimulus.Access("write", 5, 0x0001), gen_stimulus.Access("read", 5)], 2, 5.0)
+    release = gen_stimulus.RESET_RELEASE_NS
+    assert pins["EN"].points[1:3] == [(release, 0), (release + gen_stimulus.EDGE_NS, 1)]
+    assert (5.0 + gen_stimulus.PERIOD_NS / 2, 1) in pins["WE"].points
+
+
+def test_standby_windows_lie_inside_the_run_in_order():
+    cases = Path(__file__).resolve().parent / "cases"
+    text = (cases / "standby.stim.sp").read_text()
+    record = json.loads((cases / "standby.expect.json").read_text())
+    params = {name: float(value) for name, value in re.findall(r"\b(t_\w+)=([\d.]+)n", text)}
+    clock = re.search(r"(?m)^vCLK CLK_src 0 pwl\((.*)\)$", text).group(1).split()
+    points = [(float(clock[index].rstrip("n")), clock[index + 1]) for index in range(0, len(clock), 2)]
+    rises = [time for (time, level), (_, following) in zip(points, points[1:]) if level == "0" and following != "0"]
+    period = gen_stimulus.PERIOD_NS
+    assert 0 < params["t_stopped_start"] < params["t_stopped_stop"] <= rises[0]
+    assert rises[0] < params["t_running_start"] < params["t_running_stop"] <= params["t_stop"] == record["stop_ns"]
+    assert record["start_state_ns"] == params["t_stopped_start"] and record["accesses"] == []
+    # the running window leaves out the clock's first cycle and spans whole cycles, each from a rising edge
+    assert params["t_running_start"] - rises[0] >= period and params["t_running_start"] in rises
+    assert (params["t_running_stop"] - params["t_running_start"]) % period == 0
+    assert (gen_stimulus.STANDBY_STOPPED_NS, (params["t_running_start"], params["t_running_stop"])) == gen_stimulus.standby_windows()

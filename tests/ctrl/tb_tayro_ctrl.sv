@@ -93,7 +93,7 @@ module tb_tayro_ctrl;
     write = kind == BASE || kind == RCY;
     case (index)
       LINE_PRE_N: expected = kind == READ ? inside_window(k, 4, 17)
-                                          : write && inside_window(k, 4, 38);
+                                          : write && inside_window(k, 5, 38);
       LINE_WM:    expected = write && inside_window(k, 4, 40);
       LINE_S3:    expected = kind == RCY && (inside_window(k, 6, 8) || inside_window(k, 34, 37));
       LINE_S2:    expected = kind == RCY && (inside_window(k, 9, 12) || inside_window(k, 30, 33));
