@@ -15,7 +15,7 @@ include mk/ctrl.mk
 
 netlists: $(GENERATED_CELLS) $(PERIPHERY_CELLS)
 
-$(GENERATED_CELLS) &: scripts/gen_netlists.py $(foreach cell,bitcell precharge write_mux sense_amp recycler drivers row_decoder,cells/tayro_$(cell).sp)
+$(GENERATED_CELLS) &: scripts/gen_netlists.py $(foreach cell,bitcell precharge write_mux sense_amp recycler drivers row_decoder timing,cells/tayro_$(cell).sp)
 	$(PYTHON) scripts/gen_netlists.py
 
 $(PERIPHERY_CELLS) &: scripts/gen_periphery.py

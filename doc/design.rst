@@ -34,11 +34,11 @@ The macro ties all four to VDDB. ``tayro_slice`` is the critical slice of the co
 
 Equal stand-in devices are merged into one of their summed width, so the slice has 46 stand-in transistors where the nearer groups have 1,680. The controller netlist of the slice is written by ``scripts/ctrl_netlist.py --drop`` from the same Yosys netlist as the macro's. It leaves out every cell that serves only the dropped ports (D0 to D11 and DQ0 to DQ11), and keeps the input stages of the removed registers as a load on the gated clock and RST_N, so the chain starts as it does in the macro.
 
-The slice's decoder (``tayro_row_decoder_slice``, written by ``scripts/gen_netlists.py`` from the decoder netlist) drives only the rows that the slice's benches address: word 9 (column and margins benches) and words 0 and 15 (read and start-up benches). Every other row keeps its NOR, whose three series pfets and three pull-downs load the predecoded lines and the enable as in the macro, and loses the two inverters that drive its word line; the group's word lines of those rows are tied to VSS, where their drivers hold them in the macro, and carry no stand-in. A first cut that merged those NORs into tied-channel devices put the enable pfets' whole gate capacitance on the enable line, where the real ones sit in a stack that is off, and made the word line fall about 140 ps later than in the macro (WD after the word line 60 to 120 ps against about 230 ps, 14 mismatch samples at ss, -40 C), so it was not taken. A pytest checks that the stimuli of the slice's benches address no other row. The slice has 1,820 transistors against 3,862 in the macro's core (controller 714 against 1,044, the far group 560, chain 328, decoder 150 against 202, drivers 48).
+The slice's decoder (``tayro_row_decoder_slice``, written by ``scripts/gen_netlists.py`` from the decoder netlist) drives only the rows that the slice's benches address: word 9 (column and margins benches) and words 0 and 15 (read and start-up benches). Every other row keeps its NOR, whose three series pfets and three pull-downs load the predecoded lines and the enable as in the macro, and loses the two inverters that drive its word line; the group's word lines of those rows are tied to VSS, where their drivers hold them in the macro, and carry no stand-in. A first cut that merged those NORs into tied-channel devices put the enable pfets' whole gate capacitance on the enable line, where the real ones sit in a stack that is off, and made the word line fall about 140 ps later than in the macro (WD after the word line 60 to 120 ps against about 230 ps, 14 mismatch samples at ss, -40 C), so it was not taken. A pytest checks that the stimuli of the slice's benches address no other row. The slice has 1,774 transistors against 3,816 in the macro's core (controller 724 against 1,054, the far group 560, chain 272, decoder 150 against 202, drivers 48).
 
 The read bench ran on the whole macro before, and each of its ten runs spent about 3.5 minutes of its 6 to 8 setting up the kit's models for every device. In the schematic every group sees the same lines and loads, so the far group's Q12 to Q15 give the macro's access time. At tt the slice gave a clock to Q of 3.530 ns at -40 C and 3.375 ns at 85 C against 3.510 and 3.359 ns for the whole macro (``signoff sim`` of both read decks at tt, schematic), 20 ps slower, in 100 s a run against about 7 minutes. Once the group is extracted, the slice holds it at the far end of the word line.
 
-The slice's edges were compared with the macro's at tt, 1.8 V, 27 C, on this design with the slice's decoder, in two scratch copies of the column deck that run the column bench's accesses (two writes and two reads of word 9) on the slice and on the whole macro and save the shared lines (``signoff sim`` of both decks at tt, schematic, uic start). Over the 61 edges of PRE_N, WM, S1 to S3, WD, SE, WL_EN and the word line, the slice's edge is 7 ps earlier to 45 ps later than the macro's (a tap is 204 ps at tt), and the bit-line differential at SE is 960.0 and 949.7 mV on the slice against 954.3 and 943.4 mV in the macro. The slice ran in 80 s, the macro in 171 s. An earlier comparison, before the read precharge and the T2 local driver took their present form and with the whole decoder, gave at most 41 ps over 48 edges.
+The slice's edges were compared with the whole macro's at tt, ss and ff on this design, taking each edge from its own access's clock edge: the column bench's run without mismatch at each corner's supply and temperature (``signoff sim``, schematic, uic start) against the macro bench's run of the .ci/run of commit 739d3d9, over the 24 edges of PRE_N, WM, S1 to S3, WD, WL_EN, the word line and the far group's switch and pull-down gates in a recycling write of word 9, and the 8 edges of PRE_N, WL_EN, SE and the word line in a read of word 9. Against the macro's writes and reads, which come after other accesses, the column bench's second write and read lie -8.9 to +39.0 ps from the macro's at tt, +4.4 to +48.4 ps at ss and -0.9 to +29.0 ps at ff, so the slice is up to 48 ps late, and a margin between two edges judged on the slice lies within about 48 ps of the macro's (the spread of the offsets at tt). The column bench's first write, the first access after the uic start, runs slower: its edges lie +2.3 to +143.2 ps from the macro's at tt, +48.2 to +287.4 ps at ss and -4.8 to +132.8 ps at ff, growing along the write, so the chain runs about 1.5% slow in the first access after the start. The benches take the least margin over their writes, which the second write sets. An earlier comparison at tt on the design of commit a8e31aa, with the column bench's accesses run on both circuits, gave -7 to +45 ps over 61 edges.
 
 The power bench runs ``tayro_macro_probed`` (``cells/tayro_probed.sp``, included by that bench alone), the macro with a zero-volt source between the core's supply and each block's supply pin: the timing chain, the row decoder with its word-line drivers, each line driver of ``tayro_drivers`` (PRE_N, WM, S1 to S3 and WD on VDDB, WL_EN, SE and AQ0 to AQ3 on VDD, each on a pin of its own in ``tayro_drivers_probed``) and the groups' four pins, which the four groups share. The group's pins separate its parts only in part, so those probes are named after all that each pin feeds: VDD the cells and sense amplifiers, VDDBL the precharge, VDDBW the muxes with the recyclers' pull-down drivers and bus clamp wells, and VDDBR the recyclers' step drivers and switch wells. The controller stays on VDDC. The deck prints each probe's energy per write and per read over the same cycles as the supplies', and ``benches/measure.py`` prints the table with each block's power and fails the run when the probes on VDD or on VDDB add up to more than 0.5% off that supply's own figure, or their power to more than 0.5% off avg_uw. ``tests/test_generated.py`` checks that the probed core is the core with the probes taken out.
 
@@ -47,7 +47,7 @@ The group, macro, slice and probed netlists are typed out by ``scripts/gen_netli
 Timing
 ------
 
-The timing chain has 40 taps at half-slot spacing (h = t_u/2). Slot k of the plan runs from TAP(2k+2) to TAP(2k+4), so slot 1 starts one whole slot after START. That spare slot gives the controller's registers about 0.8 ns at tt to settle before the first tap-timed decision, which closes the race between the WE register and the first tap. Every step enable ends half a slot before the next one begins, so no two bus connections can overlap even with the skew of the enable paths. The down-steps end one tap earlier than the plan's slots, so S1 falls two taps before WD rises: with one tap between them, T1 and the pull-down conducted together in 5 of 200 mismatch samples at ss (doc/failures.rst). The S3 down-step, the shortest, is two taps long, because the bus moves least in it (from VDD to T3). A write holds the precharge one tap past WM on, so that the bus, which the idle clamp drains between writes, is back near VDD when S3 turns on (finding R28, doc/failures.rst). A read turns the precharge off at TAP4, two taps before its word line opens.
+The timing chain keeps the 25 taps that the controller uses, on a grid of half slots (h = t_u/2) numbered as the 40 taps of the first chain: TAP2, TAP4 to TAP6, TAP8, TAP9, TAP11 to TAP13, TAP15 to TAP19, TAP22, TAP23, TAP25, TAP26, TAP29, TAP30, TAP33, TAP34, TAP37, TAP38 and TAP40. Slot k of the plan runs from TAP(2k+2) to TAP(2k+4), so slot 1 starts one whole slot after START. Each tap is one stage: a starved input inverter sets the tap's edges, an output inverter sets the next interval, and the tap inverter drives the controller's flip-flops. An interval of two or three half slots takes two or three short starving pfets and pull-down nfets in series, because a single long channel spread an interval by up to 11% over temperature and supply. The chain has 272 transistors against the first chain's 328 and draws 853 fJ an access at tt against 1106 fJ (a scratch deck of the chain alone, driving the controller cells that load its taps, START from the kit's flip-flop reset by TAP8 and TAP9, 5 ps step). In that deck every used tap's rising and falling edge lies within 3% or 15 ps of the first chain's at tt, ss, ff, sf and fs and at ss, 85 C and ff, -40 C, and the tap pulse is within 5.2% of its width. That spare slot gives the controller's registers about 0.8 ns at tt to settle before the first tap-timed decision, which closes the race between the WE register and the first tap. Every step enable ends half a slot before the next one begins, so no two bus connections can overlap even with the skew of the enable paths. The down-steps end one tap earlier than the plan's slots, so S1 falls two taps before WD rises: with one tap between them, T1 and the pull-down conducted together in 5 of 200 mismatch samples at ss (doc/failures.rst). The S3 down-step, the shortest, is two taps long, because the bus moves least in it (from VDD to T3). A write holds the precharge one tap past WM on, so that the bus, which the idle clamp drains between writes, is back near VDD when S3 turns on (finding R28, doc/failures.rst). A read turns the precharge off at TAP4, two taps before its word line opens.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ The timing chain has 40 taps at half-slot spacing (h = t_u/2). Slot k of the pla
 
 The read word line is two taps long. A one-tap enable (TAP6 to TAP7) does not leave the controller: in a scratch run of the column bench at tt, the TAP7 reset reached the WL_EN flip-flop 112 ps after its set clock, before its clock-to-Q of about 0.3 ns, so WL_EN stayed low and the read failed. SE rises at TAP11, after the read word line has closed, so the sense amplifier sees the whole bit-line swing and the cell is isolated while the latch resolves. The read precharge returns at TAP17, two taps after SE falls, so the precharge is never on while SE is. With the earlier reset at TAP13 the precharge was on for the last 0.34 ns of SE at tt, which the ordered-edge check counts as an error, although the SE-gated pass devices were off then. After SE falls, the sense node that was low charges from its bit line for those two taps. The output latch holds Q through it, because the node only rises.
 
-Stages 20 to 23 of the chain are made like the cell. Each stage's pull-down is an access-like nfet (0.42/0.5 um, gate on the stage input) in series with a pull-down-like nfet (0.84/0.5 um, gate on VDD), so the write word-line window from TAP19 to TAP22, and the guard stage before the S1 up-step, follow the cell's write current over corners and temperature. The other stages are pfet-limited, which makes the chain 1.74 times slower at ss than at tt.
+The write word-line window from TAP19 to TAP22, and the guard stage from TAP22 to TAP23 before the S1 up-step, are made like the cell. Each of the window's three inverters pulls down through access-like nfets (0.42/0.5 um, gate on the stage input) in series with pull-down-like nfets (0.84/0.5 um, gate on VDD), two, three and one pair of them, so the window follows the cell's write current over corners and temperature; over the seven points above it is 0.974 to 1.010 times the first chain's window, and TAP22 to TAP25 is 0.2 to 6.1% longer, which widens the margin of WD after the word line. The other stages are pfet-limited, which makes the chain about 1.7 times slower at ss than at tt.
 
 .. list-table::
    :header-rows: 1
@@ -99,19 +99,23 @@ Stages 20 to 23 of the chain are made like the cell. Each stage's pull-down is a
    * - Corner
      - Tap spacing (ns)
    * - tt, 1.8 V, 27 C
-     - 0.204
+     - 0.211
    * - ss, 1.62 V, -40 C
-     - 0.353
+     - 0.356
    * - ss, 1.62 V, 85 C
-     - 0.298
+     - 0.322
    * - ff, 1.98 V, 85 C
-     - 0.133
+     - 0.146
+   * - ff, 1.98 V, -40 C
+     - 0.147
    * - fs, 1.62 V, -40 C
-     - 0.263
+     - 0.273
    * - sf, 1.62 V, 85 C
-     - 0.250
+     - 0.274
 
-The margins bench (``make margins``, nominal devices) runs the column bench's accesses on the critical slice and measures the write word line of the far group against the enables around it. The write window is the word line's time above half the supply. The write time runs from the word line's 50% point to the crossing of q and qb in the flipping cell. The last two columns give the time from the word line's fall below 10% of the supply to the fall of WD and to the S1 up-step.
+The spacing is the mean from TAP2 to TAP40 in the chain deck above.
+
+The margins bench (``make margins``, nominal devices) runs the column bench's accesses on the critical slice and measures the write word line of the far group against the enables around it. The write window is the word line's time above half the supply. The write time runs from the word line's 50% point to the crossing of q and qb in the flipping cell. The next columns give the time from the word line's fall below 10% of the supply to the fall of WD through half the supply and to the pull-down's gate falling below 0.83 V, where it lets go of the bus, and to the S1 up-step at half the supply and to T1 conducting from its threshold above the bus. The figures come from one ``signoff sim`` run of the margins bench at every corner on this design (schematic); the slice's edges lie within the offsets to the whole macro's given in Composition.
 
 .. list-table::
    :header-rows: 1
@@ -120,32 +124,46 @@ The margins bench (``make margins``, nominal devices) runs the column bench's ac
      - Write window (ns)
      - Write time (ns)
      - WD after word line (ps)
+     - Pull-down gate after word line (ps)
      - S1 after word line (ps)
+     - T1 after word line (ps)
    * - tt, 1.8 V, 27 C
-     - 0.463
-     - 0.832
-     - 1.281
-     - 3.85%
+     - 1.045
+     - 0.206
+     - 112.0
+     - 261.2
+     - 350.9
+     - 420.5
    * - ss, 1.62 V, -40 C
-     - 0.422
-     - 0.686
-     - 1.236
-     - 7.63%
+     - 1.397
+     - 0.253
+     - 208.2
+     - 436.3
+     - 624.8
+     - 771.3
    * - ff, 1.98 V, 85 C
-     - 0.483
-     - 0.924
-     - 1.337
-     - 7.47%
+     - 0.821
+     - 0.182
+     - 76.1
+     - 176.2
+     - 238.0
+     - 272.0
    * - sf, 1.62 V, 85 C
-     - 0.430
-     - 0.765
-     - 1.171
-     - 2.81%
+     - 1.408
+     - 0.250
+     - 226.8
+     - 413.0
+     - 497.4
+     - 587.9
    * - fs, 1.62 V, -40 C
-     - 0.391
-     - 0.676
-     - 1.181
-     - 8.27%
+     - 1.114
+     - 0.228
+     - 90.8
+     - 276.0
+     - 432.9
+     - 548.1
+
+The bench also prints the time from the read word line's fall below 10% of the supply to SE's rise through half the supply: 100.9 ps at ss, 32.3 ps at sf and 52.9 ps at fs, but -11.2 ps at tt and -32.0 ps at ff, where SE rises while the read word line is still above 10%. The design of commit a8e31aa gave -20.1 ps at ff in the same bench. No read failed in any run, and what the late word line does to the sensed differential was not measured apart; it is left to the power attempt, which takes the read timing.
 
 TAP40 falls 15.65 ns after the clock edge at ss, 1.62 V, -40 C, so the whole write ends inside the 20 ns cycle. The chain is started by the gated clock's rising edge alone, so a clock high time of 40% does not shorten any slot.
 
@@ -231,7 +249,7 @@ Idle tanks
 
 With the mux off, the bus floats, and the eight mux pass pfets, whose sources sit on precharged bit lines, lift it to about 1.9 V at ff, 1.98 V, 85 C. The T2 pfet and the T3 switch then see almost no gate drive and leak into their tanks. In a scratch deck of one group at ff, 85 C with the first cut's recycler, T2 charged at 5.9 nA and T3 at 1.3 nA (1.98 V). The pfet clamp from the bus to ground, gated by T2, holds the idle bus at about 1.5 V, a threshold above T2, where every switch is off with a negative or small gate drive. In the same deck the tank currents fell to -0.004 nA (T2) and 0.002 nA (T3), about the junction leakage of the tank nodes, with no slower step and about 9 fJ more per group write at tt. Other fixes tried there cost more: a keeper that grounds the bus after every write (125 fJ a group write), longer T2 and T3 switches (slower steps, up to 77% of the S3 up-step left at ss, -40 C), and stacked switches (2.3 nA still on T2).
 
-The standby bench prints the mean current into each of the twelve tanks over the stopped-clock window. It turns device bypass off, because bypass keeps the last current of a device whose voltages barely move and buried those currents in noise.
+The standby bench starts from an operating point and runs 180 ns at ff, 1.98 V, 85 C: the clock stays low until 120 ns, the stopped-clock window is 100 to 120 ns, and the running window, with the clock running and EN low, covers the second and third cycles, since the first draws 1.5% more than the later ones. On the design with the 0.42/2 um clamp these windows gave the idle current within 0.3%, the clock-running current within 0.1% and the largest tank current within 0.2% of the 700 ns run's (450 to 500 ns and 600 to 700 ns), in under half of its wall time. The operating point skips its direct Newton step (``.option noopiter``), which never converged on this deck and always ended in gmin stepping; the figures were the same to every printed digit. The standby bench prints the mean current into each of the twelve tanks over the stopped-clock window. It turns device bypass off, because bypass keeps the last current of a device whose voltages barely move and buried those currents in noise.
 
 Start-up of the tanks
 ~~~~~~~~~~~~~~~~~~~~~
@@ -491,7 +509,7 @@ Simulation settings
 
 The whole-circuit benches run with KLU, device bypass and trtol=2, with a print step of 0.5 ns and a maximum time step of 50 ps. A tap pulse at ff, 85 C is eight taps of 0.133 ns, so it holds at least 20 points, and the shortest enable (a read word line of two taps, 0.27 ns at ff) holds five. The first cut's 0.5 ns maximum step stepped over a tap edge at tt and clocked a flip-flop twice (see doc/failures.rst). Every whole-circuit bench starts its cells with ``.ic`` on both nodes from a written pattern, counts the cells not within 10% of a rail where its measured window opens, and checks the enable sequence at every access (``benches/measure.py``).
 
-Every bench but the standby bench runs ``.tran`` with ``uic``: it starts from its ``.ic`` lines (both nodes of every cell, the tanks, and the first inverter of each recycler's four local drivers, whose idle level is high) with every other node at 0 V, and computes no operating point. Every enable is low when idle, so the controller, the drivers and the lines start at their idle level, and the inverters that are set keep every switch off while the supplies come up; the reset and the 12 to 15 ns before the first clock edge let the rest settle. With an operating point, ngspice clears the matrix row of each ``.ic`` node in every iteration, and the operating point of these decks takes several hundred iterations of gmin stepping: a profile of a column run (perf, ss, -40 C) put 59% of the time before the first step in that one loop. The operating point took about 35 s of each slice run and about 200 s of each whole-macro run, the time that the notes had put down to setting up the kit's models. With ``uic`` a whole-macro run reaches its first step in about 15 s, though the macro bench's seven runs in CI still took 53 to 61 minutes, within the spread of seven runs sharing the machine. Without the set inverters, a column run at ss started with T3 and T2 conducting together for 0.1 ns and the precharge on during T3, which the order check counted. The standby bench makes no access, so nothing drives the buses; from a uic start each bus sat at 0 V and T2 leaked into it at 0.112 nA through the stopped-clock window at ff, 85 C, so that bench starts from an operating point, which puts each bus at its leakage balance (doc/failures.rst). Other settings were tried on one column run at ss, -40 C (scratch copies of one sample's deck, schematic): a step bound of 100 or 200 ps, trtol=7, reltol=3e-3, vntol=1e-4, abstol=1e-10, itl4 of 30 or 100, rshunt=1e12, gear integration and device bypass off each changed the transient's Newton iterations (about 10,300, five a time point) by at most 12%. A 100 ps bound with trtol=7 took 34% fewer, but moved the S1 up-step's margin to the word line by 64 ps and the bit-line differential by 23 mV. None was taken.
+Every bench but the standby bench runs ``.tran`` with ``uic``: it starts from its ``.ic`` lines (both nodes of every cell, the tanks, and the first inverter of each recycler's four local drivers, whose idle level is high) with every other node at 0 V, and computes no operating point. Every enable is low when idle, so the controller, the drivers and the lines start at their idle level, and the inverters that are set keep every switch off while the supplies come up. Each bus starts at VDD, where a write leaves it as WM turns off, and the idle clamp drains it from there as it would after a write (finding R31): from 0 V, the first write's bus and bit lines shared down below T3 and its S3 down-step took charge out of T3. The reset is released at 2 ns and the first clock edge comes at 10 ns in the slice benches and at 15 ns in the whole-macro benches. The slice's lead-in is set by the timing chain, whose cell-like stages race as the supplies come up and can send one false pulse down the chain; it had left the last tap by 7.8 ns at the latest (ss, 1.62 V, -40 C), and a false tap edge after the first clock edge would clock that access's enables. The whole-macro benches keep 15 ns, because the power deck's measured windows are written out in ns, and the 5 ns saved is under 1% of their runs. With an operating point, ngspice clears the matrix row of each ``.ic`` node in every iteration, and the operating point of these decks takes several hundred iterations of gmin stepping: a profile of a column run (perf, ss, -40 C) put 59% of the time before the first step in that one loop. The operating point took about 35 s of each slice run and about 200 s of each whole-macro run, the time that the notes had put down to setting up the kit's models. With ``uic`` a whole-macro run reaches its first step in about 15 s, though the macro bench's seven runs in CI still took 53 to 61 minutes, within the spread of seven runs sharing the machine. Without the set inverters, a column run at ss started with T3 and T2 conducting together for 0.1 ns and the precharge on during T3, which the order check counted. The standby bench makes no access, so nothing drives the buses; from a uic start each bus sat at 0 V and T2 leaked into it at 0.112 nA through the stopped-clock window at ff, 85 C, so that bench starts from an operating point, which puts each bus at its leakage balance (doc/failures.rst). Other settings were tried on one column run at ss, -40 C (scratch copies of one sample's deck, schematic): a step bound of 100 or 200 ps, trtol=7, reltol=3e-3, vntol=1e-4, abstol=1e-10, itl4 of 30 or 100, rshunt=1e12, gear integration and device bypass off each changed the transient's Newton iterations (about 10,300, five a time point) by at most 12%. A 100 ps bound with trtol=7 took 34% fewer, but moved the S1 up-step's margin to the word line by 64 ps and the bit-line differential by 23 mV. None was taken.
 
 Crossings
 ---------

@@ -95,7 +95,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R15
      - high
      - A whole-macro run took 28 to 30 s per cycle and 3.5 GB, CI took 82 minutes, and three binding rows and a goal never ran in CI.
-     - In part. The critical slice keeps the far group, the chain and drivers, the word-line drivers of the rows that its benches address (0, 9 and 15) with the other rows' NORs as loads, and a controller netlist without the nearer groups' data registers (714 transistors against 1,044), with the nearer groups as 46 merged stand-in devices: 1,820 transistors in all against 3,862 in the macro's core. Every bench but the standby bench now starts with uic from its .ic lines, as the operating point with an .ic on every cell took about 35 s of each slice run and 200 s of each whole-macro run (doc/failures.rst). A .ci/run with the start-up bench in it would have ended about 110 minutes in, as signoff starts its five runs (34 to 37 minutes each) after the seven whole-macro runs, and the column bench's 200 samples (about 73 s each with seven at once, about 230 core-minutes) would take CI past 120 minutes on this 8-core machine, so both stay outside CI (``make startup``, ``make column``). A whole-macro run still evaluates the controller and the chain in every cycle, about 50 minutes for the macro bench's 97 cycles, and the targets of 25 minutes for it, 30 s for a column sample and 20 minutes for a start-up corner are missed. Fewer and lighter taps are the power attempt's first step.
+     - In part. The critical slice keeps the far group, the chain and drivers, the word-line drivers of the rows that its benches address (0, 9 and 15) with the other rows' NORs as loads, and a controller netlist without the nearer groups' data registers (714 transistors against 1,044), with the nearer groups as 46 merged stand-in devices: 1,820 transistors in all against 3,862 in the macro's core. Every bench but the standby bench now starts with uic from its .ic lines, as the operating point with an .ic on every cell took about 35 s of each slice run and 200 s of each whole-macro run (doc/failures.rst). A .ci/run with the start-up bench in it would have ended about 110 minutes in, as signoff starts its five runs (34 to 37 minutes each) after the seven whole-macro runs, and the column bench's 200 samples (about 73 s each with seven at once, about 230 core-minutes) would take CI past 120 minutes on this 8-core machine, so both stay outside CI (``make startup``, ``make column``). A whole-macro run still evaluates the controller and the chain in every cycle, about 50 minutes for the macro bench's 97 cycles, and the targets of 25 minutes for it, 30 s for a column sample and 20 minutes for a start-up corner are missed. R33 then brought the column bench into CI.
      - run times, time a simulated cycle and core-minutes in the README; tests/test_stimulus.py checks that the slice's benches address only the rows that it drives; the column rows and tank_startup pending with the figures of ``make column`` and of the startup bench
    * - R16
      - medium
@@ -125,8 +125,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R21
      - high
      - The start-up row had never run to its end, while the energy bench started its tanks at levels attributed to it, and the idle bus clamp is fully on while the tanks are empty.
-     - In part. The startup bench runs 128 writes from empty tanks at every corner with the clamp, outside CI (``make startup``), where a whole run with it would end about 110 minutes in. The first full runs gave 5.51% at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs. With the T1 switch at 1 um, T3 at 3 um and the down-steps one tap earlier, they give 3.85%, 7.63%, 7.47%, 2.81% and 8.27%, with T2 the farthest rail at ss and fs and T3 at ff (doc/design.rst, Start-up of the tanks). Its tt rails (0.463, 0.832 and 1.280 V) are the energy bench's and the demo's start levels. The row is missed at ss, ff and fs and stays pending with those figures.
-     - startup bench at every corner, outside CI (tank_startup pending with its figures; startup_start_state, startup_sequence and startup_order met in that run)
+     - In part. The startup bench runs 128 writes from empty tanks at every corner with the clamp, outside CI (``make startup``), where a whole run with it would end about 110 minutes in. The first full runs gave 5.51% at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs. With the T1 switch at 1 um, T3 at 3 um and the down-steps one tap earlier, they gave 3.85%, 7.63%, 7.47%, 2.81% and 8.27%, and with R28's repair they give 3.50%, 7.54%, 4.54%, 2.60% and 8.22%, with T2 the farthest rail at ss and fs (doc/design.rst, Start-up of the tanks). Its tt rails (0.467, 0.837 and 1.300 V) are the energy bench's and the demo's start levels. The locked row tank_startup now reads the model's figure, and the model is not built; the transistor figure keeps its own row (startup_tank_error in benches/long.toml), missed at ss and fs and pending with those figures.
+     - startup bench at every corner, outside CI (startup_tank_error pending with its figures; startup_start_state, startup_sequence and startup_order met in those runs)
    * - R22
      - high
      - The sequence check counted edges at clock edges only, so an overlap of two step switches, an up-step while the word line was open, or the precharge on during S3 or SE passed unseen.
@@ -155,7 +155,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R27
      - medium
      - The slice overstated the WD margin after the write word line at ff (41.6 ps on the slice against 22.6 ps on the whole macro), and the margin was taken on the WD line, not at the pull-down it protects.
-     - The margin is now also taken at the far group's pull-down gate: from the written word line below 0.1 V to the gate falling below 0.83 V, the highest level at which the pull-down still holds the bus (its threshold at fs, -40 C, plus 4 sigma). The line's figure stays beside it. The slice's edges are compared with the whole macro's at tt, ss and ff in doc/design.rst (Composition), with the offset stated beside the margins judged on the slice.
+     - The margin is now also taken at the far group's pull-down gate: from the written word line below 0.1 V to the gate falling below 0.83 V, the highest level at which the pull-down still holds the bus (its threshold at fs, -40 C, plus 4 sigma). The line's figure stays beside it. The slice's edges are compared with the whole macro's at tt, ss and ff in doc/design.rst (Composition), with the offset stated beside the margins judged on the slice. In the .ci/run of commit 739d3d9 the pull-down gate's margin was 159.7 ps at ff on the whole macro (36.6 ps on the WD line), and at ss under mismatch its mean was 447.3 ps (sigma 40.8) at -40 C and 404.8 ps (sigma 32.6) at 85 C, about 11 and 12 sigma from zero, so the design was not moved. No corner but ss has mismatch runs in CI; the ff and fs column rows of ``make column`` were not rerun on this design.
      - rows wd_gate_after_word_line and s1_gate_after_word_line (macro bench, every corner) and column_wd_gate_after_word_line and column_s1_gate_after_word_line (column bench, 100 mismatch samples at ss, -40 and 85 C), in CI; the slice against macro comparison in doc/design.rst
    * - R28
      - high
@@ -185,10 +185,10 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R33
      - high
      - CI could not hold every locked row: the column bench and the start-up bench ran outside it.
-     - The column bench joins CI with its 200 samples and the 1.5 V stretch row; the two whole-macro runs at 1.5 V leave CI (``make macro-1v5``), the timing chain keeps only the controller's taps, the standby bench runs 180 ns in place of 700, and the slice benches' lead-in is 10 ns. The 128-write start-up is left to the model, which is not built yet; the transistor start-up stays a make target with its own row in benches/long.toml.
+     - The column bench joins CI with its 200 samples and the 1.5 V stretch row; the two whole-macro runs at 1.5 V leave CI (``make macro-1v5``), the timing chain keeps only the controller's taps, the standby bench runs 180 ns in place of 700, and the slice benches' lead-in is 10 ns. The 128-write start-up is left to the model, which is not built yet; the transistor start-up stays a make target with its own row in benches/long.toml. The .ci/run of commit 739d3d9 on a clean clone held every locked row but those of parts not built yet in 72 minutes and 497 core-minutes on this 8-core machine.
      - the CI run time and core-minutes in the README
    * - R36
      - high
      - The 90-minute estimate added run times measured alone, while runs that share the machine are bound by memory.
-     - The CI time is measured on a clean clone of the commit, with its core-minutes, and recorded in the README with the cost of each bench at CI's rates.
+     - The CI time is measured on a clean clone of the commit, with its core-minutes, and recorded in the README with the cost of each bench at CI's rates: 72 minutes and 497 core-minutes for commit 739d3d9, of which the macro bench took 261 and the column bench's 202 runs 185.
      - the CI run time and core-minutes in the README

@@ -72,6 +72,9 @@ Sense enable before the word line opened
 S1 up-step before the word line had fallen
    With the write word line closing at TAP23, S1 rose 80 to 160 ps before the word line fell below 0.1 V in a scratch slice run, which would connect T1 to a bit line while a cell could still be disturbed. The write word line now closes at TAP22. The margins bench gives S1 376 ps after the word line at tt, 248 ps at ff, 85 C and 626 ps at ss, -40 C.
 
+Shorter chain closed the write window early at ff
+   The first chain that kept only the controller's taps made the interval from TAP22 to TAP25 1 to 6% shorter than the 40-tap chain's, and on the slice at ff, 1.98 V, 85 C the gap from the written word line below 0.1 V to WD's fall dropped from 41.7 to 20.4 ps. The stages after the window were resized until that interval was 0.2 to 6.1% longer than before at every corner. Single long-channel starving devices for the two- and three-half-slot intervals spread those intervals by up to 11% over temperature and supply, so each is now a series stack of the short devices.
+
 Row decoder and drivers
 -----------------------
 
@@ -122,6 +125,15 @@ Run time put down to the kit's models, spent in the operating point
 
 Standby row missed after the uic start
    In the .ci/run of commit e7cd415, where every bench started with uic, the standby bench at ff, 85 C gave 0.112 nA into T2 over its stopped-clock window, against the 0.1 nA of standby_tank_current (0.0025 nA before), and 0.190 uA of standby current (0.152 before). That bench makes no access, so nothing drives the buses: from the uic start each bus sat at 0 V, and T2 leaked into it through the off T2 switch, where the operating point had started each bus at its leakage balance. The standby bench alone starts from an operating point again, and the run was stopped at 75 minutes.
+
+Power-up pulse on SE counted as an order error
+   With each device judged from its own threshold (finding R29), every bench counted one order error at 0 s: the uic start lifts SE to 0.58 to 0.74 V for 40 to 80 ps, over the tail's threshold, while the idle precharge is on. The rule at half the supply never saw it. An .ic on the SE driver's inner node shortened the pulse to 5 to 13 ps, and starting the supplies at 0 V lengthened it. The check now leaves out an SE pulse that ends before the first clock edge, when no access has begun; T3 and the step switches are judged over the whole run.
+
+Controller on a tap that the chain did not build
+   When the controller's S2 up-step reset moved to TAP32 for a trial, the shortened chain still ended that interval at TAP33, so the controller's TAP32 input floated. The standby bench's operating point failed with a singular matrix in the controller and the bench read 15.3 uA. The chain's generator now takes its taps from one list, and tests/test_generated.py checks that list against the taps of the controller netlist.
+
+Startup bench past its time limit at ff
+   With twelve simulations sharing eight cores, the startup bench at ff did not finish within its 60 minutes and gave no figure. Alone with four others it takes 34 to 37 minutes; its limit is now 120 minutes.
 
 Slice decoder stand-in that slowed the word line
    The first cut of the slice's decoder merged the NOR inputs of the rows that no slice bench addresses into tied-channel devices. The enable's pfets then carried their whole gate capacitance, where in the macro they sit in a series stack that is off, and the word line fell about 140 ps later: WD fell 60 to 120 ps after the word line in 14 mismatch samples at ss, -40 C, against about 230 ps before. Those rows now keep their NORs and lose only their word-line drivers, and 14 samples at ss, -40 C give 120 to 231 ps.
