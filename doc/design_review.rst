@@ -155,7 +155,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R27
      - medium
      - The slice overstated the WD margin after the write word line at ff (41.6 ps on the slice against 22.6 ps on the whole macro), and the margin was taken on the WD line, not at the pull-down it protects.
-     - The margin is now also taken at the far group's pull-down gate: from the written word line below 0.1 V to the gate falling below 0.83 V, the highest level at which the pull-down still holds the bus (its threshold at fs, -40 C, plus 4 sigma). The line's figure stays beside it. The slice's edges are compared with the whole macro's at tt, ss and ff in doc/design.rst (Composition), with the offset stated beside the margins judged on the slice. In the .ci/run of commit 739d3d9 the pull-down gate's margin was 159.7 ps at ff on the whole macro (36.6 ps on the WD line), and at ss under mismatch its mean was 447.3 ps (sigma 40.8) at -40 C and 404.8 ps (sigma 32.6) at 85 C, about 11 and 12 sigma from zero, so the design was not moved. No corner but ss has mismatch runs in CI; the ff and fs column rows of ``make column`` were not rerun on this design.
+     - The margin is now also taken at the far group's pull-down gate: from the written word line below 0.1 V to the gate falling below 0.83 V, the highest level at which the pull-down still holds the bus (its threshold at fs, -40 C, plus 4 sigma). The line's figure stays beside it. The slice's edges are compared with the whole macro's at tt, ss and ff in doc/design.rst (Composition), with the offset stated beside the margins judged on the slice. In the .ci/run of commit 739d3d9 the pull-down gate's margin was 159.7 ps at ff on the whole macro (36.6 ps on the WD line), and at ss under mismatch its mean was 447.3 ps (sigma 40.8) at -40 C and 404.8 ps (sigma 32.6) at 85 C, about 11 and 12 sigma from zero, so the design was not moved. No corner but ss has mismatch runs in CI. Outside CI, ``make column`` on commit 9c54d3d put the pull-down gate's margin at 151.8 to 203 ps in 20 mismatch samples at ff, 85 C, and at 241.6 ps or more (mean 288.0, sigma 24.1) in 20 at fs, -40 C, with no bit or order error.
      - rows wd_gate_after_word_line and s1_gate_after_word_line (macro bench, every corner) and column_wd_gate_after_word_line and column_s1_gate_after_word_line (column bench, 100 mismatch samples at ss, -40 and 85 C), in CI; the slice against macro comparison in doc/design.rst
    * - R28
      - high
