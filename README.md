@@ -63,6 +63,7 @@ All figures come from schematic simulation (ngspice, the kit's models, estimated
 | bus_open_word_line | at most 0.2 V | 0.091 V at tt, 0.068 at ss, 0.115 at ff, 0.081 at sf, 0.072 at fs (met) | macro bench, CI |
 | column_wd_gate_after_word_line, column_s1_gate_after_word_line | at least 0 in every sample | pull-down gate at least 342.2 ps at -40 C and 324.5 ps at 85 C (mean 447.3 and 404.8 ps, sigma 40.8 and 32.6 ps), T1 at least 679.7 and 598.6 ps (met) | column bench, ss, CI |
 | column_bus_open_word_line | at most 0.2 V in every sample | at most 0.071 V at -40 C and 0.081 V at 85 C (met) | column bench, ss, CI |
+| function_1v5_macro (benches/long.toml, stretch) | 0 bit errors, whole macro | not recorded for this design: `make macro-1v5` was started on commit 9c54d3d and had not finished when the session ended; the .ci/run of commit b711116 gave 0 at -40 and 85 C on the design before it | macro bench, tt, 1.5 V, outside CI |
 | column_write_ff, column_write_fs | 0 bit errors under mismatch | 0 in 20 samples at ff, 1.98 V, 85 C and in 20 at fs, 1.62 V, -40 C, with 0 order errors; pull-down gate after the word line at least 151.8 ps at ff and 241.6 ps at fs (mean 288.0, sigma 24.1 ps), smallest switch hand-over 95.2 ps at fs (met) | column bench, `make column` of commit 9c54d3d, outside CI |
 
 The margins judged at the devices take the pull-down as letting go of the bus when its gate falls below 0.83 V, the highest level at which it still conducts (its threshold at fs, -40 C, with 50 mV across it, plus 4 sigma), and T1 as starting the up-step from its threshold above the grounded bus; the line figures beside them are taken at half the supply.
