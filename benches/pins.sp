@@ -26,23 +26,40 @@ xbuffer_d14 D14_src VSS VSS VBENCH VBENCH D14 sky130_fd_sc_hd__buf_2
 xbuffer_d15 D15_src VSS VSS VBENCH VBENCH D15 sky130_fd_sc_hd__buf_2
 .ends tayro_bench_inputs
 
+* each Q drives an inv_1 and 20 fF of wire, the load that the sense amplifier is sized for
 .subckt tayro_bench_loads Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VBENCH VSS
 xload0 Q0 VSS VSS VBENCH VBENCH load0 sky130_fd_sc_hd__inv_1
+cwire0 Q0 VSS 20f
 xload1 Q1 VSS VSS VBENCH VBENCH load1 sky130_fd_sc_hd__inv_1
+cwire1 Q1 VSS 20f
 xload2 Q2 VSS VSS VBENCH VBENCH load2 sky130_fd_sc_hd__inv_1
+cwire2 Q2 VSS 20f
 xload3 Q3 VSS VSS VBENCH VBENCH load3 sky130_fd_sc_hd__inv_1
+cwire3 Q3 VSS 20f
 xload4 Q4 VSS VSS VBENCH VBENCH load4 sky130_fd_sc_hd__inv_1
+cwire4 Q4 VSS 20f
 xload5 Q5 VSS VSS VBENCH VBENCH load5 sky130_fd_sc_hd__inv_1
+cwire5 Q5 VSS 20f
 xload6 Q6 VSS VSS VBENCH VBENCH load6 sky130_fd_sc_hd__inv_1
+cwire6 Q6 VSS 20f
 xload7 Q7 VSS VSS VBENCH VBENCH load7 sky130_fd_sc_hd__inv_1
+cwire7 Q7 VSS 20f
 xload8 Q8 VSS VSS VBENCH VBENCH load8 sky130_fd_sc_hd__inv_1
+cwire8 Q8 VSS 20f
 xload9 Q9 VSS VSS VBENCH VBENCH load9 sky130_fd_sc_hd__inv_1
+cwire9 Q9 VSS 20f
 xload10 Q10 VSS VSS VBENCH VBENCH load10 sky130_fd_sc_hd__inv_1
+cwire10 Q10 VSS 20f
 xload11 Q11 VSS VSS VBENCH VBENCH load11 sky130_fd_sc_hd__inv_1
+cwire11 Q11 VSS 20f
 xload12 Q12 VSS VSS VBENCH VBENCH load12 sky130_fd_sc_hd__inv_1
+cwire12 Q12 VSS 20f
 xload13 Q13 VSS VSS VBENCH VBENCH load13 sky130_fd_sc_hd__inv_1
+cwire13 Q13 VSS 20f
 xload14 Q14 VSS VSS VBENCH VBENCH load14 sky130_fd_sc_hd__inv_1
+cwire14 Q14 VSS 20f
 xload15 Q15 VSS VSS VBENCH VBENCH load15 sky130_fd_sc_hd__inv_1
+cwire15 Q15 VSS 20f
 .ends tayro_bench_loads
 
 * the critical slice takes the far group's data only
@@ -64,7 +81,11 @@ xbuffer_d15 D15_src VSS VSS VBENCH VBENCH D15 sky130_fd_sc_hd__buf_2
 
 .subckt tayro_slice_loads Q12 Q13 Q14 Q15 VBENCH VSS
 xload12 Q12 VSS VSS VBENCH VBENCH load12 sky130_fd_sc_hd__inv_1
+cwire12 Q12 VSS 20f
 xload13 Q13 VSS VSS VBENCH VBENCH load13 sky130_fd_sc_hd__inv_1
+cwire13 Q13 VSS 20f
 xload14 Q14 VSS VSS VBENCH VBENCH load14 sky130_fd_sc_hd__inv_1
+cwire14 Q14 VSS 20f
 xload15 Q15 VSS VSS VBENCH VBENCH load15 sky130_fd_sc_hd__inv_1
+cwire15 Q15 VSS 20f
 .ends tayro_slice_loads

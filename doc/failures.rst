@@ -93,6 +93,9 @@ Precharge back on while SE was high
 An enable inverted until reset
    Each enable was the XOR of toggle flip-flops, so one extra or lost tap edge inverted it for every later access. Each enable is now one flip-flop set by its set tap and held reset by its reset taps, and every enable is cleared while TAP40 is high and at the start of every access.
 
+Read word line and S3 down-step lost under mismatch at ss, 85 C (open)
+   The benches simulated the controller's kit cells from the kit's schematic netlists, which carry no junction areas and no layout capacitance. With the cells' extracted views, the column bench at ss, 1.62 V, 85 C (100 mismatch samples, each Q loaded by an inv_1 and 20 fF) read 4 wrong bits in one sample, and the bit-line differential at SE was 499.2 mV on average with a sigma of 136.5 mV, so mean minus 4 sigma was -46.9 mV. The read word line is one dfrtp_1 set at TAP6 and reset at TAP8. Its clock-to-Q is longer than its reset-to-Q, so the enable lost about a fifth of the 0.64 ns window and was 0.501 ns wide on average (sigma 0.074 ns). In the failing sample it was 0.301 ns wide, the decoder did not pass it, and the bit lines parted by 0.4 mV. The S3 down-step, set and reset on the same taps, left the controller 0.369 ns wide on average (sigma 0.076 ns), and in one sample it was 0.10 ns wide and never turned T3 on, which the sequence check counts.
+
 Benches
 -------
 

@@ -1,7 +1,9 @@
 import importlib.util
 import json
+import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -225,3 +227,14 @@ def test_drop_needs_port_directions(tmp_path, capsys):
     code, _ = run(tmp_path, design(), ports="CK Q1", extra=("--drop", "Q2"))
     assert code == 1
     assert "no port directions" in capsys.readouterr().err
+
+
+def test_every_kit_cell_simulates_from_its_layout():
+    config = tomllib.loads((ROOT / "signoff/tayro.toml").read_text())
+    extracted = {cell["name"] for cell in config.get("cell", []) if cell.get("parasitics") == "c"}
+    used = set()
+    for path in ("build/ctrl/tayro_ctrl.sp", "build/ctrl/tayro_ctrl_slice.sp", "benches/pins.sp"):
+        used |= set(re.findall(r"\bsky130_fd_sc_hd__\w+", (ROOT / path).read_text()))
+    assert used, "no kit cell found in the netlists"
+    assert sorted(used - extracted) == [], "kit cells that would simulate from their schematic netlists"
+    assert sorted(extracted - used) == [], "listed kit cells that no netlist uses"
