@@ -34,10 +34,10 @@ vbench VBENCH 0 {vdd}
 .meas tran bl_read1 find v(xdut.xgroup3.bl3) when v(xdut.se)={vdd/2} rise=1 td={first_edge+3*period}
 .meas tran blb_read1 find v(xdut.xgroup3.blb3) when v(xdut.se)={vdd/2} rise=1 td={first_edge+3*period}
 .meas tran diff_read1 param='bl_read1-blb_read1'
-.meas tran q12_read1 find v(q12) at={t_stop-0.5n}
-.meas tran q13_read1 find v(q13) at={t_stop-0.5n}
-.meas tran q14_read1 find v(q14) at={t_stop-0.5n}
-.meas tran q15_read1 find v(q15) at={t_stop-0.5n}
+.meas tran q12_read1 find v(q12) at={first_edge+3*period+8n}
+.meas tran q13_read1 find v(q13) at={first_edge+3*period+8n}
+.meas tran q14_read1 find v(q14) at={first_edge+3*period+8n}
+.meas tran q15_read1 find v(q15) at={first_edge+3*period+8n}
 .meas tran errors param='(q12_read0 > vdd/2) + (q13_read0 > vdd/2) + (q14_read0 > vdd/2) + (q15_read0 > vdd/2) + (q12_read1 < vdd/2) + (q13_read1 < vdd/2) + (q14_read1 < vdd/2) + (q15_read1 < vdd/2)'
 .meas tran bl_diff_mv param='min(diff_read0, diff_read1)*1000'
 

@@ -1,4 +1,4 @@
-* tayro enable margins: the far group's word line against WD, S1 and SE in both writes and a read of the column bench
+* tayro enable margins: the far group's word line against WD, S1, SE and the precharge in both writes and a read of the column bench
 .include ../cells/tayro_slice.sp
 .include pins.sp
 .include ../tests/cases/column.stim.sp
@@ -21,7 +21,7 @@ vbench VBENCH 0 {vdd}
 .ic v(t1)={vdd/4} v(t2)={vdd/2} v(t3)={3*vdd/4}
 
 * word line 9 is written in the first and third accesses and read in the second
-.save v(xdut.wl9) v(xdut.s1) v(xdut.wd) v(xdut.se) v(xdut.xgroup3.xcell_r9_c3.q) v(xdut.xgroup3.xcell_r9_c3.qb)
+.save v(xdut.wl9) v(xdut.s1) v(xdut.wd) v(xdut.se) v(xdut.pre_n) v(xdut.xgroup3.xcell_r9_c3.q) v(xdut.xgroup3.xcell_r9_c3.qb)
 
 * write word line open (above half the supply) and closed (below 10%)
 .meas tran word_line_open_0 when v(xdut.wl9)={0.5*vdd} rise=1 td={first_edge}
@@ -42,6 +42,9 @@ vbench VBENCH 0 {vdd}
 .meas tran wd_off_1 when v(xdut.wd)={0.5*vdd} fall=1 td={first_edge+2*period}
 
 * read
+* the precharge pfets are off once PRE_N is within their lowest threshold, 0.24 V, of the supply
+.meas tran read_precharge_off when v(xdut.pre_n)={vdd-0.24} rise=1 td={first_edge+period}
+.meas tran read_word_line_open when v(xdut.wl9)={0.1*vdd} rise=1 td={first_edge+period}
 .meas tran read_word_line_closed when v(xdut.wl9)={0.1*vdd} fall=1 td={first_edge+period}
 .meas tran read_sense when v(xdut.se)={0.5*vdd} rise=1 td={first_edge+period}
 
@@ -50,6 +53,7 @@ vbench VBENCH 0 {vdd}
 .meas tran s1_after_word_line_10pct_ps param='min(s1_up_0-word_line_closed_0, s1_up_1-word_line_closed_1)*1e12'
 .meas tran wd_after_word_line_10pct_ps param='min(wd_off_0-word_line_closed_0, wd_off_1-word_line_closed_1)*1e12'
 .meas tran se_after_read_word_line_ps param='(read_sense-read_word_line_closed)*1e12'
+.meas tran read_word_line_after_precharge_ps param='(read_word_line_open-read_precharge_off)*1e12'
 
 * uic: the run starts from the .ic lines of the stimulus and of this deck, not from an operating point
 .tran 0.5n {t_stop} 0 50p uic

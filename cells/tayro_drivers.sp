@@ -1,4 +1,4 @@
-.subckt tayro_drivers PRE_N_IN WM_IN S1_IN S2_IN S3_IN WD_IN WL_EN_IN SE_IN AQ0_IN AQ1_IN AQ2_IN AQ3_IN PRE_N WM S1 S2 S3 WD WL_EN SE AQ0 AQ1 AQ2 AQ3 VDD VDDBP VDDBW VDDBR VSS
+.subckt tayro_drivers PRE_N_IN WM_IN S1_IN S2_IN S3_IN WD_IN WL_EN_IN WL_READ_IN SE_IN AQ0_IN AQ1_IN AQ2_IN AQ3_IN PRE_N WM S1 S2 S3 WD WL_EN SE AQ0 AQ1 AQ2 AQ3 VDD VDDBP VDDBW VDDBR VSS
 * PRE_N driver
 xppre_n1 pre_n_b PRE_N_IN VDDBP VDDBP sky130_fd_pr__pfet_01v8 w=2.2 l=0.18 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ small input, fanout about five, l 0.18 for leakage
 xnpre_n1 pre_n_b PRE_N_IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small input
@@ -36,10 +36,14 @@ xpwd2 WD wd_b VDDBW VDDBW sky130_fd_pr__pfet_01v8 w=5.2 l=0.18 ad=1.51 as=1.51 p
 xnwd2 WD wd_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fall about 100 ps into 30 fF
 
 * WL_EN driver
-xpwl_en1 wl_en_b WL_EN_IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ small input, fanout about five, l 0.18 for leakage
+xpwl_en1 wl_en_b WL_EN_IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small input, fanout about five with the nand's 2 um nfet, l 0.18 for leakage
 xnwl_en1 wl_en_b WL_EN_IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small input
+xpwl_read1 wl_read_b WL_READ_IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as the write input
+xnwl_read1 wl_read_b WL_READ_IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as the write input
 xpwl_en2 WL_EN wl_en_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.18 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ rise about 100 ps into 20 fF, l 0.18 for leakage
-xnwl_en2 WL_EN wl_en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fall about 100 ps into 20 fF
+xpwl_read2 WL_EN wl_read_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.18 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ nand of the write and read windows, each side as the one-input driver
+xnwl_en2 WL_EN wl_en_b wl_en_m VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=2.15 $ output side, so that the write window's close finds the inner node discharged
+xnwl_read2 wl_en_m wl_read_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=2.15 ps=4.58 $ two in series at twice the one-input 1 um, fall about 100 ps into 20 fF
 
 * SE driver
 xpse1 se_b SE_IN VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ small input, fanout about five, l 0.18 for leakage

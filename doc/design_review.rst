@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who worked concrete cases through it. The table keeps each finding in the project's terms, with the fix that the design carries and the run that covers it. A second review of the plan and the specification added the cases C1 and C2.
+The plan was reviewed before design work by reviewers who worked concrete cases through it. The table keeps each finding in the project's terms, with the fix that the design carries and the run that covers it. A second review of the plan and the specification added the cases C1 and C2, and the benches on the kit cells' extracted views added C3.
 
 .. list-table::
    :header-rows: 1
@@ -72,6 +72,11 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - The energy bench starts its tanks at exactly k VDD/4, so charge that the tanks lend during the measured writes can read as saved energy.
      - The energy bench prints tank_drift_pct, the tanks' net charge change over the measured writes times VDD as a share of the baseline energy, and the project's row energy_tank_drift holds it to 1%.
      - energy bench at tt (energy_tank_drift)
+   * - C3
+     - high
+     - Extracted kit cells: the read word line, one flip-flop set at TAP6 and reset at TAP8, left a runt under mismatch at ss, 85 C, and a read failed.
+     - Read window decoded from the taps, S3's down reset buffered.
+     - column_bl_diff_each_sample
    * - R11
      - high
      - The first landing's recycling write drew 129% of its baseline at tt. The six step-line pulses and the mid-rail T2 gate dominate part R, and the shared overheads P and W are as large as L at 16 rows, so a one-group study put the floor of the architecture at 60 to 67% even with free switches.

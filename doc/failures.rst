@@ -93,8 +93,12 @@ Precharge back on while SE was high
 An enable inverted until reset
    Each enable was the XOR of toggle flip-flops, so one extra or lost tap edge inverted it for every later access. Each enable is now one flip-flop set by its set tap and held reset by its reset taps, and every enable is cleared while TAP40 is high and at the start of every access.
 
-Read word line and S3 down-step lost under mismatch at ss, 85 C (open)
-   The benches simulated the controller's kit cells from the kit's schematic netlists, which carry no junction areas and no layout capacitance. With the cells' extracted views, the column bench at ss, 1.62 V, 85 C (100 mismatch samples, each Q loaded by an inv_1 and 20 fF) read 4 wrong bits in one sample, and the bit-line differential at SE was 499.2 mV on average with a sigma of 136.5 mV, so mean minus 4 sigma was -46.9 mV. The read word line is one dfrtp_1 set at TAP6 and reset at TAP8. Its clock-to-Q is longer than its reset-to-Q, so the enable lost about a fifth of the 0.64 ns window and was 0.501 ns wide on average (sigma 0.074 ns). In the failing sample it was 0.301 ns wide, the decoder did not pass it, and the bit lines parted by 0.4 mV. The S3 down-step, set and reset on the same taps, left the controller 0.369 ns wide on average (sigma 0.076 ns), and in one sample it was 0.10 ns wide and never turned T3 on, which the sequence check counts.
+Read word line and S3 down-step lost under mismatch at ss, 85 C
+   The benches simulated the controller's kit cells from the kit's schematic netlists, which carry no junction areas and no layout capacitance. With the cells' extracted views, the column bench at ss, 1.62 V, 85 C (100 mismatch samples, each Q loaded by an inv_1 and 20 fF) read 4 wrong bits in one sample, and the bit-line differential at SE was 499.2 mV on average with a sigma of 136.5 mV, so mean minus 4 sigma was -46.9 mV. The read word line was one dfrtp_1 set at TAP6 and reset at TAP8. In a scratch copy of the column deck at ss, 85 C without mismatch, the clock-to-Q of such a flip-flop was 0.56 ns and its reset-to-Q 0.29 ns, so a pulse set and reset on two taps lost about 0.3 ns of its 0.64 ns window. The read enable was 0.501 ns wide on average (sigma 0.074 ns). In the failing sample it was 0.301 ns wide, the decoder did not pass it, and the bit lines parted by 0.4 mV. The S3 down-step, set and reset on the same taps, left the controller 0.369 ns wide on average (sigma 0.076 ns), and in another sample it was 0.10 ns wide and never turned T3 on, which the sequence check counts.
+
+   The read word line is now decoded from the levels of TAP6 and TAP8 on a line of its own, WL_READ, and the WL_EN line driver's second stage is a NAND of the write and read windows. A first cut that took the OR of the two windows in the controller put a kit gate after the write enable's flip-flop and delayed the write word line by about 0.2 ns at ss, 85 C, so WD fell before the word line had closed. A NOR as the driver's first stage delayed the write word line's close by 19 ps at ff, 85 C, where WD after the word line is tightest (margins bench, nominal devices), and the NAND, with the write input's first pfet at 1 um, closes it 8 ps earlier than before. The S3 down-step's reset passes a kit buffer, which widens that step at the S3 line from 0.36 to 0.46 ns at ss, 1.62 V, 85 C and from 0.17 to 0.24 ns at ff, 1.98 V, 85 C, and narrows the hand-over from T3 to T2 from 471 to 331 ps and from 155 to 98 ps (column bench without mismatch, both writes, the least of each). Decoding the S3 down-step from the taps as well was not done: it would turn T3 on about 0.5 ns earlier, before the precharge, a flip-flop set a tap earlier, is off at ss.
+
+   With the kit cells extracted, the column bench's last read at ss, 1.62 V, -40 C returned the precharge up to 8.74 ns after its clock edge, after the run's end 8.5 ns after the edge, and the sequence check counted one change of PRE_N in place of two. The run now ends 11 ns after the edge, and Q is still read 8 ns after it.
 
 Benches
 -------

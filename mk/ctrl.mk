@@ -12,7 +12,7 @@ CTRL_PORTS := CLK RST_N EN WE RCY_EN \
   $(foreach i,0 1 2 3,A$(i)) \
   $(foreach i,$(shell seq 0 15),D$(i)) \
   $(foreach i,$(shell seq 1 40),TAP$(i)) \
-  START PRE_N WM S1 S2 S3 WD WL_EN SE \
+  START PRE_N WM S1 S2 S3 WD WL_EN WL_READ SE \
   $(foreach i,0 1 2 3,AQ$(i)) \
   $(foreach i,$(shell seq 0 15),DQ$(i))
 

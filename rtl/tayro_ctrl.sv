@@ -15,6 +15,7 @@ module tayro_ctrl (
   output logic        S3,
   output logic        WD,
   output logic        WL_EN,
+  output logic        WL_READ,
   output logic        SE,
   output logic [3:0]  AQ,
   output logic [15:0] DQ
@@ -49,8 +50,8 @@ module tayro_ctrl (
   localparam int WD_RESET          = 25;
   localparam int WL_EN_WRITE_SET   = 19;
   localparam int WL_EN_WRITE_RESET = 22;
-  localparam int WL_EN_READ_SET    = 6;
-  localparam int WL_EN_READ_RESET  = 8;
+  localparam int WL_READ_SET       = 6;
+  localparam int WL_READ_RESET     = 8;
   localparam int SE_SET            = 11;
   localparam int SE_RESET          = 15;
 
@@ -89,10 +90,10 @@ module tayro_ctrl (
   if (!settable(WD_SET, WD_RESET, WD_RESET + HELD, WD_RESET, WD_RESET + HELD))
     $error("tayro_ctrl: WD set tap meets a reset window");
   if (!settable(WL_EN_WRITE_SET, WL_EN_WRITE_RESET, WL_EN_WRITE_RESET + HELD,
-                WL_EN_WRITE_RESET, WL_EN_WRITE_RESET + HELD) ||
-      !settable(WL_EN_READ_SET, WL_EN_READ_RESET, WL_EN_READ_RESET + HELD,
                 WL_EN_WRITE_RESET, WL_EN_WRITE_RESET + HELD))
     $error("tayro_ctrl: WL_EN set tap meets a reset window");
+  if (WL_READ_RESET <= WL_READ_SET || WL_READ_RESET >= WL_READ_SET + HELD)
+    $error("tayro_ctrl: the read word line's taps do not overlap");
   if (!settable(SE_SET, SE_RESET, SE_RESET + HELD, SE_RESET, SE_RESET + HELD))
     $error("tayro_ctrl: SE set tap meets a reset window");
 
@@ -102,6 +103,7 @@ module tayro_ctrl (
   logic recycle_q;
   logic start_reset_n;
   logic clear_n;
+  logic s3_down_reset;
 
   // clock gate
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
@@ -164,10 +166,19 @@ module tayro_ctrl (
     .Q       (WM)
   );
 
+  // the down-step's reset tap passes a kit buffer. The flip-flop's
+  // clock-to-Q is longer than its reset-to-Q, and without the buffer the
+  // two-tap step, the shortest, keeps only about half of its window at ss,
+  // 85 C. S2 is set a tap later, which leaves room in the hand-over.
+  sky130_fd_sc_hd__buf_1 s3_down_reset_delay (
+    .A (TAP[S3_DOWN_RESET]),
+    .X (s3_down_reset)
+  );
+
   tayro_ctrl_phase s3_phase (
     .SET     (TAP[S3_DOWN_SET] | TAP[S3_UP_SET]),
     .APPLY   (recycle_q),
-    .RESET   (TAP[S3_DOWN_RESET] | TAP[S3_UP_RESET]),
+    .RESET   (s3_down_reset | TAP[S3_UP_RESET]),
     .CLEAR_N (clear_n),
     .Q       (S3)
   );
@@ -199,15 +210,23 @@ module tayro_ctrl (
     .Q       (WD)
   );
 
-  // the mode selects the set tap and gates the read reset, so the TAP8
-  // window of a read never holds WL_EN in reset near a write set edge
   tayro_ctrl_phase wl_en_phase (
-    .SET     ((read_q & TAP[WL_EN_READ_SET]) | (write_q & TAP[WL_EN_WRITE_SET])),
+    .SET     (write_q & TAP[WL_EN_WRITE_SET]),
     .APPLY   (1'b1),
-    .RESET   (TAP[WL_EN_WRITE_RESET] | (read_q & TAP[WL_EN_READ_RESET])),
+    .RESET   (TAP[WL_EN_WRITE_RESET]),
     .CLEAR_N (clear_n),
     .Q       (WL_EN)
   );
+
+  // read word line
+  // decoded from tap levels, so that its width is the TAP6 to TAP8 interval
+  // and not a flip-flop's set path against its reset path. It leaves on a
+  // line of its own, which the WL_EN line driver merges with the write
+  // window, because a gate after the write enable's flip-flop would delay
+  // the write word line. A tap stays high for eight half slots plus the
+  // START reset delay, so TAP6 is still high when TAP8 rises and low again
+  // before TAP8 falls.
+  assign WL_READ = read_q & TAP[WL_READ_SET] & ~TAP[WL_READ_RESET];
 
   tayro_ctrl_phase se_phase (
     .SET     (TAP[SE_SET]),

@@ -56,7 +56,7 @@ def controller_and_periphery(groups, taps, controller="tayro_ctrl"):
     # the controller's tap inputs that the chain does not drive carry no device in its netlist
     # (tests/test_generated.py checks it), so they are left open
     inputs = " ".join(tap if tap in taps else f"{tap}_open" for tap in bus("TAP", TAPS, 1))
-    wanted = " ".join(["ctrl_pre_n", "ctrl_wm", "ctrl_s1", "ctrl_s2", "ctrl_s3", "ctrl_wd", "ctrl_wl_en", "ctrl_se", *bus("ctrl_aq", 4)])
+    wanted = " ".join(["ctrl_pre_n", "ctrl_wm", "ctrl_s1", "ctrl_s2", "ctrl_s3", "ctrl_wd", "ctrl_wl_en", "ctrl_wl_read", "ctrl_se", *bus("ctrl_aq", 4)])
     data = [bit for group in groups for bit in range(COLUMNS * group, COLUMNS * (group + 1))]
     return [
         "xctrl CLK RST_N EN WE RCY_EN " + " ".join(bus("A", 4) + [f"D{bit}" for bit in data]) + f" {inputs} START {wanted} "

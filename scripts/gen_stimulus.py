@@ -261,10 +261,11 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     write(folder, "macro", macro(), macro_cells, edge(0))
     write(folder, "energy", energy(), core_cells, edge(8), extra=[window("recycle", 8, 8), window("baseline", 24, 8)])
-    # the column bench ends 8.5 ns after the last read's clock edge, so that the deck reads Q 8 ns after that
-    # edge, at the access time that the specification allows
+    # the column bench ends 11 ns after the last read's clock edge, so that the read's precharge returns inside the run:
+    # it fell up to 8.74 ns after the edge in 200 mismatch samples at ss, 1.62 V, -40 and 85 C with the kit cells extracted.
+    # The deck reads Q 8 ns after that edge, at the access time that the specification allows.
     write(folder, "column", column(), slice_cells, edge(0, SLICE_FIRST_EDGE_NS), first_edge=SLICE_FIRST_EDGE_NS,
-          stop=edge(len(column()) - 1, SLICE_FIRST_EDGE_NS) + 8.5)
+          stop=edge(len(column()) - 1, SLICE_FIRST_EDGE_NS) + 11)
     write(folder, "read", read(), slice_cells, edge(2, SLICE_FIRST_EDGE_NS), first_edge=SLICE_FIRST_EDGE_NS)
     write(folder, "power", power(), macro_cells, edge(4), extra=[window("pairs", 4, 32)])
     # the startup bench keeps the 15 ns lead-in, which is 0.2% of its 128 writes

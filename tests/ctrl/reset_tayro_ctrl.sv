@@ -13,16 +13,16 @@ module reset_tayro_ctrl;
   logic [3:0]  A;
   logic [15:0] D;
   logic [40:1] TAP;
-  wire         START, PRE_N, WM, S1, S2, S3, WD, WL_EN, SE;
+  wire         START, PRE_N, WM, S1, S2, S3, WD, WL_EN, WL_READ, SE;
   wire  [3:0]  AQ;
   wire  [15:0] DQ;
 
   tayro_ctrl dut (
     .CLK, .RST_N, .EN, .WE, .RCY_EN, .A, .D, .TAP,
-    .START, .PRE_N, .WM, .S1, .S2, .S3, .WD, .WL_EN, .SE, .AQ, .DQ
+    .START, .PRE_N, .WM, .S1, .S2, .S3, .WD, .WL_EN, .WL_READ, .SE, .AQ, .DQ
   );
 
-  wire [28:0] outputs = {START, PRE_N, WM, S1, S2, S3, WD, WL_EN, SE, AQ, DQ};
+  wire [29:0] outputs = {START, PRE_N, WM, S1, S2, S3, WD, WL_EN, WL_READ, SE, AQ, DQ};
 
   int seed;
 

@@ -35,13 +35,13 @@ module tb_tayro_ctrl;
   logic [40:1] extra = '0;
   logic [40:1] lost = '0;
   wire  [40:1] tap_in = (TAP | extra) & ~lost;
-  wire         START, PRE_N, WM, S1, S2, S3, WD, WL_EN, SE;
+  wire         START, PRE_N, WM, S1, S2, S3, WD, WL_EN, WL_READ, SE;
   wire  [3:0]  AQ;
   wire  [15:0] DQ;
 
   tayro_ctrl dut (
     .CLK, .RST_N, .EN, .WE, .RCY_EN, .A, .D, .TAP(tap_in),
-    .START, .PRE_N, .WM, .S1, .S2, .S3, .WD, .WL_EN, .SE, .AQ, .DQ
+    .START, .PRE_N, .WM, .S1, .S2, .S3, .WD, .WL_EN, .WL_READ, .SE, .AQ, .DQ
   );
 
   int          tu_ps = 400;
@@ -64,7 +64,9 @@ module tb_tayro_ctrl;
   bit          wl_opened;
   int          transitions [LINES];
 
-  wire [LINES-1:0] line = {START, SE, WL_EN, WD, S1, S2, S3, WM, PRE_N};
+  // the WL_EN line driver merges the write and read windows
+  wire             word_line = WL_EN | WL_READ;
+  wire [LINES-1:0] line = {START, SE, word_line, WD, S1, S2, S3, WM, PRE_N};
 
   task automatic fail(input string message);
     failures++;
@@ -150,7 +152,7 @@ module tb_tayro_ctrl;
       LINE_S2:    return "S2";
       LINE_S1:    return "S1";
       LINE_WD:    return "WD";
-      LINE_WL_EN: return "WL_EN";
+      LINE_WL_EN: return "word line (WL_EN or WL_READ)";
       LINE_SE:    return "SE";
       default:    return "START";
     endcase
@@ -288,39 +290,39 @@ module tb_tayro_ctrl;
   end
 
   // invariants
-  always @(S1 or S2 or S3 or WD or PRE_N or WM or WL_EN or SE) begin
+  always @(S1 or S2 or S3 or WD or PRE_N or WM or word_line or SE) begin
     if (checking && RST_N && !faulted) begin
       if (S1 + S2 + S3 + WD > 1)
         fail($sformatf("bus connections overlap (S1 %b S2 %b S3 %b WD %b)", S1, S2, S3, WD));
       if ((S1 || S2 || S3 || WD) && !(PRE_N && WM))
         fail($sformatf("step or WD without PRE_N and WM (PRE_N %b WM %b)", PRE_N, WM));
-      if (WL_EN && (current == BASE || current == RCY) && !WD)
+      if (word_line && (current == BASE || current == RCY) && !WD)
         fail("word line open outside WD in a write");
       if (SE && !PRE_N)
         fail("sense enable with the precharge on");
     end
   end
 
-  always @(posedge WL_EN)
+  always @(posedge word_line)
     wl_opened = 1'b1;
 
-  always @(negedge WL_EN)
+  always @(negedge word_line)
     wl_fall = $realtime;
 
   always @(posedge S1)
-    if (checking && !faulted && wl_opened && (WL_EN || $realtime - wl_fall < half_ps * 1ps))
+    if (checking && !faulted && wl_opened && (word_line || $realtime - wl_fall < half_ps * 1ps))
       fail("S1 up-step starts before the word line has closed");
 
   always @(posedge START)
     start_rise = $realtime;
 
-  always @(START or PRE_N or WM or S1 or S2 or S3 or WD or WL_EN or SE or AQ or DQ)
-    if (checking && (^{START, PRE_N, WM, S1, S2, S3, WD, WL_EN, SE, AQ, DQ}) === 1'bx)
+  always @(START or PRE_N or WM or S1 or S2 or S3 or WD or WL_EN or WL_READ or SE or AQ or DQ)
+    if (checking && (^{START, PRE_N, WM, S1, S2, S3, WD, WL_EN, WL_READ, SE, AQ, DQ}) === 1'bx)
       fail("unknown output");
 
   // per-cycle checks
   task automatic check_levels(int c, int k);
-    if ((^{line, AQ, DQ}) === 1'bx)
+    if ((^{line, WL_EN, WL_READ, AQ, DQ}) === 1'bx)
       fail($sformatf("cycle %0d tap %0d: unknown output (%b %h %h)", c, k, line, AQ, DQ));
     if (faulted)
       return;
@@ -329,6 +331,10 @@ module tb_tayro_ctrl;
         fail($sformatf("cycle %0d (%s) after TAP%0d: %s is %b, expected %b", c,
                        access_name(access[c]), k, line_name(i), line[i],
                        expected_in_cycle(i, c, k)));
+    if (WL_READ && access[c] != READ)
+      fail($sformatf("cycle %0d (%s) after TAP%0d: WL_READ is high", c, access_name(access[c]), k));
+    if (WL_EN && access[c] == READ)
+      fail($sformatf("cycle %0d (read) after TAP%0d: WL_EN is high", c, k));
   endtask
 
   logic [3:0]  last_address = '0;
