@@ -71,13 +71,20 @@ CROSSINGS := ss_cold ff_low_hot sf_cold fs_hot ss_passives_low ff_passives_high
 CROSSING_COLUMN_RUNS := $(CROSSINGS:%=crossings-column-%)
 CROSSING_READ_RUNS := $(CROSSINGS:%=crossings-read-%)
 
-# the read rows' own temperatures (-40 and 85 C) replace a corner's, so each read run is given its crossing's
+# a row's own supply and temperatures replace a corner's: the read rows' (-40 and 85 C), and the column bench's
+# only row without samples, the 1.5 V stretch row, so each run is given its crossing's supply and temperature
 crossing_temp.ss_cold := -40
 crossing_temp.ff_low_hot := 85
 crossing_temp.sf_cold := -40
 crossing_temp.fs_hot := 85
 crossing_temp.ss_passives_low := -40
 crossing_temp.ff_passives_high := 85
+crossing_vdd.ss_cold := 1.62
+crossing_vdd.ff_low_hot := 1.62
+crossing_vdd.sf_cold := 1.62
+crossing_vdd.fs_hot := 1.62
+crossing_vdd.ss_passives_low := 1.62
+crossing_vdd.ff_passives_high := 1.98
 
 .PHONY: $(CROSSING_COLUMN_RUNS) $(CROSSING_READ_RUNS)
 
@@ -90,6 +97,7 @@ crossings: all
 $(CROSSING_COLUMN_RUNS): crossings-column-%:
 	@mkdir -p build/signoff
 	set -o pipefail; signoff sim -j 1 benches/crossings.toml column --corner $* --samples 0 \
+		--at vdd=$(crossing_vdd.$*) --at temp=$(crossing_temp.$*) \
 		--out build/signoff/crossings_column_$* 2>&1 | tee build/signoff/crossings_column_$*.log
 
 $(CROSSING_READ_RUNS): crossings-read-%:

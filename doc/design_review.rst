@@ -130,7 +130,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R21
      - high
      - The start-up row had never run to its end, while the energy bench started its tanks at levels attributed to it, and the idle bus clamp is fully on while the tanks are empty.
-     - In part. The startup bench runs 128 writes from empty tanks at every corner with the clamp, outside CI (``make startup``), where a whole run with it would end about 110 minutes in. The first full runs gave 5.51% at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs. With the T1 switch at 1 um, T3 at 3 um and the down-steps one tap earlier, they gave 3.85%, 7.63%, 7.47%, 2.81% and 8.27%, and with R28's repair they give 3.50%, 7.54%, 4.54%, 2.60% and 8.22%, with T2 the farthest rail at ss and fs (doc/design.rst, Start-up of the tanks). Its tt rails (0.467, 0.837 and 1.300 V) are the energy bench's and the demo's start levels. The locked row tank_startup now reads the model's figure, and the model is not built; the transistor figure keeps its own row (startup_tank_error in benches/long.toml), missed at ss and fs and pending with those figures.
+     - In part. The startup bench runs 128 writes from empty tanks at every corner with the clamp, outside CI (``make startup``), where a whole run with it would end about 110 minutes in. The first full runs gave 5.51% at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs. With the T1 switch at 1 um, T3 at 3 um and the down-steps one tap earlier, they gave 3.85%, 7.63%, 7.47%, 2.81% and 8.27%, and with R28's repair they gave 3.50%, 7.54%, 4.54%, 2.60% and 8.22%, with T2 the farthest rail at ss and fs. With the kit cells' extracted views and the buffered S3 down-step (commit f294fb4) they give 6.28%, 9.66%, 5.33%, 4.67% and 10.19%, with T2 the farthest rail at every corner (doc/design.rst, Start-up of the tanks). The tt rails of the R28 runs (0.467, 0.837 and 1.300 V) are the energy bench's and the demo's start levels; the present design settles at 0.477, 0.787 and 1.310 V. The locked row tank_startup now reads the model's figure, and the model is not built; the transistor figure keeps its own row (startup_tank_error in benches/long.toml), missed but at sf and pending with those figures.
      - startup bench at every corner, outside CI (startup_tank_error pending with its figures; startup_start_state, startup_sequence and startup_order met in those runs)
    * - R22
      - high

@@ -37,7 +37,7 @@ Precharge on before T3 was off under mismatch at ss, -40 C
    With the T3 switch at 3 um its local driver doubled, and so did the load on the S3 line, whose falling edge came from a 0.42 um nfet. In 2 of the first 45 mismatch samples at ss, -40 C of the column bench (a scratch run of this design), the precharge came on at TAP38 while T3 was still on at the end of the up-step, for about 10 ps. The S3 line driver's nfet is now 0.84 um.
 
 Tanks short of their levels after start-up (open)
-   The startup bench's first full runs (``make startup``, commit e798740) left the worst rail 5.51% of VDD off its level at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs, against the 5% row. In 16-write scratch decks with the tanks started at k VDD/4, which follow the 128-write runs, the steps settled unevenly at ss: the T2 down-step ended 0.21 V above T2, the T1 down-step 0.29 V above T1 with the 0.5 um T1 switch, and the T3 up-step 0.33 V under T3 with the 1.5 um T3 switch. T1 is now 1 um and T3 3 um, with their last local drivers doubled, and the down-steps end one tap earlier (see the overlap entry above). The full runs then gave 3.85% at tt, 7.63% at ss, 7.47% at ff, 2.81% at sf and 8.27% at fs, with T2 the farthest rail at ss and fs and T3 at ff. With the bus brought back before S3 (below) they give 3.50%, 7.54%, 4.54%, 2.60% and 8.22% (doc/design.rst, Start-up of the tanks). The row stays missed at ss and fs.
+   The startup bench's first full runs (``make startup``, commit e798740) left the worst rail 5.51% of VDD off its level at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs, against the 5% row. In 16-write scratch decks with the tanks started at k VDD/4, which follow the 128-write runs, the steps settled unevenly at ss: the T2 down-step ended 0.21 V above T2, the T1 down-step 0.29 V above T1 with the 0.5 um T1 switch, and the T3 up-step 0.33 V under T3 with the 1.5 um T3 switch. T1 is now 1 um and T3 3 um, with their last local drivers doubled, and the down-steps end one tap earlier (see the overlap entry above). The full runs then gave 3.85% at tt, 7.63% at ss, 7.47% at ff, 2.81% at sf and 8.27% at fs, with T2 the farthest rail at ss and fs and T3 at ff. With the bus brought back before S3 (below) they gave 3.50%, 7.54%, 4.54%, 2.60% and 8.22%. With the kit cells' extracted views, the buffered S3 down-step and the decoded read word line (commit f294fb4) they give 6.28%, 9.66%, 5.33%, 4.67% and 10.19%, with T2 the farthest rail at every corner; the extracted views alone gave 5.73% at tt (commit 75e2e8d). The row is missed but at sf (doc/design.rst, Start-up of the tanks).
 
 Read word line lengthened by the S3 reset tap
    With S3's down-step ending at TAP8, the S3 enable's reset hangs on the tap that also ends the read word line, and in the column bench at ss, 1.62 V, -40 C without mismatch (schematic) the read word line grew from 0.684 to 0.766 ns and the bit-line differential at SE from 1135 to 1345 mV. The added load on TAP8 is the likely cause, as no read enable changed, and that was not run apart. Reads have more margin, but each read swings the bit lines further, which the precharge pays for. It is left as it is, and the power attempt takes the read swing.
@@ -161,10 +161,10 @@ Recycling write costs more than the baseline (attempt 1)
    The first cut's energy bench at tt gave 3.83 pJ a recycling word write against 2.97 pJ for the baseline (129%). With the new cell and controller it gave 3.80 pJ against 2.90 pJ (130.8%): L 656, P 206, W 1005 and R 1929 fJ with recycling, and L 1698, P 206 and W 997 fJ in the baseline. Recycling saved 1.04 pJ of bit-line charge, but the step switches, their local drivers and the step lines drew 1.93 pJ. The switches were sized to settle 92 fF in a 0.6 ns step, so each group switched tens of femtofarads of gate twice per write, and the six step-line pulses went over 25 um of wire in each group with 100 ps drivers.
 
 Recycling write above the 45% row (attempt 2, open)
-   The sizes came from the energy sweep (doc/design.rst, Energy sweep): step switches at a quarter of their width (T1 0.5 um, T3 1.5 um, T2 pfet 1.5 um) with the T2 nfet at half (7 um), the local step drivers and the step-line drivers at a quarter, and the four recyclers placed together beside the line drivers (step lines 10 um, the far group's bus 85 um in every group). The idle bus clamp of finding R18 came in with it. The energy bench at tt, with tanks started at their settled levels, gives 2.84 pJ against 2.89 pJ (98.4%): L 856, P 207, W 996 and R 785 fJ with recycling, and L 1690, P 206 and W 994 fJ in the baseline. R fell by 1.14 pJ, and L rose by 200 fJ because the narrow switches leave more of each step to the pull-down and the precharge. The row is still missed because the shared overheads P and W (1.2 pJ) are 41% of the baseline: even ideal steps with free switches would give 54% at 16 rows (doc/design.rst, Floor of the architecture). The wider T2 local driver that ends the T2-T3 overlap (above) later added 71 fJ to R, and the energy bench now gives 101.5% on the same sizes otherwise: L 876, P 207, W 994 and R 856 fJ against L 1692, P 206 and W 992 fJ (whole run of commit cbb7b57). The energy bench then drew its two windows' writes apart, and the recycling window flipped 70 cells against 61 in the baseline (finding R24). On the fair bench, which replays the same eight writes from the same array in both modes, attempt 2's sizes give 100.8%: L 876, P 207, W 994 and R 856 fJ against L 1713, P 207 and W 990 fJ (signoff sim of the energy bench at tt, schematic). The wider T1 and T3 switches and their drivers that mend the start-up of the tanks (above) give 103.2% on it: L 800, P 206, W 1000 and R 1008 fJ against L 1717, P 207 and W 997 fJ.
+   The sizes came from the energy sweep (doc/design.rst, Energy sweep): step switches at a quarter of their width (T1 0.5 um, T3 1.5 um, T2 pfet 1.5 um) with the T2 nfet at half (7 um), the local step drivers and the step-line drivers at a quarter, and the four recyclers placed together beside the line drivers (step lines 10 um, the far group's bus 85 um in every group). The idle bus clamp of finding R18 came in with it. The energy bench at tt, with tanks started at their settled levels, gives 2.84 pJ against 2.89 pJ (98.4%): L 856, P 207, W 996 and R 785 fJ with recycling, and L 1690, P 206 and W 994 fJ in the baseline. R fell by 1.14 pJ, and L rose by 200 fJ because the narrow switches leave more of each step to the pull-down and the precharge. The row is still missed because the shared overheads P and W (1.2 pJ) are 41% of the baseline: even ideal steps with free switches would give 54% at 16 rows (doc/design.rst, Floor of the architecture). The wider T2 local driver that ends the T2-T3 overlap (above) later added 71 fJ to R, and the energy bench now gives 101.5% on the same sizes otherwise: L 876, P 207, W 994 and R 856 fJ against L 1692, P 206 and W 992 fJ (whole run of commit cbb7b57). The energy bench then drew its two windows' writes apart, and the recycling window flipped 70 cells against 61 in the baseline (finding R24). On the fair bench, which replays the same eight writes from the same array in both modes, attempt 2's sizes give 100.8%: L 876, P 207, W 994 and R 856 fJ against L 1713, P 207 and W 990 fJ (signoff sim of the energy bench at tt, schematic). The wider T1 and T3 switches and their drivers that mend the start-up of the tanks (above) give 103.2% on it: L 800, P 206, W 1000 and R 1008 fJ against L 1717, P 207 and W 997 fJ. With the held write precharge and the weaker clamp of finding R28 it gave 102.1% in the .ci/run of commit 739d3d9, and with the kit cells' extracted views and the buffered S3 down-step 103.1% in the .ci/run of commit f294fb4: L 858, P 207, W 1012 and R 1008 fJ against L 1794, P 204 and W 995 fJ.
 
 Tanks lend charge in the energy window
    Started at exactly k VDD/4, the first cut's tanks changed their net charge by 1.64% of the baseline energy over the eight measured writes, against the 1% that the energy_tank_drift row allows, and the summed drift could hide opposite changes on two tanks (finding R19). The energy bench now starts every tank at the level that the startup bench reached after 128 writes from empty tanks at tt (0.383, 0.814 and 1.347 V), and prints the largest change of any rail and the change of the energy the tanks store. With attempt 2 the net drift is 0.041%, the largest rail change 0.70 mV and the stored energy change 0.022% of the baseline energy (energy bench at tt).
 
 Power above the row (open)
-   Alternating writes and reads at 50 MHz drew 230 uW at tt in the first cut (power bench, after two warm-up pairs), drew 220 uW with the new cell and controller, and draw 196 uW with the recycler of energy attempt 2 (write 2.81 pJ on VDDB against 3.77). The timing chain drew about 0.9 pJ an access in the first cut, the new cell's read swing is about 800 mV at tt (430 mV before), and the recycling write costs more than planned.
+   Alternating writes and reads at 50 MHz drew 230 uW at tt in the first cut (power bench, after two warm-up pairs), drew 220 uW with the new cell and controller, and draw 196 uW with the recycler of energy attempt 2 (write 2.81 pJ on VDDB against 3.77). The probed power bench gave 190.1 uW in the .ci/run of commit 739d3d9 and 199.2 uW in that of commit f294fb4, with the kit cells extracted and 20 fF on each Q. The timing chain drew about 0.9 pJ an access in the first cut, the new cell's read swing is about 800 mV at tt (430 mV before), and the recycling write costs more than planned.

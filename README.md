@@ -7,7 +7,7 @@ Tayro is a 16-word by 16-bit single-port SRAM macro on SKY130 (nfet_01v8 and pfe
  RST_N WE RCY_EN A[3:0] D[15:0] ──► tayro_ctrl registers (sky130_fd_sc_hd, VDDC)
 
  tayro_ctrl ── PRE_N WM S1 S2 S3 WD ──► tayro_drivers (VDDB) ──┐
-            ── WL_EN SE AQ[3:0] ──────► tayro_drivers (VDD) ───┼──► tayro_row_decoder ── WL[15:0]
+            ── WL_EN WL_READ SE AQ ───► tayro_drivers (VDD) ───┼──► tayro_row_decoder ── WL[15:0]
             ── DQ[15:0] ───────────────────────────────────────┤
         ┌──────────────────────────────────────────────────────┴──────────────────────┐
         │ tayro_group x 4: 16 x 4 tayro_bitcell; per column tayro_precharge,          │
@@ -31,90 +31,93 @@ Tayro is a 16-word by 16-bit single-port SRAM macro on SKY130 (nfet_01v8 and pfe
 | VDD, VDDB, VDDC | supply | array and periphery, bit-line and write path, controller; tied together in use |
 | VSS | ground | |
 
+Every input is sampled at CLK's rising edge and must be held until CLK falls, as in every bench. An input that changes shortly after the rising edge is taken into the access that this edge starts.
+
 ## Results
 
-All figures come from schematic simulation (ngspice, the kit's models, estimated wire loads). Nothing is drawn or extracted yet, and the model is not built. Every row judged in CI comes from one `.ci/run` of commit 739d3d9 on a clean clone on this machine (8 cores, SIGNOFF OPEN, exit 0); the start-up rows come from `signoff sim` runs of the startup bench outside CI (doc/design.rst, Start-up of the tanks). Every bench but the standby bench starts with uic from its `.ic` lines (doc/design.rst, Simulation settings). The column bench runs on the critical slice, whose shared lines lie -9 to +48 ps from the whole macro's at tt, ss and ff after the first access, and up to 287 ps late in the first access after the uic start (doc/design.rst, Composition).
+All figures come from schematic simulation (ngspice, the kit's models, estimated wire loads). The controller's kit cells, and the benches' input buffers and Q loads, simulate from the kit's layouts of those cells, extracted with their junctions and layout capacitance; each Q carries an inv_1 and 20 fF. No block of the project's own is drawn yet, and the model is not built. Every row judged in CI comes from one `.ci/run` of commit f294fb4 on a clean clone on this machine (8 cores, SIGNOFF OPEN, exit 0); the start-up rows come from `signoff sim` runs of the startup bench outside CI (doc/design.rst, Start-up of the tanks). Every bench but the standby bench starts with uic from its `.ic` lines (doc/design.rst, Simulation settings). The column and read benches run on the critical slice, whose shared lines lay -9 to +48 ps from the whole macro's at tt, ss and ff after the first access, and up to 287 ps late in the first access after the uic start, when they were compared on the design of commit 739d3d9 with the kit cells' schematic netlists (doc/design.rst, Composition).
 
-| Row | Limit | Result (schematic) | Run |
+| Row | Limit | Result (schematic, kit cells extracted) | Run |
 |---|---|---|---|
 | function_typical | 0 bit errors at tt | 0 (met) | macro bench, tt, CI |
 | function | 0 bit errors at every corner | 0 at tt, ss, ff, sf and fs (met) | macro bench, CI |
 | function_1v5 (stretch) | 0 bit errors | 0 at -40 and 85 C (met, gates nothing) | column bench, tt, 1.5 V, CI |
-| energy_ratio | at most 45% | 102.1% (recycling 3018 fJ, baseline 2954 fJ a word write), attempt 2 of 3 (missed) | fair energy bench, tt, CI |
-| energy_ratio_stretch | at most 35% | 102.1% (missed, gates nothing) | fair energy bench, tt, CI |
-| energy_tank_drift | at most 1% | 0.083% (met) | fair energy bench, tt, CI |
-| access_time | at most 8 ns | 5.74 ns worst (ss, -40 C); tt 3.48 and 3.35 ns, ss 5.74 and 5.18, ff 2.43 and 2.45, sf 5.39 and 4.27, fs 4.36 and 4.19 ns at -40 and 85 C (met at all ten points) | read bench on the slice, CI |
-| standby | at most 3 uA | 0.102 uA (met) | standby bench, ff, CI |
+| energy_ratio | at most 45% | 103.1% (recycling 3086 fJ, baseline 2993 fJ a word write), attempt 2 of 3 (missed); its best figure, 102.1%, came from the CI run of commit 739d3d9 with the kit cells' schematic netlists | fair energy bench, tt, CI |
+| energy_ratio_stretch | at most 35% | 103.1% (missed, gates nothing) | fair energy bench, tt, CI |
+| energy_tank_drift | at most 1% | 0.259% (met) | fair energy bench, tt, CI |
+| access_time | at most 8 ns, each Q loaded by an inv_1 and 20 fF | 6.86 ns worst (ss, -40 C); tt 4.10 and 3.96 ns, ss 6.86 and 6.19, ff 2.84 and 2.90, sf 6.34 and 5.08, fs 5.15 and 4.93 ns at -40 and 85 C (met at all ten points) | read bench on the slice, CI |
+| standby | at most 3 uA | 0.103 uA (met); 0.939 uA with the clock running and EN low | standby bench, ff, CI |
 | standby_tank_current | at most 0.1 nA | 0.061 nA, the largest of any tank (met) | standby bench, ff, CI |
-| power | at most 100 uW | 190.1 uW (missed), per block below | probed power bench, tt, CI |
+| power | at most 100 uW | 199.2 uW (missed), per block below | probed power bench, tt, CI |
 | column_mismatch | 0 bit errors in 100 samples at ss, -40 and 85 C | 0 in all 200 (met) | column bench, ss, CI |
-| bl_diff_cold, bl_diff_hot | mean at least 60 mV | 1315.0 mV (sigma 96.3) at -40 C, 715.3 mV (sigma 72.5) at 85 C (met) | column bench, ss, CI |
-| bl_diff_margin_mv (goal) | mean minus 4 sigma at least 60 mV | 425.4 mV, at 85 C (met) | column bench, ss, CI |
+| bl_diff_cold, bl_diff_hot | mean at least 60 mV | 1035.3 mV (sigma 136.8) at -40 C, 558.8 mV (sigma 59.0) at 85 C (met) | column bench, ss, CI |
+| bl_diff_margin_mv (goal) | mean minus 4 sigma at least 60 mV | 322.7 mV, at 85 C (met) | column bench, ss, CI |
+| column_bl_diff_each_sample | at least 60 mV in every sample at ss, -40 and 85 C | least 424.5 mV, at 85 C (met) | column bench, ss, CI |
 | tank_startup | at most 5% of VDD, model | not built yet (pending) | |
-| startup_tank_error (benches/long.toml) | at most 5% of VDD, transistors | 3.50% at tt, 7.54% at ss, 4.54% at ff, 2.60% at sf, 8.22% at fs (missed at ss and fs) | startup bench, every corner, outside CI, with the 40-tap chain |
+| startup_tank_error (benches/long.toml) | at most 5% of VDD, transistors | 6.28% at tt, 9.66% at ss, 5.33% at ff, 4.67% at sf, 10.19% at fs (missed but at sf), T2 the farthest rail at every corner | startup bench, every corner, outside CI, commit f294fb4 |
 | model_agreement, ctrl_bench, ctrl_route, ctrl setup and hold | | not built yet (pending) | |
 | ctrl_reset | 0 unknown outputs | 0 (met) | Icarus reset test, CI |
 | start state and sequence rows | 0 cells off a rail, 0 sequence errors | 0 in every run of every bench (met) | every bench, CI |
-| order rows (macro_order and the others) | 0 order errors, each device judged from its threshold | 0 in every run (met); smallest switch hand-over 66.7 ps (macro, ff) and 58.1 ps (column, ss, 85 C, the least of 100 samples); smallest gap between the precharge and T3 or SE 30.9 ps (macro, ff) and 57.4 ps (column, ss, 85 C) | every bench, CI |
-| wd_after_word_line | at least 0 | 78.9 ps at tt, 165.1 at ss, 36.6 at ff, 187.5 at sf, 62.9 at fs (met) | macro bench, CI |
-| wd_gate_after_word_line | at least 0 | 244.9 ps at tt, 416.3 at ss, 159.7 at ff, 387.0 at sf, 262.5 at fs (met) | macro bench, CI |
-| s1_after_word_line | at least 0 | 324.2 ps at tt, 586.1 at ss, 201.5 at ff, 468.3 at sf, 405.8 at fs (met) | macro bench, CI |
-| s1_gate_after_word_line | at least 0 | 410.7 ps at tt, 743.8 at ss, 257.3 at ff, 567.5 at sf, 535.3 at fs (met) | macro bench, CI |
-| bus_open_word_line | at most 0.2 V | 0.091 V at tt, 0.068 at ss, 0.115 at ff, 0.081 at sf, 0.072 at fs (met) | macro bench, CI |
-| column_wd_gate_after_word_line, column_s1_gate_after_word_line | at least 0 in every sample | pull-down gate at least 342.2 ps at -40 C and 324.5 ps at 85 C (mean 447.3 and 404.8 ps, sigma 40.8 and 32.6 ps), T1 at least 679.7 and 598.6 ps (met) | column bench, ss, CI |
-| column_bus_open_word_line | at most 0.2 V in every sample | at most 0.071 V at -40 C and 0.081 V at 85 C (met) | column bench, ss, CI |
-| function_1v5_macro (benches/long.toml, stretch) | 0 bit errors, whole macro | not recorded for this design: `make macro-1v5` was started on commit 9c54d3d and had not finished when the session ended; the .ci/run of commit b711116 gave 0 at -40 and 85 C on the design before it | macro bench, tt, 1.5 V, outside CI |
-| column_write_ff, column_write_fs | 0 bit errors under mismatch | 0 in 20 samples at ff, 1.98 V, 85 C and in 20 at fs, 1.62 V, -40 C, with 0 order errors; pull-down gate after the word line at least 151.8 ps at ff and 241.6 ps at fs (mean 288.0, sigma 24.1 ps), smallest switch hand-over 95.2 ps at fs (met) | column bench, `make column` of commit 9c54d3d, outside CI |
+| order rows (macro_order and the others) | 0 order errors, each device judged from its threshold | 0 in every run (met); smallest switch hand-over 96.4 ps (macro, ff) and 219.3 ps (column, ss, the least of 200 samples); smallest gap between the precharge and T3 or SE 44.8 ps (macro, ff) and 71.7 ps (column, ss, -40 C) | every bench, CI |
+| wd_after_word_line | at least 0 | 80.1 ps at tt, 176.6 at ss, 34.8 at ff, 168.9 at sf, 83.6 at fs (met) | macro bench, CI |
+| wd_gate_after_word_line | at least 0 | 246.0 ps at tt, 428.1 at ss, 157.9 at ff, 371.9 at sf, 282.6 at fs (met) | macro bench, CI |
+| s1_after_word_line | at least 0 | 417.1 ps at tt, 822.9 at ss, 263.1 at ff, 562.0 at sf, 562.5 at fs (met) | macro bench, CI |
+| s1_gate_after_word_line | at least 0 | 503.8 ps at tt, 976.8 at ss, 319.5 at ff, 663.2 at sf, 688.8 at fs (met) | macro bench, CI |
+| bus_open_word_line | at most 0.2 V | 0.091 V at tt, 0.068 at ss, 0.114 at ff, 0.079 at sf, 0.073 at fs (met) | macro bench, CI |
+| column_wd_gate_after_word_line, column_s1_gate_after_word_line | at least 0 in every sample | pull-down gate at least 323.9 ps at -40 C and 306.9 ps at 85 C (mean 449.0 and 403.6 ps, sigma 50.1 and 40.0 ps), T1 at least 887.4 and 747.4 ps (met) | column bench, ss, CI |
+| column_bus_open_word_line | at most 0.2 V in every sample | at most 0.072 V at -40 C and 0.079 V at 85 C (met) | column bench, ss, CI |
+| function_1v5_macro (benches/long.toml, stretch) | 0 bit errors, whole macro | not recorded for this design: the last record, 0 at -40 and 85 C, came from the .ci/run of commit b711116, with the kit cells' schematic netlists | macro bench, tt, 1.5 V, outside CI |
+| column_write_ff, column_write_fs | 0 bit errors under mismatch | 0 in 20 samples at ff, 1.98 V, 85 C and in 20 at fs, 1.62 V, -40 C, with 0 order errors; pull-down gate after the word line at least 147.6 ps at ff (mean 172.9, sigma 16.5 ps) and 244.6 ps at fs (mean 301.5, sigma 39.5 ps), smallest switch hand-over 76.8 ps at ff and 236.5 ps at fs (met) | column bench, `signoff sim` of benches/long.toml at ff and fs as `make column` runs it, commit f294fb4, outside CI |
 
 The margins judged at the devices take the pull-down as letting go of the bus when its gate falls below 0.83 V, the highest level at which it still conducts (its threshold at fs, -40 C, with 50 mV across it, plus 4 sigma), and T1 as starting the up-step from its threshold above the grounded bus; the line figures beside them are taken at half the supply.
 
-Write energy per word by part at tt (fair energy bench, the CI run of commit 739d3d9):
+Write energy per word by part at tt (fair energy bench, the CI run of commit f294fb4):
 
 | Part | Baseline | Recycling |
 |---|---|---|
-| L: bit lines and buses (VDDBL) | 1756 fJ | 798 fJ |
-| P: PRE_N line (VDDBP) | 204 fJ | 205 fJ |
-| W: mux selects, WM and WD lines (VDDBW) | 994 fJ | 1004 fJ |
-| R: step switches and lines (VDDBR) | 0 fJ | 1010 fJ |
+| L: bit lines and buses (VDDBL) | 1794 fJ | 858 fJ |
+| P: PRE_N line (VDDBP) | 204 fJ | 207 fJ |
+| W: mux selects, WM and WD lines (VDDBW) | 995 fJ | 1012 fJ |
+| R: step switches and lines (VDDBR) | 0 fJ | 1008 fJ |
 
-Both windows of the energy bench write the same eight words from the same array, so they flip the same 70 cells. Recycling saves 0.96 pJ of bit-line charge, and the step switches, their local drivers and the step lines cost 1.01 pJ, so the recycling write draws 102.1% of the baseline (3018 against 2954 fJ). The run of commit b711116 gave 103.4%: the held write precharge and the weaker idle clamp (finding R28) take less charge from the bus, and with every bus started at VDD (finding R31) the tank drift over the measured window fell from 0.40% to 0.083%. The floor of the architecture (54% at 16 rows even with ideal steps and free switches, because P and W are shared by both modes) is in `doc/design.rst`. The open rows and their reasons are listed in `signoff/pending`.
+Both windows of the energy bench write the same eight words from the same array, so they flip the same 70 cells. Recycling saves 0.94 pJ of bit-line charge, and the step switches, their local drivers and the step lines cost 1.01 pJ, so the recycling write draws 103.1% of the baseline (3086 against 2993 fJ). The CI run of commit 739d3d9, with the kit cells' schematic netlists and the S3 down-step without its reset buffer, gave 102.1% with a tank drift of 0.083% over the measured window, against 0.259% now; which of the two changes moved the ratio was not run apart. The bench starts its tanks at the tt rails of the start-up runs of commit 739d3d9's design, and the present design settles T2 50 mV below that level (startup bench at tt). The floor of the architecture (54% at 16 rows even with ideal steps and free switches, because P and W are shared by both modes) is in `doc/design.rst`. The open rows and their reasons are listed in `signoff/pending`.
 
-Power by block at tt (probed power bench, the CI run of commit 739d3d9), in fJ an access and uW over alternating writes and reads at 50 MHz:
+Power by block at tt (probed power bench, the CI run of commit f294fb4), in fJ an access and uW over alternating writes and reads at 50 MHz:
 
 | Block | Write | Read | Power |
 |---|---|---|---|
-| timing chain | 853 fJ | 851 fJ | 42.6 uW |
-| precharge (VDDBL) | 758 fJ | 916 fJ | 41.8 uW |
-| decoder and word-line drivers | 364 fJ | 346 fJ | 17.8 uW |
-| recyclers' step drivers and switches (VDDBR) | 605 fJ | 0 fJ | 15.1 uW |
-| muxes, pull-down drivers and clamp wells (VDDBW) | 525 fJ | 0 fJ | 13.1 uW |
-| cells and sense amplifiers (VDD) | 112 fJ | 317 fJ | 10.7 uW |
-| PRE_N driver | 206 fJ | 206 fJ | 10.3 uW |
-| S1, S2 and S3 line drivers | 408 fJ | 0 fJ | 10.2 uW |
-| SE driver | 0 fJ | 402 fJ | 10.1 uW |
-| WM driver | 362 fJ | 0 fJ | 9.1 uW |
-| WL_EN driver | 91 fJ | 92 fJ | 4.6 uW |
+| timing chain | 912 fJ | 913 fJ | 45.6 uW |
+| precharge (VDDBL) | 821 fJ | 822 fJ | 41.1 uW |
+| decoder and word-line drivers | 365 fJ | 351 fJ | 17.9 uW |
+| cells and sense amplifiers (VDD) | 113 fJ | 543 fJ | 16.4 uW |
+| recyclers' step drivers and switches (VDDBR) | 608 fJ | 0 fJ | 15.2 uW |
+| muxes, pull-down drivers and clamp wells (VDDBW) | 534 fJ | 0 fJ | 13.4 uW |
+| PRE_N driver | 206 fJ | 205 fJ | 10.3 uW |
+| S1, S2 and S3 line drivers | 407 fJ | 0 fJ | 10.2 uW |
+| SE driver | 0 fJ | 406 fJ | 10.2 uW |
+| WM driver | 360 fJ | 0 fJ | 9.0 uW |
+| WL_EN driver | 106 fJ | 113 fJ | 5.5 uW |
 | WD driver | 114 fJ | 0 fJ | 2.9 uW |
-| AQ0 to AQ3 drivers | 40 fJ | 35 fJ | 1.9 uW |
-| controller (VDDC, outside the row) | | | 95.6 uW |
+| AQ0 to AQ3 drivers | 39 fJ | 33 fJ | 1.8 uW |
+| controller (VDDC, outside the row) | | | 173.5 uW |
 
-The chain that keeps only the controller's taps draws 12 uW less than the 40-tap chain (54.7 uW in the run of commit b711116). The probes add up to the VDD and VDDB totals within 0.5%, which measure.py checks in every run.
+A read's cells and sense amplifiers include the Q pins: on average four of the sixteen Q rise in a random read, and with 20 fF on each they draw about 0.26 pJ (estimated from the load, not probed apart). The controller's figure comes from its kit cells' extracted views, whose junctions and layout capacitance the kit's schematic netlists leave out. The probes add up to the VDD and VDDB totals within 0.5%, which measure.py checks in every run.
 
 ## Run time
 
-The `.ci/run` of commit 739d3d9 on a clean clone took 72 (4331 s) minutes on this machine (8 cores) and 497 core-minutes of user and system time, with signoff running seven simulations at once; nothing else ran on the machine. Bench run times in it, and in the runs outside CI (one ngspice thread a run; a whole-macro run holds about 2.9 GiB and a slice run about 1.4 GiB):
+The `.ci/run` of commit f294fb4 on a clean clone took 78 minutes (4676 s) on this machine (8 cores) and 540 core-minutes of user and system time, with signoff running seven simulations at once; nothing else ran on the machine. Bench run times in it, and in the runs outside CI (one ngspice thread a run; a whole-macro run holds about 2.9 GiB and a slice run about 1.4 GiB):
 
 | Bench | Circuit | Simulated | Wall time a run | Core-minutes | Minutes set |
 |---|---|---|---|---|---|
-| macro | whole macro | 96.75 cycles | 49.8 to 54.0 min | 261 (5 runs) | 120 |
-| energy | whole macro | 32.75 cycles | 17.7 min | 18 | 40 |
-| power | whole macro (probed) | 36.75 cycles | 19.9 min | 20 | 45 |
-| standby | whole macro | 9 cycles, mostly idle, operating-point start | 4.0 min | 4 | 40 |
-| read | slice | 5.5 cycles | 1.1 to 1.5 min | 12 (10 runs) | 15 |
-| column | slice | 3.9 cycles | 0.8 to 1.1 min, median 0.91 | 185 (202 runs) | 10 |
-| startup (outside CI) | slice | 128.75 cycles | 34 to 37 min with five at once | 177 (5 runs) | 120 |
+| macro | whole macro | 96.75 cycles | 55.7 to 59.6 min | 286 (5 runs) | 120 |
+| energy | whole macro | 32.75 cycles | 23.4 min | 23 | 40 |
+| power | whole macro (probed) | 36.75 cycles | 25.2 min | 25 | 45 |
+| standby | whole macro | 9 cycles, mostly idle, operating-point start | 9.2 min | 9 | 40 |
+| read | slice | 5.5 cycles | 1.6 to 2.3 min | 19 (10 runs) | 15 |
+| column | slice | 4.05 cycles | 0.6 to 1.3 min, median 0.87 | 176 (202 runs) | 10 |
+| startup (outside CI) | slice | 128.75 cycles | 40 to 45 min with five at once | 212 (5 runs) | 120 |
 
-The five whole-macro runs of the macro bench start together with the power and energy runs and end about 53 minutes later; the standby and read runs, then the column's 202 runs, take the cores as the shorter whole-macro runs end. Against the `.ci/run` of commit b711116 (87 minutes, 491 core-minutes, without the column bench), the two whole-macro runs at 1.5 V left CI (about 115 core-minutes), the column bench joined it, the standby bench runs 180 ns in place of 700 ns (4.0 against 21.9 minutes), and the chain that keeps only the controller's taps has 56 fewer transistors. A whole-macro run spends its time in the 50 ps steps of every cycle, so a run's time follows its devices and its simulated time (doc/design.rst, Simulation settings): 3,816 transistors in the macro's core and 1,774 in the slice, of which the controller (1,054 and 724) and the chain (272) switch in every cycle. The model bench and the drawn group are still to come and will add to this time. On a machine of 2 cores this CI would take about 4 hours.
+The five whole-macro runs of the macro bench start together with the power and energy runs and end about 58 minutes later; the standby and read runs, then the column's 202 runs, take the cores as the shorter whole-macro runs end. Against the `.ci/run` of commit 739d3d9 (72 minutes, 497 core-minutes), the kit cells' extracted views and the Q loads' 20 fF made the macro bench's runs 11% longer and the energy and power runs about 30% longer, and the standby bench, which starts from an operating point, took 9.2 minutes against 4.0; a column run took about as long as before (median 0.87 against 0.91 minutes). A whole-macro run spends its time in the 50 ps steps of every cycle, so a run's time follows its devices and its simulated time (doc/design.rst, Simulation settings): 3,824 transistors in the macro's core and 1,782 in the slice, of which the controller (1,058 and 728) and the chain (272) switch in every cycle. The model bench and the drawn group are still to come and will add to this time. On a machine of 2 cores this CI would take at least 4.5 hours.
 
 ## Building and testing
 
