@@ -98,7 +98,9 @@ Read word line and S3 down-step lost under mismatch at ss, 85 C
 
    The read word line is now decoded from the levels of TAP6 and TAP8 on a line of its own, WL_READ, and the WL_EN line driver's second stage is a NAND of the write and read windows. A first cut that took the OR of the two windows in the controller put a kit gate after the write enable's flip-flop and delayed the write word line by about 0.2 ns at ss, 85 C, so WD fell before the word line had closed. A NOR as the driver's first stage delayed the write word line's close by 19 ps at ff, 85 C, where WD after the word line is tightest (margins bench, nominal devices), and the NAND, with the write input's first pfet at 1 um, closes it 8 ps earlier than before. The S3 down-step's reset passes a kit buffer, which widens that step at the S3 line from 0.36 to 0.46 ns at ss, 1.62 V, 85 C and from 0.17 to 0.24 ns at ff, 1.98 V, 85 C, and narrows the hand-over from T3 to T2 from 471 to 331 ps and from 155 to 98 ps (column bench without mismatch, both writes, the least of each). Decoding the S3 down-step from the taps as well was not done: it would turn T3 on about 0.5 ns earlier, before the precharge, a flip-flop set a tap earlier, is off at ss.
 
-   With the kit cells extracted, the column bench's last read at ss, 1.62 V, -40 C returned the precharge up to 8.74 ns after its clock edge, after the run's end 8.5 ns after the edge, and the sequence check counted one change of PRE_N in place of two. The run now ends 11 ns after the edge, and Q is still read 8 ns after it.
+   In the .ci/run of commit f294fb4 the column bench read no wrong bit in 200 samples at ss, 1.62 V, and the differential at SE was at least 424.5 mV, with mean minus 4 sigma 322.7 mV at 85 C.
+
+   With the kit cells extracted, the read precharge returned up to 8.74 ns after the clock edge (the column bench's first read, 200 samples at ss, 1.62 V). The run ended 8.5 ns after its last read's edge, so in 18 samples at -40 C the sequence check counted one change of PRE_N in that read in place of two. The run now ends 11 ns after the edge, and Q is still read 8 ns after it.
 
 Benches
 -------
