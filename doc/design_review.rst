@@ -110,7 +110,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R17
      - medium
      - The critical slice drives the shared lines into a quarter of their load, so SE rises about four times faster than in the macro.
-     - Every shared line of the slice (PRE_N, WM, SE, WD, S1 to S3 and each word line that the slice drives) carries the nearer groups' input devices, merged into one device of their summed width for each kind, and their wire. In two scratch copies of the column deck at tt on this design, the 61 edges of the shared lines in the slice lie 7 ps earlier to 45 ps later than the macro's (a tap is 204 ps), and the bit-line differential at SE is within 1%.
+     - Every shared line of the slice (PRE_N, WM, SE, WD, S1 to S3 and each word line that the slice drives) carries the nearer groups' input devices, merged into one device of their summed width for each kind, and their wire. In two scratch copies of the column deck at tt on the design of commit a8e31aa, with the kit cells' schematic netlists, the 61 edges of the shared lines in the slice lie 7 ps earlier to 45 ps later than the macro's (a tap is 204 ps), and the bit-line differential at SE is within 1%.
      - column bench (column_mismatch, bl_diff_cold, bl_diff_hot and their rows, pending while the bench is outside CI); read and startup benches in CI; the comparison in doc/design.rst (Composition)
    * - R18
      - medium
@@ -185,7 +185,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R32
      - low
      - doc/design.rst held the start-up bench's tank figures in its margins table and gave T1 0.5 um and T3 1.5 um where the netlist has 1 and 3 um.
-     - Both corrected; the margins table is rerun on this design.
+     - Both corrected; the margins table was rerun on the design of commit f294fb4.
      - doc/design.rst, read against cells/tayro_recycler.sp
    * - R33
      - high

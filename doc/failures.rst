@@ -34,7 +34,7 @@ T1 and the pull-down overlapping under mismatch at ss
    In the whole run of commit cbb7b57, 5 of the column bench's 200 mismatch samples at ss, 1.62 V gave order errors: T1 and the pull-down conducted together for 12 to 29 ps at the end of the down-steps (samples 17 and 29 at -40 and 85 C, sample 73 at 85 C), against a nominal hand-over of 119 ps. T1 turns off two inverters after S1 falls and the pull-down turns on two inverters after WD rises, one tap (0.35 ns at ss) later, and the minimum devices of those local drivers move their edges by tens of picoseconds under mismatch. In those runs the gap from S1's fall to WD's rise at half the supply was only about 200 ps at -40 C and 163 ps at 85 C, with a sigma of 38 ps from the controller and line drivers. The three down-steps now end one tap earlier (S3 at TAP8, S2 at TAP12 and S1 at TAP16), so S1 falls two taps before WD rises, and the S3 down-step, in which the bus moves least, is two taps long. WD, the word line and the up-steps keep their taps.
 
 Precharge on before T3 was off under mismatch at ss, -40 C
-   With the T3 switch at 3 um its local driver doubled, and so did the load on the S3 line, whose falling edge came from a 0.42 um nfet. In 2 of the first 45 mismatch samples at ss, -40 C of the column bench (a scratch run of this design), the precharge came on at TAP38 while T3 was still on at the end of the up-step, for about 10 ps. The S3 line driver's nfet is now 0.84 um.
+   With the T3 switch at 3 um its local driver doubled, and so did the load on the S3 line, whose falling edge came from a 0.42 um nfet. In 2 of the first 45 mismatch samples at ss, -40 C of the column bench (a scratch run of the design with the 3 um T3 switch), the precharge came on at TAP38 while T3 was still on at the end of the up-step, for about 10 ps. The S3 line driver's nfet is now 0.84 um.
 
 Tanks short of their levels after start-up (open)
    The startup bench's first full runs (``make startup``, commit e798740) left the worst rail 5.51% of VDD off its level at tt, 9.21% at ss, 5.22% at ff, 3.83% at sf and 10.62% at fs, against the 5% row. In 16-write scratch decks with the tanks started at k VDD/4, which follow the 128-write runs, the steps settled unevenly at ss: the T2 down-step ended 0.21 V above T2, the T1 down-step 0.29 V above T1 with the 0.5 um T1 switch, and the T3 up-step 0.33 V under T3 with the 1.5 um T3 switch. T1 is now 1 um and T3 3 um, with their last local drivers doubled, and the down-steps end one tap earlier (see the overlap entry above). The full runs then gave 3.85% at tt, 7.63% at ss, 7.47% at ff, 2.81% at sf and 8.27% at fs, with T2 the farthest rail at ss and fs and T3 at ff. With the bus brought back before S3 (below) they gave 3.50%, 7.54%, 4.54%, 2.60% and 8.22%. With the kit cells' extracted views, the buffered S3 down-step and the decoded read word line (commit f294fb4) they give 6.28%, 9.66%, 5.33%, 4.67% and 10.19%, with T2 the farthest rail at every corner; the extracted views alone gave 5.73% at tt (commit 75e2e8d). The row is missed but at sf (doc/design.rst, Start-up of the tanks).
